@@ -1,0 +1,41 @@
+PYTHON ?= $(shell test -x /root/.pyenv/versions/3.11.7/bin/python3 && echo /root/.pyenv/versions/3.11.7/bin/python3 || echo python3)
+VENV := build/venv
+PY := $(VENV)/bin/python
+SEQUENCER := build/sequencer/sequencer.sp
+export TMPDIR ?= /tmp
+
+.PHONY: all venv sequencer netlists test signoff pending clean
+
+all: venv sequencer
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+sequencer: $(SEQUENCER)
+
+$(SEQUENCER): rtl/sequencer.sv rtl/synth.sh
+	sh rtl/synth.sh
+
+# the typed-out array, slice and system benches
+netlists:
+	python3 spice/make_array.py
+	python3 benches/make_benches.py
+
+test: all
+	$(PY) -m pytest -q tests
+	python3 spice/make_array.py
+	python3 benches/make_benches.py
+	git diff --exit-code -- spice/sram_array.sp spice/sram_slice.sp benches/*.sp
+
+signoff: all
+	signoff run signoff/veescaledsram.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,332 @@
+"""Type out the system benches of veescaledsram as plain ngspice decks.
+
+Every deck feeds the pins through kit inverters on a bench supply equal to vdd, changes inputs on
+the falling clock edge, idles eight cycles with the enables low, loads each output with 10 fF and
+runs with a 100 ps maximum step. Levels that depend on the signoff parameters (pattern, quarter)
+are written as brace expressions, so one deck serves every point.
+"""
+
+import re
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+BITS = 16
+EDGE_PS = 100
+IDLE = 8
+CYCLES = {"fast": 4, "slow": 8}
+
+FUNCS = """.func cb(r,c) {(r+c+pattern) - 2*floor((r+c+pattern)/2)}
+.func inq(r) {(r >= 4*quarter) * (r < 4*quarter+4)}
+.func abit(row,w) {floor(row/w) - 2*floor(row/(2*w))}"""
+
+
+class Bench:
+    def __init__(self, name, title, mode, period_ns, target="macro"):
+        self.name, self.title, self.mode, self.period = name, title, mode, period_ns
+        self.target = target
+        self.accesses = []
+        self.lines = []
+        self.params = []
+        self.control = []
+        self.ic = []
+        self.stop_after = None
+
+    def edge(self, index):
+        """Time of rising clock edge number index at the source, in ns."""
+        return self.period / 2 + index * self.period
+
+    def start(self, number):
+        return IDLE + number * CYCLES[self.mode]
+
+    def access(self, kind, row, data=None):
+        """kind 'w' or 'r'; row and data bits are numbers or brace-free expressions."""
+        self.accesses.append((kind, row, data))
+
+    def end_edge(self, number):
+        return self.start(number) + CYCLES[self.mode]
+
+    # pins
+
+    def waveforms(self):
+        """Pin levels (0/1 expressions) as lists of (time ns, level), changed on falling edges."""
+        wave = {"we": [(0, "0")], "re": [(0, "0")], "mode": [(0, "1" if self.mode == "slow" else "0")]}
+        for bit in range(4):
+            wave[f"addr{bit}"] = [(0, "0")]
+        for bit in range(BITS):
+            wave[f"din{bit}"] = [(0, "0")]
+        for number, (kind, row, data) in enumerate(self.accesses):
+            set_at = self.start(number) * self.period
+            clear_at = set_at + self.period
+            request = "we" if kind == "w" else "re"
+            wave[request] += [(set_at, "1"), (clear_at, "0")]
+            for bit, weight in enumerate((1, 2, 4, 8)):
+                wave[f"addr{bit}"].append((set_at, f"abit({row},{weight})"))
+            if kind == "w":
+                for bit in range(BITS):
+                    wave[f"din{bit}"].append((set_at, str(data[bit])))
+        return wave
+
+    def clock(self):
+        edges = self.stop_after if self.stop_after is not None else self.total_edges()
+        points = ["0 {vdd}"]
+        for index in range(edges + 1):
+            rise = self.edge(index) * 1000
+            fall = rise + self.period * 500
+            points += [f"{rise:.0f}p {{vdd}}", f"{rise + EDGE_PS:.0f}p 0", f"{fall:.0f}p 0", f"{fall + EDGE_PS:.0f}p {{vdd}}"]
+        return "vclk clk_n 0 pwl(" + " ".join(points) + ")"
+
+    def total_edges(self):
+        return self.end_edge(len(self.accesses) - 1) + 2
+
+    def stop_time(self):
+        return self.edge(self.total_edges()) + self.period / 2
+
+    def pin_lines(self):
+        lines = ["", "* supplies", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "", "* clock and pins through kit inverters",
+                 self.clock(), "xdrv_clk clk clk_n vbench 0 sg13g2_inv_2"]
+        for pin, changes in self.waveforms().items():
+            points, level = [], None
+            for time, new in changes:
+                value = f"{{vdd*(1-({new}))}}"
+                if level is None:
+                    points.append(f"0 {value}")
+                else:
+                    points += [f"{time * 1000:.0f}p {level}", f"{time * 1000 + EDGE_PS:.0f}p {value}"]
+                level = value
+            lines.append(f"v{pin} {pin}_n 0 pwl(" + " ".join(points) + ")")
+            lines.append(f"xdrv_{pin} {pin} {pin}_n vbench 0 sg13g2_inv_1")
+        if self.target == "split":
+            lines += ["", "* pin loads through ammeters"] + [f"vload{bit} dout{bit} load{bit} 0\ncdout{bit} load{bit} 0 10f" for bit in range(BITS)]
+        else:
+            lines += ["", "* pin loads"] + [f"cdout{bit} dout{bit} 0 10f" for bit in range(BITS)]
+        return lines
+
+    # the circuit
+
+    def dut(self, supply="vdd"):
+        pins = ("clk mode we re " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(BITS)) + " "
+                + " ".join(f"dout{i}" for i in range(BITS)))
+        ports = " ".join(" ".join(f"{group}{i}" for i in range(BITS)) for group in ("wwl", "rwl", "wbl", "wblb", "rbl", "sout")) + " pch_b"
+        if self.target == "macro":
+            return [".include ../spice/veescaledsram.sp", "", "* macro", f"xsram {pins} {supply} 0 veescaledsram"]
+        if self.target == "split":
+            return [".include ../spice/periphery.sp", ".include ../spice/sram_array.sp", ".include ../spice/bitcell8t.sp",
+                    ".include ../spice/precharge.sp", "", "* macro split by supply: periphery, logic and array",
+                    "vdd_logic vdd_logic 0 {vdd}", "vdd_array vdd_array 0 {vdd}",
+                    f"xperiph vdd vdd_logic 0 {pins} {ports} periphery", f"xarray {ports} vdd_array 0 sram_array"]
+        return [".include ../spice/periphery.sp", ".include ../spice/sram_slice.sp", ".include ../spice/bitcell8t.sp",
+                ".include ../spice/precharge.sp", "", "* periphery and the critical row and column",
+                f"xperiph vdd vdd 0 {pins} {ports} periphery", f"xslice {ports} vdd 0 sram_slice"]
+
+    def cell(self, row, column):
+        if self.target == "macro":
+            return f"xsram.xarray.xr{row}c{column}"
+        if self.target == "split":
+            return f"xarray.xr{row}c{column}"
+        return f"xslice.xr{row}c{column}"
+
+    def net(self, name):
+        return {"macro": f"xsram.{name}", "split": name, "slice": name}[self.target]
+
+    def preload(self, cells):
+        """cells: (row, column, level expression); q and qb set with .ic."""
+        lines = ["", "* preloaded cells"]
+        for row, column, level in cells:
+            path = self.cell(row, column)
+            lines.append(f".ic v({path}.q)={{vdd*({level})}} v({path}.qb)={{vdd*(1-({level}))}}")
+        self.ic += lines
+
+    # checks
+
+    def check_reads(self, columns=range(BITS), expected=None):
+        """After each read's latch closes, compare dout with the expected bits."""
+        checks = []
+        for number, (kind, row, _) in enumerate(self.accesses):
+            if kind != "r":
+                continue
+            when = self.edge(self.end_edge(number)) + self.period / 4
+            for bit in columns:
+                level = expected(row, bit) if expected else f"cb({row},{bit})"
+                checks.append((f"rd{number}_{bit}", f"v(dout{bit})", when, level))
+        return checks
+
+    def check_cells(self, cells):
+        when = self.stop_time() - self.period / 4
+        return [(f"q_r{row}c{column}", f"v({self.cell(row, column)}.q)", when, level) for row, column, level in cells]
+
+    def counting(self, checks):
+        self.params += [".csparam vdd_cs = {vdd}"]
+        self.params += [f".csparam x_{name} = {{{level}}}" for name, _, _, level in checks]
+        self.control += ["let bit_errors = 0"]
+        for name, node, when, _ in checks:
+            self.control.append(f"meas tran m_{name} find {node} at={when:.3f}n")
+            self.control.append(f"let bit_errors = bit_errors + (abs(m_{name} - x_{name}*vdd_cs) gt 0.5*vdd_cs)")
+        self.control += [f"let bits_checked = {len(checks)}", 'echo "bit_errors = $&bit_errors"', 'echo "bits_checked = $&bits_checked"']
+
+    def write(self, note, stop=None):
+        stop = stop or self.stop_time()
+        text = [self.title, f"* generated by benches/make_benches.py, do not edit: {note}",
+                ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+        text += self.dut() + self.pin_lines() + ["", FUNCS] + self.params + self.ic
+        saved = sorted(set(re.findall(r"(?:find|integ|trig|targ|avg) ([vi]\([^)]*\))", "\n".join(self.control))))
+        text += ["", ".control", "save " + " ".join(saved), f"tran 50p {stop:.3f}n 0 100p", *self.control, ".endc", ".end", ""]
+        (HERE / f"{self.name}.sp").write_text("\n".join(text))
+
+
+def ones(level="1"):
+    return [level] * BITS
+
+
+def checkerboard():
+    bench = Bench("checkerboard", "checkerboard: one quarter of the rows written over the inverse and read back", "fast", 5.0)
+    bench.params = [".param pattern=0 quarter=0"]
+    rows = [f"(4*quarter+{k})" for k in range(4)]
+    for row in rows:
+        bench.access("w", row, [f"cb({row},{bit})" for bit in range(BITS)])
+    for row in rows:
+        bench.access("r", row)
+    every = [(row, column) for row in range(16) for column in range(BITS)]
+    bench.preload([(row, column, f"abs(cb({row},{column})-inq({row}))") for row, column in every])
+    bench.counting(bench.check_reads() + bench.check_cells([(row, column, f"cb({row},{column})") for row, column in every]))
+    bench.write("pattern and quarter select the data and rows")
+
+
+def far_cell(name, mode, period):
+    bench = Bench(name, f"far cell of row 15 and column 15, {mode} mode, back-to-back one-cycle requests", mode, period, "slice")
+    bench.access("w", "15", ones("0"))
+    bench.access("r", "14")
+    bench.access("r", "15")
+    bench.access("w", "15", ones("1"))
+    bench.access("r", "15")
+    bench.access("r", "13")
+
+    # column 15 stores 1 above row 13, the value that leaks most onto a bitline that must stay high
+    start = [(15, column, "1") for column in range(BITS)] + [(row, 15, "1") for row in range(13)] + [(13, 15, "0"), (14, 15, "1")]
+    bench.preload(start)
+
+    # load cells store 1, so their bits read 1
+    checks = []
+    for number, (kind, row, _) in enumerate(bench.accesses):
+        if kind == "r":
+            when = bench.edge(bench.end_edge(number)) + bench.period / 4
+            for bit in range(BITS):
+                if row == "15":
+                    level = "0" if number == 2 else "1"
+                else:
+                    level = "1" if (bit < 15 or row == "14") else "0"
+                checks.append((f"rd{number}_{bit}", f"v(dout{bit})", when, level))
+    final = [(15, column, "1") for column in range(BITS)] + [(row, 15, "1") for row in range(13)] + [(13, 15, "0"), (14, 15, "1")]
+    bench.counting(checks + bench.check_cells(final))
+    bench.write("the sequence covers both written values and both read orders on column 15")
+
+
+def read_delay():
+    bench = Bench("read_delay", "read delay of the far cell, clock pin to sense output", "fast", 5.0)
+    bench.access("r", "15")
+    bench.preload([(row, column, "1" if row == 15 else "0") for row in range(16) for column in range(BITS)])
+    evaluate = bench.edge(bench.start(0) + 1)
+    window = f"td={evaluate - bench.period / 2:.3f}n"
+    bench.control += [
+        "let half = vdd_cs/2",
+        f"meas tran delay trig v(clk) val=$&half {window} rise=1 targ v({bench.net('sout15')}) val=$&half {window} rise=1",
+        f"meas tran gap trig v({bench.net('pch_b')}) val=$&half {window} rise=1 targ v({bench.net('rwl15')}) val=$&half {window} rise=1",
+        "let delay_ns = delay*1e9", "let pch_to_rwl_ps = gap*1e12",
+        'echo "delay_ns = $&delay_ns"', 'echo "pch_to_rwl_ps = $&pch_to_rwl_ps"',
+    ]
+    bench.counting(bench.check_reads(expected=lambda row, bit: "1"))
+    bench.write("row 15 stores ones over zeros elsewhere, so no leakage helps the far cell")
+
+
+def standby():
+    bench = Bench("standby", "standby current: clock stopped low after a read of a checkerboard row", "fast", 5.0)
+    bench.params = [".param pattern=0 quarter=0"]
+    bench.access("r", "0")
+    # every other cell stores 1, which leaks most while write data rests at 0
+    bench.preload([(row, column, f"cb(0,{column})" if row == 0 else "1") for row in range(16) for column in range(BITS)])
+    bench.stop_after = bench.end_edge(0)
+    stopped = bench.edge(bench.stop_after) + bench.period / 2
+    settle, window = 100.0, 50.0
+    bench.control += [
+        f"meas tran supply avg i(vdd) from={stopped + settle:.3f}n to={stopped + settle + window:.3f}n",
+        "let idd_ua = -supply*1e6", f"let settle_ns = {settle}",
+        'echo "idd_ua = $&idd_ua"', 'echo "settle_ns = $&settle_ns"',
+    ]
+    bench.counting(bench.check_reads(expected=lambda row, bit: f"cb(0,{bit})"))
+    bench.write("clock stops low after the falling edge that follows the access-ending edge", stop=stopped + settle + window)
+
+
+def energy():
+    bench = Bench("energy", "energy of a write and a read at 50 MHz, split by supply", "fast", 5.0, "split")
+    bench.params = [".param pattern=0 quarter=0"]
+    inverse = [f"(1-cb(5,{bit}))" for bit in range(BITS)]
+    bench.access("w", "5", inverse)
+    bench.access("r", "5")
+    bench.preload([(5, column, f"cb(5,{column})") for column in range(BITS)])
+    first, middle = bench.edge(bench.start(0)) - bench.period / 4, bench.edge(bench.start(1)) - bench.period / 4
+    last = bench.edge(bench.end_edge(1)) + 3 * bench.period / 4
+    lines = []
+    for supply in ("vdd", "vdd_logic", "vdd_array"):
+        for part, (begin, end) in {"write": (first, middle), "read": (middle, last)}.items():
+            lines.append(f"meas tran q_{supply}_{part} integ i({supply}) from={begin:.3f}n to={end:.3f}n")
+    for bit in range(BITS):
+        lines.append(f"meas tran q_out{bit} integ i(vload{bit}) from={middle:.3f}n to={last:.3f}n")
+    lines += [
+        "let e_write = -(q_vdd_write + q_vdd_logic_write + q_vdd_array_write)*vdd_cs*1e12",
+        "let e_read = -(q_vdd_read + q_vdd_logic_read + q_vdd_array_read)*vdd_cs*1e12",
+        "let access_pj = (e_write + e_read)/2",
+        "let logic_pj = -(q_vdd_logic_write + q_vdd_logic_read)*vdd_cs*1e12/2",
+        "let array_pj = -(q_vdd_array_write + q_vdd_array_read)*vdd_cs*1e12/2",
+        "let charged = 0",
+    ] + [f"let charged = charged + (q_out{bit} gt 0)*q_out{bit}" for bit in range(BITS)] + [
+        "let output_pj = charged*vdd_cs*1e12/2",
+        "let periphery_pj = access_pj - logic_pj - array_pj - output_pj",
+        'echo "access_pj = $&access_pj"', 'echo "write_pj = $&e_write"', 'echo "read_pj = $&e_read"',
+        'echo "logic_pj = $&logic_pj"', 'echo "array_pj = $&array_pj"', 'echo "output_pj = $&output_pj"',
+        'echo "periphery_pj = $&periphery_pj"',
+    ]
+    bench.control += lines
+    bench.counting(bench.check_reads(expected=lambda row, bit: f"(1-cb(5,{bit}))"))
+    bench.write("energies are per access, each share half of the write plus the read")
+
+
+def slow_current():
+    bench = Bench("slow_current", "supply current in the slow mode, one write and one read at 5 MHz", "slow", 25.0)
+    bench.params = [".param pattern=0 quarter=0"]
+    bench.access("w", "3", [f"(1-cb(3,{bit}))" for bit in range(BITS)])
+    bench.access("r", "3")
+    bench.preload([(3, column, f"cb(3,{column})") for column in range(BITS)])
+    begin, end = bench.edge(bench.start(0)) - bench.period / 4, bench.edge(bench.end_edge(1)) - bench.period / 4
+    bench.control += [
+        f"meas tran supply avg i(vdd) from={begin:.3f}n to={end:.3f}n",
+        "let idd_ua = -supply*1e6", 'echo "idd_ua = $&idd_ua"',
+    ]
+    bench.counting(bench.check_reads(expected=lambda row, bit: f"(1-cb(3,{bit}))"))
+    bench.write("the average runs over two back-to-back accesses, 16 clock cycles")
+
+
+def low_voltage():
+    bench = Bench("low_voltage", "row 15 written and read both ways at 1 MHz accesses, slow mode", "slow", 125.0, "slice")
+    bench.access("w", "15", ones("0"))
+    bench.access("r", "15")
+    bench.access("w", "15", ones("1"))
+    bench.access("r", "15")
+    start = [(15, column, "1") for column in range(BITS)] + [(row, 15, "1") for row in range(15)]
+    bench.preload(start)
+    checks = []
+    for number, (kind, row, _) in enumerate(bench.accesses):
+        if kind == "r":
+            when = bench.edge(bench.end_edge(number)) + bench.period / 4
+            checks += [(f"rd{number}_{bit}", f"v(dout{bit})", when, "0" if number == 1 else "1") for bit in range(BITS)]
+    bench.counting(checks + bench.check_cells(start))
+    bench.write("1 MHz accesses are eight cycles of an 8 MHz clock")
+
+
+if __name__ == "__main__":
+    checkerboard()
+    far_cell("far_cell_fast", "fast", 5.0)
+    far_cell("far_cell_slow", "slow", 25.0)
+    read_delay()
+    standby()
+    energy()
+    slow_current()
+    low_voltage()

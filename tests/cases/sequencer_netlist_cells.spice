@@ -1,0 +1,10 @@
+* three cells in the kit's port convention, for the netlist writer's tests
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nor2b_1 Y A B_N VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B
++ VDD VSS
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends
