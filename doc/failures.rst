@@ -1,0 +1,42 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix.
+
+Write margin of the first cell at sf, 0 C
+-----------------------------------------
+
+With 0.13 um pull-ups the write margin at sf, 0.9 V and 0 C came out at 124 to 131 mV (mean minus
+four sigma, hold_margin and write_margin benches, two seeds), with a sigma of 39 mV. The short PMOS
+is strong and its threshold mismatch spreads the margin. The pull-ups were lengthened to 0.20 um,
+which gave 339 mV with a sigma of 12.5 mV. Widening the write access to 0.30 um instead reached only
+232 mV.
+
+Margin benches too slow with a reset between the two sweeps
+-----------------------------------------------------------
+
+The first margin deck switched the forcing resistors with ``alterparam`` and ``reset``, which
+re-parses all 4,000 devices, and took 52 to 57 s for the hold margin alone. The deck now changes
+the resistors with ``alter`` and sweeps in 10 mV steps, which takes about 28 s. The same curves
+came back within 30 uV.
+
+Periphery without supply in the whole macro
+-------------------------------------------
+
+In the first read_delay run every node of the periphery sat near 0 V and no access started. ngspice
+45 replaces a node named ``vdd`` by the value of ``.param vdd`` when the node stands beyond about the
+hundredth node of a subcircuit call, and signoff always defines that parameter. The periphery has
+140 ports with the supplies last, so its ``vdd`` and ``vdd_logic`` became a floating node named
+after the number. A scratch deck showed the limit: 101 ports were kept and 102 were not. The
+periphery now takes its supplies as its first three ports. The array and the slice have 99 ports
+and keep the order of the architecture.
+
+Operating point with preloaded cells at 0 C
+-------------------------------------------
+
+read_delay at tt and 0 C did not finish in 10 minutes. The operating point, with 512 storage nodes
+held by ``.ic``, fell from dynamic gmin stepping to source stepping. The read-stack node between
+two off transistors of each cell storing 0 floats, and at 0 C its leakage is too small to define it.
+A shunt of 1 Tohm on every node (``rshunt=1e12`` in the configuration's options) gives these nodes
+a path. The operating point then converges in about two minutes and the cells keep their data.
+The shunt adds about 1 pA a node, under 5 nA for the whole macro.
