@@ -40,3 +40,13 @@ two off transistors of each cell storing 0 floats, and at 0 C its leakage is too
 A shunt of 1 Tohm on every node (``rshunt=1e12`` in the configuration's options) gives these nodes
 a path. The operating point then converges in about two minutes and the cells keep their data.
 The shunt adds about 1 pA a node, under 5 nA for the whole macro.
+
+Whole-macro runs four times over their CPU budget
+-------------------------------------------------
+
+The first read_delay run at 70 C did not finish in 10 minutes for 75 ns of simulated time. With
+``reltol=1e-4`` the time step near each clock edge fell to about 10 ps, and the sparse solver spent
+a third of every iteration factoring the matrix of 4,300 transistors. A 20 ns trial of the same deck
+took 205 s with ``reltol=1e-3`` and 58 s with KLU added, and the operating point dropped from
+158 s to 33 s. The configuration now runs gear integration with ``reltol=1e-3`` and KLU, and one
+read_delay run takes about three minutes.
