@@ -17,7 +17,7 @@ $(VENV)/.done: requirements.txt
 
 sequencer: $(SEQUENCER)
 
-$(SEQUENCER): rtl/sequencer.sv rtl/synth.sh
+$(SEQUENCER): rtl/sequencer.sv rtl/synth.sh veescaledsram/sequencer_netlist.py $(VENV)/.done
 	sh rtl/synth.sh
 
 # the typed-out array, slice and system benches

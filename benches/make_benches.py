@@ -14,6 +14,7 @@ BITS = 16
 EDGE_PS = 100
 IDLE = 8
 CYCLES = {"fast": 4, "slow": 8}
+IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
 
 FUNCS = """.func cb(r,c) {(r+c+pattern) - 2*floor((r+c+pattern)/2)}
 .func inq(r) {(r >= 4*quarter) * (r < 4*quarter+4)}
@@ -130,7 +131,13 @@ class Bench:
 
     def preload(self, cells):
         """cells: (row, column, level expression); q and qb set with .ic."""
-        lines = ["", "* preloaded cells"]
+        lines = ["", "* sequencer idle, so no power-up state finishes a write over the preloaded cells",
+                 "* the internal nodes are those of sg13g2_dfrbpq_1 holding 0 with the clock low"]
+        sequencer = {"macro": "xsram.xperiph.xseq", "split": "xperiph.xseq", "slice": "xperiph.xseq"}[self.target]
+        for register in IDLE_REGISTERS:
+            path = f"{sequencer}.x{register}"
+            lines.append(f".ic v({path}.net6)={{vdd}} v({path}.net2)={{vdd}} v({path}.net4)=0 v({path}.net5)=0")
+        lines += ["", "* preloaded cells"]
         for row, column, level in cells:
             path = self.cell(row, column)
             lines.append(f".ic v({path}.q)={{vdd*({level})}} v({path}.qb)={{vdd*(1-({level}))}}")

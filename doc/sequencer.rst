@@ -1,0 +1,366 @@
+Sequencer
+=========
+
+The sequencer turns one request into the timed controls of an access. It counts
+clock cycles with a short phase chain, captures the request on the edge that
+starts the access, and gates every output toward the array with the phase state,
+so the decoder, the write bitlines and the wordline drivers rest between
+accesses. The RTL is rtl/sequencer.sv. Yosys maps it onto the kit's standard
+cells, and the result is written as the SPICE subcircuit ``sequencer``, which
+every ngspice bench of the macro runs as transistors.
+
+A request (we or re high) is taken on a rising clock edge at which the sequencer
+is idle or in the last cycle of an access. That edge captures addr, din, we and
+mode, and the access then runs for four cycles in the fast mode (mode = 0) and
+eight in the slow mode (mode = 1) whatever the pins do. A request on any other
+edge is ignored. When we and re are both high the access is a write.
+
+Ports
+-----
+
+Buses are split bit by bit in SPICE, least significant bit first, and the
+subcircuit ends with vdd and vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk
+     - input
+     - 1
+     - buffered clock of the macro
+   * - mode
+     - input
+     - 1
+     - 0 fast (4 cycles an access), 1 slow (8 cycles an access)
+   * - we, re
+     - input
+     - 1 each
+     - write and read request
+   * - addr
+     - input
+     - 4
+     - word address
+   * - din
+     - input
+     - 16
+     - write data
+   * - a
+     - output
+     - 4
+     - captured address while an access runs, else 0
+   * - d
+     - output
+     - 16
+     - captured write data while a write runs, else 0
+   * - pch_b
+     - output
+     - 1
+     - high turns the read bitline precharge off
+   * - wwl_en, rwl_en
+     - output
+     - 1 each
+     - write and read wordline enable
+   * - lat
+     - output
+     - 1
+     - output latch transparent while high, reads only
+
+The periphery buffers pch_b, wwl_en, rwl_en and lat with sg13g2_buf_4 cells and
+drives clk from its own clock buffer, so each output of the sequencer sees one
+buffer input, the decoder inputs (a) or one write driver input (d).
+
+Access timing
+-------------
+
+E0 is the rising edge that starts an access and En the n-th rising edge after it.
+E4 ends a fast access and E8 a slow one, and a new access can start on that same
+edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Fast mode
+     - Slow mode
+   * - a, d (d on writes only)
+     - E0 to E4
+     - E0 to E8
+   * - wwl_en (write), rwl_en (read)
+     - E1 to E3
+     - E2 to E6
+   * - lat (read)
+     - E3 to E4
+     - E6 to E8
+   * - pch_b
+     - E1 to the falling edge after E4
+     - E2 to the falling edge after E8
+
+This gives the phases of the access sequence: precharge and address settling
+before E1 (E2), evaluation for two (four) cycles, and a latch cycle (two) with
+the wordlines low. Write data is stable one cycle (two) before its wordline
+enable rises and after it falls. lat closes half a cycle before the precharge
+turns on again, and the precharge stays on through every idle cycle.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Clock
+     - Function
+   * - stage_0, stage_01, stage_012
+     - phase gate
+     - thermometer of the stage: high in stage 0, stages 0 and 1, stages 0 to 2
+   * - evaluate
+     - phase gate
+     - stages 1 and 2, drives wwl_en and rwl_en
+   * - precharge_off
+     - phase gate
+     - stages 1 to 3
+   * - latch_open
+     - phase gate
+     - stage 3 of a read, drives lat
+   * - second_cycle
+     - clk
+     - second cycle of a stage in the slow mode
+   * - precharge_hold
+     - clk, falling edge
+     - precharge_off delayed half a cycle, ORed into pch_b
+   * - address, write, slow
+     - capture gate
+     - captured on the start edge
+   * - data
+     - data gate
+     - captured on the start edge of a write
+
+An access has four stages. A stage lasts one cycle in the fast mode, and in the
+slow mode the phase gate (sg13g2_lgcp_1) passes every second clock, so each stage
+lasts two. While idle, the phase gate passes every clock, so a request can start
+an access on any edge. start loads ones into all three stage bits, and zeros
+then enter from stage_0 at each step. The capture gate opens on start alone and
+the data gate on start with we, so reads leave the 16 data registers unclocked.
+
+Every output that must not pulse is taken straight from a register, or combines
+register bits that never change on the same edge. The address and data words
+combine busy (stage_012 or precharge_off) with the captured registers, and can
+move only on the start and end edges, where both wordline enables are low.
+
+The capture and data registers sample their pins one clock-gate delay after the
+clock edge (0.19 ns in the kit's slow Liberty, more below 1.08 V), so addr, din,
+we and mode must hold that long past the start edge. Inputs that change on the
+falling edge meet this with half a cycle to spare. The tightest hold path inside runs from second_cycle, on the ungated
+clock, through start into stage_0, which the phase gate clocks one gate delay
+later. Clock tree synthesis must keep that skew below the path delay.
+
+Start-up
+--------
+
+The sequencer has no reset. With we and re low, no start occurs, the stage
+bits empty within four steps, and every output is idle within eight clock cycles
+from any state. The cocotb test binary_states sets each of the 1,024 binary
+states of the ten control registers and finds the last output idle after at
+most eight cycles.
+
+In Icarus every register starts unknown. The reset test holds we and re low for
+eight cycles and then requires every output known and idle. It passes on the
+RTL because the phase gate, with an unknown enable, sends unknown pulses that
+Icarus takes as clock edges. The kit's gate-level models do not take such pulses
+as edges, so the synthesised netlist stays unknown from an unknown start and the
+reset test is run on the RTL only.
+
+A bench that preloads the array with .ic must also start the sequencer idle,
+because a power-up state inside a write would finish that write. With the clock
+low at the operating point it sets, in each of the registers stage_0, stage_01,
+stage_012, evaluate, precharge_off, latch_open, second_cycle and precharge_hold,
+the kit flip-flop's nodes net6 and net2 to vdd and net4 and net5 to 0, for example
+``.ic v(xseq.xstage_0.net6)={vdd} v(xseq.xstage_0.net4)=0 v(xseq.xstage_0.net5)=0
+v(xseq.xstage_0.net2)={vdd}`` under the path of the sequencer instance. That is
+a low output held in both latches of sg13g2_dfrbpq_1. The transistor bench
+veescaledsram.sequencer_spice starts this way and compares every output from the
+first cycle.
+
+Synthesis
+---------
+
+rtl/synth.sh runs Yosys on rtl/sequencer.sv with the kit's typical Liberty and
+writes build/sequencer/sequencer.v, sequencer.json and sequencer.sp. Scan,
+delay-line and antenna cells, sg13g2_dfrbp, and the 8x and 16x drives are kept
+out of the map. Every flip-flop is an sg13g2_dfrbpq_1 whose RESET_B is tied high
+by one sg13g2_tiehi. Registers keep their RTL names as instance names (for
+example xstage_012), and the other cells are numbered.
+
+veescaledsram.sequencer_netlist writes the SPICE subcircuit from the JSON
+netlist. It takes the pin order of each cell from the kit's own SPICE library,
+appends vdd and vss, and stops on a cell the kit lacks, an unconnected pin, a
+constant net or two port bits on one net. The netlist holds 30 flip-flops,
+3 clock gates, 37 logic cells and the tie cell.
+
+Verification
+------------
+
+veescaledsram.sequencer_bench builds the RTL with the kit's Verilog models in
+Icarus and runs the cocotb tests of veescaledsram.sequencer_cocotb. Each test
+drives the pins on the falling edge and compares every output with
+veescaledsram.sequencer_model just before both clock edges. The model is written
+from the access sequence, as a cycle count and a phase table, not from the RTL.
+On the same samples the tests check the ordering rules: no wordline enable while
+the address or data moves, both enables never high together, rwl_en only with
+pch_b high, pch_b high for the half cycle after lat, and write data steady a
+cycle around the write wordline enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Stimulus
+   * - reset_from_unknown
+     - eight idle cycles from unknown registers, then accesses in both modes
+   * - binary_states
+     - each binary state of the control registers, eight idle cycles
+   * - fast_back_to_back, slow_back_to_back
+     - one-cycle requests every 4 or 8 cycles
+   * - held_requests
+     - we, re and both held high for 20 cycles, in both modes
+   * - ignored_requests
+     - a one-cycle request at every cycle inside an access
+   * - mode_changes
+     - mode alternating between accesses and moving inside them
+   * - write_wins
+     - we and re high together
+   * - random_traffic
+     - 3,000 cycles of random pins, seed 9
+
+The bench prints failures (failed tests, 0 required) with the counts of tests,
+accesses, output checks, mismatches, unknown outputs, rule checks, states and
+the longest flush. A build failure, a crash or a test that did not run exits
+non-zero.
+
+veescaledsram.sequencer_spice runs build/sequencer/sequencer.sp in ngspice, with
+the pins driven through sg13g2_inv_1 on a bench supply (100 ps edges), the clock
+through sg13g2_buf_4 on a supply of its own, and each output loaded with its
+next stage. Four fast accesses with quiet pins, two fast accesses whose other
+pins move on every cycle, and two slow accesses with quiet pins at 40 MHz are
+compared with the model 0.5 ns before each clock edge, with 30% and 70% of vdd as
+the thresholds. The fast accesses run only at 1.05 V and above. The energy and
+current are taken over the quiet sections.
+
+Results
+-------
+
+The cocotb bench passes all nine tests on the RTL: 554 accesses, 50,694 output
+checks and 17,230 rule checks with no mismatch, 1,024 binary states, and a
+longest flush of eight cycles. The planted fault
+tests/faults/sequencer_start_when_idle.patch, which takes requests only while
+idle, fails seven of the nine tests.
+
+veescaledsram.sequencer_spice was run by hand on the final netlist at the
+points below, one run each, starting from the .ic idle state. Energy is per
+access over the quiet fast accesses (two writes, two reads), and current is the
+mean over two back-to-back slow accesses at 40 MHz. The logic figures include
+the output loads that the sequencer charges, and the clock buffer is the
+sg13g2_buf_4 of the periphery. Each run took 250 to 520 s of CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - Temp (C)
+     - Samples
+     - Mismatches
+     - Fast logic (pJ)
+     - Fast clock buffer (pJ)
+     - Slow logic (uA)
+     - Slow clock buffer (uA)
+   * - tt
+     - 1.20
+     - 27
+     - 104
+     - 0
+     - 2.29
+     - 0.24
+     - 12.7
+     - 1.97
+   * - tt
+     - 0.95
+     - 27
+     - 52
+     - 0
+     -
+     -
+     - 10.1
+     - 1.53
+   * - ss
+     - 1.08
+     - 0
+     - 104
+     - 0
+     - 1.79
+     - 0.19
+     - 11.1
+     - 1.70
+   * - ss
+     - 0.90
+     - 0
+     - 52
+     - 0
+     -
+     -
+     - 9.4
+     - 1.40
+   * - sf
+     - 1.08
+     - 0
+     - 104
+     - 0
+     - 1.83
+     - 0.19
+     - 11.3
+     - 1.77
+   * - fs
+     - 1.32
+     - 70
+     - 104
+     - 0
+     - 2.84
+     - 0.29
+     - 14.3
+     - 2.19
+   * - ff
+     - 1.32
+     - 70
+     - 104
+     - 0
+     - 3.01
+     - 0.30
+     - 15.6
+     - 2.30
+   * - ff
+     - 0.90
+     - 70
+     - 52
+     - 0
+     -
+     -
+     - 10.3
+     - 1.52
+
+At tt, 1.2 V the logic takes 2.29 pJ a fast access, above the 2.0 pJ that the
+energy budget of the architecture gives it, and 0.24 pJ more goes to the clock
+buffer. A run at tt, 0.95 V with separate supplies for each group of cells put
+the slow-mode logic current in the phase chain (2.6 uA), the two flip-flops on
+the ungated clock (1.8 uA), the clock gates (2.4 uA), the capture registers
+(1.8 uA) and the logic cells with their loads (1.8 uA). That run was made before
+the data gate moved behind the capture gate, which took the logic from 10.5 uA to
+the 10.1 uA in the table. The idle leakage at ff, 1.32 V, 70 C is 0.51 uA for the
+sequencer and 13 nA for the clock buffer, read from the operating point.
+
+Not run: mismatch, the kit's OpenROAD flow on the sequencer (its slack and
+routing rows), and the fast mode below 1.08 V, which the specification does not
+ask for.
