@@ -50,3 +50,14 @@ a third of every iteration factoring the matrix of 4,300 transistors. A 20 ns tr
 took 205 s with ``reltol=1e-3`` and 58 s with KLU added, and the operating point dropped from
 158 s to 33 s. The configuration now runs gear integration with ``reltol=1e-3`` and KLU, and one
 read_delay run takes about three minutes.
+
+Sequencer setup miss on pch_b after clock tree synthesis
+--------------------------------------------------------
+
+With the input and output budgets counted from the clock pin, pch_b missed setup at the slow corner
+by 0.14 ns after routing, and the flow's repair could not close it. Clock tree synthesis put about
+0.8 ns of buffers ahead of the ungated second_cycle and precharge_hold flip-flops to balance them
+against the flip-flops behind the clock gates, so every register clocks about 1.25 ns after the
+pin. That balance is wanted, because the hold path from second_cycle through start to stage_0
+depends on it. The budgets are now counted from the mean clock arrival at the registers, and the
+timing repair runs again once the tree is built.

@@ -1,0 +1,3 @@
+# fill before detailed routing, so the router sees the filler cells
+filler_placement $::env(FILL_CELLS)
+check_placement

@@ -1,0 +1,115 @@
+# veescaledsram
+
+veescaledsram is a 256-bit static RAM macro (16 words of 16 bits) for the always-on domain of a
+power-management chip on IHP SG13G2, built from sg13_lv MOS only for 0 to 70 C. It runs 50 MHz
+accesses on 1.08 to 1.32 V and 5 MHz accesses on a scaled 0.9 to 1.0 V rail. Each word is one row
+of read-decoupled 8T cells. A cell's two-NMOS read buffer has its own read wordline and bitline, so
+a read never disturbs the storage nodes and read stability equals hold stability.
+
+Every analog block is a SPICE subcircuit on the kit's devices, and the sequencer is SystemVerilog
+synthesised onto the kit's standard cells, so every bench runs the whole circuit as transistors.
+The array is still a schematic with estimated wire loads. Its layout is not drawn yet.
+
+## Block diagram
+
+```
+            clk ──► clock buffer ──► sequencer ──► a0-3 ──► decoder ──► sel0-15
+  mode we re addr din ──────────────►  (rtl)   ──► wwl_en rwl_en ──► 16 wordline drivers ──► wwl0-15 rwl0-15
+                                               ──► pch_b ─────────────────────┐
+                                               ──► d0-15 ──► 16 write drivers ──► wbl/wblb0-15
+                                               ──► lat ──┐                    ▼
+                                                         │        sram_array: 16 x 16 bitcell8t,
+  dout0-15 ◄── 16 output latches ◄── sout0-15 ◄── 16 sense ◄── rbl0-15 ◄── precharge and half keeper
+```
+
+| Block | File | Function |
+|---|---|---|
+| bitcell8t | spice/bitcell8t.sp | 6T core, write access to wbl and wblb, two-NMOS read buffer to rbl |
+| sram_array | spice/sram_array.sp | 16 by 16 cells, a precharge block in each column (written by spice/make_array.py) |
+| sram_slice | spice/sram_slice.sp | row 15 and column 15 whole, every other cell as its line loads storing 1 (written by spice/make_array.py) |
+| precharge | spice/precharge.sp | read bitline precharge PMOS and half keeper |
+| decoder | spice/decoder.sp | static 4-to-16 decoder with two 2-to-4 predecoders |
+| wordline_driver | spice/wordline_driver.sp | write wordline = sel and wwl_en, read wordline = sel and rwl_en and pch_b |
+| write_driver | spice/write_driver.sp | inverter drivers of one column's write bitlines |
+| sense | spice/sense.sp | skewed inverter with a high trip point |
+| output_latch | spice/output_latch.sp | non-inverting transparent latch with output buffer |
+| sequencer | rtl/sequencer.sv | phase chain, capture flip-flops behind the kit's clock gate, output gating |
+| periphery | spice/periphery.sp | clock buffer, sequencer, phase buffers, decoder and the row and column circuits |
+| veescaledsram | spice/veescaledsram.sp | periphery and sram_array |
+
+The storage node q sits on the wbl side, din = 1 writes q = 1, the read buffer is gated by q, and the
+output latch does not invert, so dout is the stored bit. doc/sequencer.rst describes the sequencer and
+doc/read_path.rst the read path.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | 200 MHz in the fast mode, 40 MHz in the slow mode |
+| mode | input | 0 fast (4 clocks an access), 1 slow (8 clocks an access) |
+| we, re | input | write and read request, we wins when both are high |
+| addr0-3 | input | word address |
+| din0-15 | input | write data |
+| dout0-15 | output | latched read data, held until the next read |
+| vdd, vss | supply | 0.9 to 1.32 V |
+
+## Operation
+
+A request is sampled on every rising clock edge at which the macro is idle or in the last cycle of
+an access. The starting edge captures addr, din, we, re and mode, so these need setup and hold
+around that edge only. The access then runs precharge, evaluation and latch phases of 1, 2 and 1
+cycles in the fast mode, and 2, 4 and 2 cycles in the slow mode. A host that raises we or re for one
+cycle every 4 (or 8) cycles gets back-to-back accesses. dout changes during the last cycle of a read
+and holds until the next read.
+
+After power-up, we and re must be held low for eight clock cycles. Every output toward the array is
+then inactive and the read bitlines are precharged.
+
+The clock may stop only low, with we and re low, and only after the falling edge that follows the
+rising edge ending the last access. That is five clock pulses after the start edge of a fast access
+and nine after that of a slow one. Precharge turns on at that falling edge. A clock stopped earlier
+leaves the read bitlines floating, and the skewed sense stages then draw current.
+
+## Results
+
+Every figure is from the schematic (transistors, estimated wire loads) unless marked otherwise.
+Nothing here is from an extracted layout or from the model yet. Each figure names the run that
+made it: `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`.
+
+| Row | Specification | Figure | Run |
+|---|---|---|---|
+| Checkerboard and inverse, 50 MHz, 1.2 V | 0 bit errors | 0 of 320 checked bits in each of 8 runs | sim checkerboard tt |
+| Far cell, fast mode, 1.08 and 1.32 V | 0 bit errors | 0 of 95 at tt | sim far_cell_fast tt |
+| Far cell, slow mode, 0.9 and 1.0 V | 0 bit errors | FAR_SLOW | sim far_cell_slow tt |
+| Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 1.37 ns at tt, 0 C; 1.36 ns at tt, 70 C (schematic) | sim read_delay tt |
+| Precharge to read wordline, 50% to 50% | | 221 ps at tt, 1.08 V, 0 C | sim read_delay tt |
+| Hold margin, 0.9 V, mean minus 4 sigma | at least 100 mV | 314 mV worst (ff, 70 C) | sim hold_margin at each corner, seeds 1 and 2 |
+| Write margin, 0.9 V, 0 C, mean minus 4 sigma | at least 100 mV | 339 mV worst (ff and sf) | sim write_margin at each corner, seeds 1 and 2 |
+| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | STANDBY | sim standby ff |
+| Energy per access, 1.2 V, tt | at most 4 pJ | 3.45 pJ (write 3.25, read 3.64) | sim energy tt |
+| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | SLOW_CURRENT | sim slow_current tt |
+| Keeper against read current (project row) | at most 0.2 | 0.054 worst (sf, 0 C, 0.9 V) | read_path bench at the 8 points |
+| Keeper against leakage of 15 cells (project row) | at least 10 | 87 worst (ff, 70 C, 0.9 V) | read_path bench at the 4 points |
+| Sequencer testbench | 0 failures | 0 failures in 9 tests | sim sequencer_bench |
+
+The energy bench splits one write and one read by supply: per access the sequencer and clock buffer
+take 2.54 pJ, the array 0.16 pJ, the 10 fF output loads 0.06 pJ and the rest of the periphery 0.68 pJ.
+The logic share is above the 2.0 pJ that the architecture budgeted (doc/sequencer.rst).
+
+Rows that are not met or not built yet are listed in signoff/pending with their reasons, and CI
+prints that list.
+
+## Build and sign-off
+
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys, Icarus Verilog and `signoff`,
+the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means every miss is on the pending list.
+
+| Command | Does |
+|---|---|
+| `make test` | builds the Python environment and the sequencer netlist, runs the unit tests and checks that the typed-out netlists and benches are current |
+| `make signoff` | builds everything and runs `signoff run signoff/veescaledsram.toml` |
+| `make netlists` | types out sram_array.sp, sram_slice.sp and the system benches again |
+
+`.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in
+signoff/, and prints signoff/pending. doc/cpu_time.rst records the CPU time of every bench.
