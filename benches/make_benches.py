@@ -14,6 +14,7 @@ BITS = 16
 EDGE_PS = 100
 IDLE = 8
 CYCLES = {"fast": 4, "slow": 8}
+FAST_PERIOD = 5.0
 IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
 
 FUNCS = """.func cb(r,c) {(r+c+pattern) - 2*floor((r+c+pattern)/2)}
@@ -32,9 +33,17 @@ class Bench:
         self.ic = []
         self.stop_after = None
 
+    def cycle(self, index):
+        """Clock period of cycle index in ns. The idle cycles run at the fast period, which only
+        shortens the slow-mode benches: an idle macro takes any clock."""
+        return FAST_PERIOD if index < IDLE else self.period
+
     def edge(self, index):
         """Time of rising clock edge number index at the source, in ns."""
-        return self.period / 2 + index * self.period
+        return self.cycle(0) / 2 + sum(self.cycle(number) for number in range(index))
+
+    def falling(self, index):
+        return self.edge(index) + self.cycle(index) / 2
 
     def start(self, number):
         return IDLE + number * CYCLES[self.mode]
@@ -56,8 +65,8 @@ class Bench:
         for bit in range(BITS):
             wave[f"din{bit}"] = [(0, "0")]
         for number, (kind, row, data) in enumerate(self.accesses):
-            set_at = self.start(number) * self.period
-            clear_at = set_at + self.period
+            set_at = self.falling(self.start(number) - 1)
+            clear_at = self.falling(self.start(number))
             request = "we" if kind == "w" else "re"
             wave[request] += [(set_at, "1"), (clear_at, "0")]
             for bit, weight in enumerate((1, 2, 4, 8)):
@@ -72,12 +81,12 @@ class Bench:
         points = ["0 {vdd}"]
         for index in range(edges + 1):
             rise = self.edge(index) * 1000
-            fall = rise + self.period * 500
+            fall = self.falling(index) * 1000
             points += [f"{rise:.0f}p {{vdd}}", f"{rise + EDGE_PS:.0f}p 0", f"{fall:.0f}p 0", f"{fall + EDGE_PS:.0f}p {{vdd}}"]
         return "vclk clk_n 0 pwl(" + " ".join(points) + ")"
 
     def total_edges(self):
-        return self.end_edge(len(self.accesses) - 1) + 2
+        return self.end_edge(len(self.accesses) - 1) + 1
 
     def stop_time(self):
         return self.edge(self.total_edges()) + self.period / 2
@@ -302,7 +311,7 @@ def slow_current():
     bench.access("w", "3", [f"(1-cb(3,{bit}))" for bit in range(BITS)])
     bench.access("r", "3")
     bench.preload([(3, column, f"cb(3,{column})") for column in range(BITS)])
-    begin, end = bench.edge(bench.start(0)) - bench.period / 4, bench.edge(bench.end_edge(1)) - bench.period / 4
+    begin, end = bench.edge(bench.start(0)) - FAST_PERIOD / 4, bench.edge(bench.end_edge(1)) - FAST_PERIOD / 4
     bench.control += [
         f"meas tran supply avg i(vdd) from={begin:.3f}n to={end:.3f}n",
         "let idd_ua = -supply*1e6", 'echo "idd_ua = $&idd_ua"',
