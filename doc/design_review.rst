@@ -99,3 +99,43 @@ Findings of the first review
      - minor
      - The clock pin drives a kit buffer on the logic supply, which veescaledsram ties to vdd.
      - energy and slow_current, which count the clock in vdd
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - Write data rests at 0 between accesses, so a cell storing 1 faces the full supply across
+       both write access devices and the upper read device. A standby bench with checkerboard
+       data reads low against an array of ones.
+     - serious
+     - The standby bench preloads every cell with 1 except the row that its last access reads,
+       which holds checkerboard data. One cell leaks 1.75 nA storing 1 and 0.73 nA storing 0 at
+       ff, 1.32 V, 70 C.
+     - standby at ff, 1.32 V, 70 C; the rule stands in signoff/pending for the standby bench of
+       the extracted array
+   * - S2
+     - A host that stops the clock after the four pulses of a fast access leaves the macro in
+       the latch phase with precharge off, so discharged read bitlines float.
+     - serious
+     - The clock may stop only after the falling edge that follows the rising edge ending the
+       access (five pulses from the start edge fast, nine slow), which the README states.
+     - standby stops the clock low exactly at that falling edge and averages the current 100 ns
+       later
+   * - S3
+     - A phase chain gated once it has cleared never opens its gate after a power-up with the
+       chain clear and the precharge state off, so precharge stays off until the first access.
+     - serious
+     - The phase chain is clocked on every cycle while idle and the precharge state on every
+       falling edge, neither through a gate that idle can close. The slow mode alone gates the
+       chain on every second cycle during an access.
+     - sequencer_bench: every one of the 1,024 binary states of the control registers, the clear
+       chain with precharge off among them, is idle with precharge on within eight clocks

@@ -80,14 +80,14 @@ made it: `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --c
 |---|---|---|---|
 | Checkerboard and inverse, 50 MHz, 1.2 V | 0 bit errors | 0 of 320 checked bits in each of 8 runs | sim checkerboard tt |
 | Far cell, fast mode, 1.08 and 1.32 V | 0 bit errors | 0 of 95 at tt | sim far_cell_fast tt |
-| Far cell, slow mode, 0.9 and 1.0 V | 0 bit errors | FAR_SLOW | sim far_cell_slow tt |
+| Far cell, slow mode, 0.9 and 1.0 V | 0 bit errors | 0 of 95 at tt, 0.9 and 1.0 V | sim far_cell_slow tt |
 | Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 1.37 ns at tt, 0 C; 1.36 ns at tt, 70 C (schematic) | sim read_delay tt |
 | Precharge to read wordline, 50% to 50% | | 221 ps at tt, 1.08 V, 0 C | sim read_delay tt |
 | Hold margin, 0.9 V, mean minus 4 sigma | at least 100 mV | 314 mV worst (ff, 70 C) | sim hold_margin at each corner, seeds 1 and 2 |
 | Write margin, 0.9 V, 0 C, mean minus 4 sigma | at least 100 mV | 339 mV worst (ff and sf) | sim write_margin at each corner, seeds 1 and 2 |
-| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | STANDBY | sim standby ff |
+| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.43 uA, every cell but the read row storing 1 (schematic) | sim standby ff |
 | Energy per access, 1.2 V, tt | at most 4 pJ | 3.45 pJ (write 3.25, read 3.64) | sim energy tt |
-| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | SLOW_CURRENT | sim slow_current tt |
+| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.0 uA | sim slow_current tt |
 | Keeper against read current (project row) | at most 0.2 | 0.054 worst (sf, 0 C, 0.9 V) | read_path bench at the 8 points |
 | Keeper against leakage of 15 cells (project row) | at least 10 | 87 worst (ff, 70 C, 0.9 V) | read_path bench at the 4 points |
 | Sequencer testbench | 0 failures | 0 failures in 9 tests | sim sequencer_bench |
