@@ -21,14 +21,14 @@ $(SEQUENCER): rtl/sequencer.sv rtl/synth.sh veescaledsram/sequencer_netlist.py $
 	sh rtl/synth.sh
 
 # the typed-out array, slice and system benches
-netlists:
-	python3 spice/make_array.py
-	python3 benches/make_benches.py
+netlists: venv
+	$(PY) spice/make_array.py
+	$(PY) benches/make_benches.py
 
 test: all
 	$(PY) -m pytest -q tests
-	python3 spice/make_array.py
-	python3 benches/make_benches.py
+	$(PY) spice/make_array.py
+	$(PY) benches/make_benches.py
 	git diff --exit-code -- spice/sram_array.sp spice/sram_slice.sp benches/*.sp
 
 signoff: all
