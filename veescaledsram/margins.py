@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from veescaledsram.butterfly import SweepError
+from veescaledsram.spice_table import read_table
 
 INSTANCES = 500
 # a 10 mV step moved single margins by at most 2 mV against a 2.5 mV step, and
@@ -141,14 +142,7 @@ def run_deck(title, setting, sweeps, count=INSTANCES):
 
 def read_curves(path, node, count):
     """Forced voltage and one read curve per instance, in instance order."""
-    if not path.is_file():
-        raise MarginError(f"{path.name} was not written")
-    with open(path) as stream:
-        names = stream.readline().split()
-        try:
-            table = np.loadtxt(stream, ndmin=2)
-        except ValueError as error:
-            raise MarginError(f"{path.name} holds a line that is not numbers: {error}") from None
+    names, table = read_table(path, MarginError)
     expected = ["v-sweep"] + [f"v(x{index}.{node})" for index in range(count)]
     if names != expected:
         raise MarginError(f"{path.name} holds {len(names) - 1} curves or misnamed ones, not v(x0.{node}) "

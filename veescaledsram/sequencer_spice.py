@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from veescaledsram.sequencer_model import OUTPUTS, SequencerModel
+from veescaledsram.spice_table import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -191,14 +192,7 @@ def deck(setting, cycles):
 
 
 def read_waves(path):
-    if not path.is_file():
-        raise SpiceFailure(f"{path} was not written")
-    with open(path) as stream:
-        names = stream.readline().split()
-        try:
-            data = np.loadtxt(stream, ndmin=2)
-        except ValueError as failure:
-            raise SpiceFailure(f"{path} can't be read: {failure}") from None
+    names, data = read_table(path, SpiceFailure)
     if data.shape[0] < 10 or data.shape[1] != len(names):
         raise SpiceFailure(f"{path} holds {data.shape[0]} points of {data.shape[1]} columns for {len(names)} names")
     return {name.lower(): data[:, index] for index, name in enumerate(names)}

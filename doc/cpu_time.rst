@@ -1,0 +1,93 @@
+CPU time
+========
+
+The whole macro holds about 4,300 transistors with the bench drivers, and the periphery with the
+slice about 3,300. With gear integration, ``reltol=1e-3``, KLU and a 100 ps maximum step, a fast
+clock cycle of the whole macro costs about 6 s of CPU and the operating point with preloaded cells
+about 30 s. The slow-mode benches pay for their quiet time, because the maximum step holds every
+25 ns cycle to at least 250 time points.
+
+The figures below are user CPU time of ``signoff sim`` runs on this machine, divided by the number
+of runs, with other simulations sharing the cores. They are the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a sign-off
+     - Simulated time a run
+     - CPU minutes a run
+     - Run measured
+   * - checkerboard
+     - 8
+     - 210 ns
+     - 9.2
+     - sim checkerboard tt (eight runs at once)
+   * - far_cell_fast
+     - 10
+     - 170 ns
+     - 4.5 to 5.3
+     - sim far_cell_fast at tt, ss, sf and ff
+   * - far_cell_slow
+     - 10
+     - 1,280 ns
+     - FCS_NEW
+     - sim far_cell_slow at ss, sf, ff and fs
+   * - read_delay
+     - 10
+     - 70 ns
+     - 2.8 to 3.1
+     - sim read_delay at every corner
+   * - standby
+     - 1
+     - 215 ns
+     - 4.3
+     - sim standby ff
+   * - energy
+     - 1
+     - 90 ns
+     - 3.6
+     - sim energy tt
+   * - slow_current
+     - 1
+     - 480 ns
+     - 8.8
+     - sim slow_current tt
+   * - hold_margin
+     - 10
+     - DC sweeps of 500 cells
+     - 0.5
+     - sim hold_margin at each corner
+   * - write_margin
+     - 10
+     - DC sweeps of 500 cells
+     - 0.8
+     - sim write_margin sf, two samples
+   * - read_path
+     - 12
+     - 135 ns
+     - 0.25
+     - read_path at the twelve keeper points
+   * - sequencer_bench
+     - 1
+     - Icarus
+     - under 0.5
+     - sim sequencer_bench
+   * - sequencer_flow
+     - 1
+     - OpenROAD
+     - 1.0
+     - flow/run.sh on two cores
+   * - low_voltage_sweep
+     - outside CI
+     - 4,230 ns
+     - LV_NEW
+     - make low-voltage
+
+far_cell_slow at tt took 15.4 CPU minutes a run while its idle cycles ran at the slow period. The
+eight idle cycles now run at the fast period, which took 195 ns off each run. The stretch row at
+0.8 V and 1 MHz needs about 42,000 time points and runs by ``make low-voltage`` outside CI, so
+signoff run prints that row as having no bench.
+
+The planted faults rerun write_margin at every corner (about 8 CPU minutes) and sequencer_bench
+once. CI WALL_TIME
