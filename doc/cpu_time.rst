@@ -31,7 +31,7 @@ of runs, with other simulations sharing the cores. They are the runs named in th
    * - far_cell_slow
      - 10
      - 1,280 ns
-     - FCS_NEW
+     - 14.0
      - sim far_cell_slow at ss, sf, ff and fs
    * - read_delay
      - 10

@@ -79,10 +79,10 @@ made it: `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --c
 | Row | Specification | Figure | Run |
 |---|---|---|---|
 | Checkerboard and inverse, 50 MHz, 1.2 V | 0 bit errors | 0 of 320 checked bits in each of 8 runs | sim checkerboard tt |
-| Far cell, fast mode, 1.08 and 1.32 V | 0 bit errors | 0 of 95 at tt | sim far_cell_fast tt |
-| Far cell, slow mode, 0.9 and 1.0 V | 0 bit errors | 0 of 95 at tt, 0.9 and 1.0 V | sim far_cell_slow tt |
-| Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 1.37 ns at tt, 0 C; 1.36 ns at tt, 70 C (schematic) | sim read_delay tt |
-| Precharge to read wordline, 50% to 50% | | 221 ps at tt, 1.08 V, 0 C | sim read_delay tt |
+| Far cell, fast mode, 1.08 and 1.32 V | 0 bit errors | 0 of 95 at every corner | sim far_cell_fast at each corner |
+| Far cell, slow mode, 0.9 and 1.0 V | 0 bit errors | 0 of 95 at every corner | sim far_cell_slow at each corner |
+| Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 1.74 ns worst (ss, 0 C); 1.37 ns at tt, 0 C (schematic) | sim read_delay at each corner |
+| Precharge to read wordline, 50% to 50% | | 171 ps (ff) to 279 ps (ss), 221 ps at tt, 0 C | sim read_delay at each corner |
 | Hold margin, 0.9 V, mean minus 4 sigma | at least 100 mV | 314 mV worst (ff, 70 C) | sim hold_margin at each corner, seeds 1 and 2 |
 | Write margin, 0.9 V, 0 C, mean minus 4 sigma | at least 100 mV | 339 mV worst (ff and sf) | sim write_margin at each corner, seeds 1 and 2 |
 | Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.43 uA, every cell but the read row storing 1 (schematic) | sim standby ff |
@@ -91,6 +91,14 @@ made it: `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --c
 | Keeper against read current (project row) | at most 0.2 | 0.054 worst (sf, 0 C, 0.9 V) | read_path bench at the 8 points |
 | Keeper against leakage of 15 cells (project row) | at least 10 | 87 worst (ff, 70 C, 0.9 V) | read_path bench at the 4 points |
 | Sequencer testbench | 0 failures | 0 failures in 9 tests | sim sequencer_bench |
+| Sequencer flow, slow and fast Liberty, 5% derate | slack at least 0, no route violation | setup 0.40 ns, hold 0.14 ns, 0 violations | flow/run.sh |
+
+![far-cell read](doc/figures/read_far_cell.png)
+
+The plot shows the read of the far cell (row 15, column 15, storing 1) in the read_delay deck at
+tt, 1.08 V and 0 C on the schematic, drawn by doc/figures/plot_read.py from a hand run of that
+deck with the waveforms written out. pch_b rises on the clock edge that opens evaluation, the read
+wordline follows 221 ps later, and sout15 crosses half the supply 1.37 ns after the clock pin.
 
 The energy bench splits one write and one read by supply: per access the sequencer and clock buffer
 take 2.54 pJ, the array 0.16 pJ, the 10 fF output loads 0.06 pJ and the rest of the periphery 0.68 pJ.
