@@ -120,7 +120,8 @@ class Bench:
         if self.target == "macro":
             return [".include ../spice/veescaledsram.sp", "", "* macro", f"xsram {pins} {supply} 0 veescaledsram"]
         if self.target == "split":
-            return [".include ../spice/periphery.sp", ".include ../spice/sram_array.sp", ".include ../spice/bitcell8t.sp",
+            # KLU lost the time step 2.3 ns into this deck with nothing switching, so it runs the sparse solver
+            return [".option sparse", ".include ../spice/periphery.sp", ".include ../spice/sram_array.sp", ".include ../spice/bitcell8t.sp",
                     ".include ../spice/precharge.sp", "", "* macro split by supply: periphery, logic and array",
                     "vdd_logic vdd_logic 0 {vdd}", "vdd_array vdd_array 0 {vdd}",
                     f"xperiph vdd vdd_logic 0 {pins} {ports} periphery", f"xarray {ports} vdd_array 0 sram_array"]

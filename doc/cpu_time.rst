@@ -46,8 +46,8 @@ of runs, with other simulations sharing the cores. They are the runs named in th
    * - energy
      - 1
      - 90 ns
-     - 3.6
-     - sim energy tt
+     - 3.4
+     - sim energy tt, sparse solver
    * - slow_current
      - 1
      - 480 ns
@@ -81,7 +81,7 @@ of runs, with other simulations sharing the cores. They are the runs named in th
    * - low_voltage_sweep
      - outside CI
      - 4,230 ns
-     - LV_NEW
+     - 32.7
      - make low-voltage
 
 far_cell_slow at tt took 15.4 CPU minutes a run while its idle cycles ran at the slow period. The
@@ -90,4 +90,8 @@ eight idle cycles now run at the fast period, which took 195 ns off each run. Th
 signoff run prints that row as having no bench.
 
 The planted faults rerun write_margin at every corner (about 8 CPU minutes) and sequencer_bench
-once. CI WALL_TIME
+once.
+
+The first CI run on a clean clone took 43 minutes of wall time and 280 CPU minutes, with every
+far_cell_slow run under 15 CPU minutes. The rows of that run agree with the figures in the README
+except energy_per_access, whose deck then stopped under KLU (doc/failures.rst).

@@ -61,3 +61,12 @@ against the flip-flops behind the clock gates, so every register clocks about 1.
 pin. That balance is wanted, because the hold path from second_cycle through start to stage_0
 depends on it. The budgets are now counted from the mean clock arrival at the registers, and the
 timing repair runs again once the tree is built.
+
+Energy deck stopped by KLU before the first clock edge
+------------------------------------------------------
+
+In the first CI run the energy deck, which splits the macro into periphery and array on three
+supplies, stopped with "timestep too small" 2.3 ns into the transient, before the first clock
+edge, with no node switching. The same deck ran through with the sparse solver, while the decks of
+the whole macro and of the slice run with KLU. The energy deck now selects the sparse solver with
+its own ``.option sparse``, which costs about 3.4 CPU minutes a run.

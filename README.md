@@ -86,8 +86,9 @@ made it: `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --c
 | Hold margin, 0.9 V, mean minus 4 sigma | at least 100 mV | 314 mV worst (ff, 70 C) | sim hold_margin at each corner, seeds 1 and 2 |
 | Write margin, 0.9 V, 0 C, mean minus 4 sigma | at least 100 mV | 339 mV worst (ff and sf) | sim write_margin at each corner, seeds 1 and 2 |
 | Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.43 uA, every cell but the read row storing 1 (schematic) | sim standby ff |
-| Energy per access, 1.2 V, tt | at most 4 pJ | 3.45 pJ (write 3.25, read 3.64) | sim energy tt |
+| Energy per access, 1.2 V, tt | at most 4 pJ | 3.44 pJ (write 3.25, read 3.64) | sim energy tt |
 | Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.0 uA | sim slow_current tt |
+| Row 15 both ways, 0.8 V, 1 MHz, ss, 0 C (stretch) | 0 bit errors | 0 of 63 checked bits | make low-voltage (outside CI) |
 | Keeper against read current (project row) | at most 0.2 | 0.054 worst (sf, 0 C, 0.9 V) | read_path bench at the 8 points |
 | Keeper against leakage of 15 cells (project row) | at least 10 | 87 worst (ff, 70 C, 0.9 V) | read_path bench at the 4 points |
 | Sequencer testbench | 0 failures | 0 failures in 9 tests | sim sequencer_bench |
@@ -103,6 +104,8 @@ wordline follows 221 ps later, and sout15 crosses half the supply 1.37 ns after 
 The energy bench splits one write and one read by supply: per access the sequencer and clock buffer
 take 2.54 pJ, the array 0.16 pJ, the 10 fF output loads 0.06 pJ and the rest of the periphery 0.68 pJ.
 The logic share is above the 2.0 pJ that the architecture budgeted (doc/sequencer.rst).
+
+A whole `signoff run` on a clean clone gave the same worst figures for every other row.
 
 Rows that are not met or not built yet are listed in signoff/pending with their reasons, and CI
 prints that list.
