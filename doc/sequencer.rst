@@ -361,6 +361,6 @@ the data gate moved behind the capture gate, which took the logic from 10.5 uA t
 the 10.1 uA in the table. The idle leakage at ff, 1.32 V, 70 C is 0.51 uA for the
 sequencer and 13 nA for the clock buffer, read from the operating point.
 
-Not run: mismatch, the kit's OpenROAD flow on the sequencer (its slack and
-routing rows), and the fast mode below 1.08 V, which the specification does not
-ask for.
+Not run: mismatch, and the fast mode below 1.08 V, which the specification does
+not ask for. The kit's OpenROAD flow on the sequencer is described in
+doc/sequencer_flow.rst.
