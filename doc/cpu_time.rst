@@ -92,6 +92,7 @@ signoff run prints that row as having no bench.
 The planted faults rerun write_margin at every corner (about 8 CPU minutes) and sequencer_bench
 once.
 
-The first CI run on a clean clone took 43 minutes of wall time and 280 CPU minutes, with every
-far_cell_slow run under 15 CPU minutes. The rows of that run agree with the figures in the README
-except energy_per_access, whose deck then stopped under KLU (doc/failures.rst).
+The first CI run on a clean clone took 43 minutes of wall time and 280 CPU minutes, and its
+energy deck stopped under KLU (doc/failures.rst). The second, with the energy deck on the sparse
+solver, took 39 minutes of wall time and 269 CPU minutes and ended SIGNOFF OPEN, with
+model_read_delay the only open row. Every far_cell_slow run stayed under 15 CPU minutes.
