@@ -70,3 +70,37 @@ supplies, stopped with "timestep too small" 2.3 ns into the transient, before th
 edge, with no node switching. The same deck ran through with the sparse solver, while the decks of
 the whole macro and of the slice run with KLU. The energy deck now selects the sparse solver with
 its own ``.option sparse``, which costs about 3.4 CPU minutes a run.
+
+Synthesised sequencer unknown in Icarus from an unknown start
+-------------------------------------------------------------
+
+Simulated with the kit's Verilog models, the synthesised netlist stayed unknown after eight idle
+clocks, because those flip-flop models do not take the unknown pulses of a clock gate as edges,
+while the RTL flip-flops do. The reset test from unknown state therefore runs on the RTL, a second
+test sets every one of the 1,024 binary states of the control registers (the states silicon can
+power up in), and ngspice checks the function of the synthesised netlist.
+
+Sequencer energy overstated by its first bench
+----------------------------------------------
+
+The first transistor run of the sequencer showed 2.87 pJ a fast access. The stimulus moved addr
+and din on every cycle, which the master latches of the capture flip-flops follow while the clock
+is low, and the clock buffer was counted with the logic. Energy is now taken over accesses with
+steady pins and the buffer on a supply of its own. Moving the data clock gate behind the capture
+gate then took the slow-mode logic current at tt, 0.95 V from 10.5 to 10.1 uA.
+
+Sequencer bench stopped on a recovered operating point
+------------------------------------------------------
+
+At ss, 1.08 V the transistor bench of the sequencer was stopped by its own log check on "gmin
+stepping failed", although source stepping then found the operating point. The check now fails
+only when source stepping fails too. The same bench first lacked sg13g2_buf_4, because the netlist
+that signoff supplies holds only the kit cells that the sequencer uses, so the bench now copies its
+driver cells from the kit library.
+
+Read-path bench lost its thresholds
+-----------------------------------
+
+The first read_path deck computed the sense trip voltage with ``let`` and used it in later
+analyses, but ngspice drops such vectors when the next analysis starts, so the measures that used
+it failed. The deck now keeps these values as ``set`` variables.
