@@ -1,0 +1,76 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from veescaledsram.model_read import (ReadModelError, figures, net_capacitance, spice_number, trip_from_table)
+
+CASES = Path(__file__).parent / "cases"
+EXTRACTED = (CASES / "model_read_extracted.spice").read_text()
+
+
+def test_bitline_capacitors_of_the_array_alone():
+    # every capacitor on rbl15 inside sram_array, coupling ones included; rbl150 and the
+    # stub subcircuit's capacitor are not rbl15's
+    total, count = net_capacitance(EXTRACTED, "rbl15")
+    expected = (0.07459 + 0.0039 + 0.28231 + 0.28066 + 0.01625 + 1.86249 + 9.74459) * 1e-15
+    assert count == 7
+    assert total == pytest.approx(expected, rel=1e-9)
+
+
+def test_wordline_capacitors():
+    total, count = net_capacitance(EXTRACTED, "rwl15")
+    assert count == 2
+    assert total == pytest.approx(20.78066e-15, rel=1e-9)
+
+
+def test_schematic_without_capacitors_fails():
+    schematic = ".subckt sram_array rbl15 vss\nX0 a b rbl15 vss sg13_lv_nmos w=0.5u l=0.13u\n.ends sram_array\n"
+    with pytest.raises(ReadModelError, match="not an extraction"):
+        net_capacitance(schematic, "rbl15")
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(ReadModelError, match="no subcircuit"):
+        net_capacitance(EXTRACTED, "rbl15", subcircuit="sram_slice")
+
+
+@pytest.mark.parametrize("word, value", [("7.459e-17", 7.459e-17), ("0.28f", 0.28e-15), ("1.5p", 1.5e-12),
+                                         ("2meg", 2e6), ("3fF", 3e-15)])
+def test_spice_numbers(word, value):
+    assert spice_number(word) == pytest.approx(value)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(ReadModelError):
+        spice_number("1.2.3f")
+
+
+def test_trip_point_of_a_clean_sweep(tmp_path):
+    levels = np.arange(0, 1.0805, 0.001)
+    sout = 1.08 / (1 + np.exp((levels - 0.6) / 0.01))
+    path = tmp_path / "model_trip.txt"
+    np.savetxt(path, np.column_stack([levels, sout]), header=" v-sweep           v(sout)", comments="")
+    assert trip_from_table(path, 1.08) == pytest.approx(0.6, abs=1e-4)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(ReadModelError, match="not numbers"):
+        trip_from_table(CASES / "model_read_trip_garbled.txt", 1.08)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(ReadModelError, match="was not written"):
+        trip_from_table(tmp_path / "model_trip.txt", 1.08)
+
+
+def test_garbled_figure_fails():
+    text = (CASES / "model_read_log_garbled.log").read_text()
+    with pytest.raises(ReadModelError, match="not a number"):
+        figures(text, ["t_sense_ns"], "model_sense")
+
+
+def test_missing_figure_fails():
+    text = (CASES / "model_read_log_garbled.log").read_text()
+    with pytest.raises(ReadModelError, match="0 times"):
+        figures(text, ["t_control_ns"], "model_control")
