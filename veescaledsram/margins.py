@@ -165,17 +165,22 @@ def margins(curves, forced_q, forced_qb, vdd, measure):
     return np.array(results)
 
 
-def report(prefix, count_name, values):
+def statistics(values):
+    """Mean, sigma and worst of a whole population, in millivolts."""
     if values.size < INSTANCES or not np.all(np.isfinite(values)):
         raise MarginError(f"{values.size} finite margins came back, {INSTANCES} expected")
     millivolts = 1e3 * values
-    mean = millivolts.mean()
-    sigma = millivolts.std(ddof=1)
+    return millivolts.mean(), millivolts.std(ddof=1), millivolts.min()
+
+
+def report(prefix, count_name, values):
+    mean, sigma, worst = statistics(values)
     print(f"{prefix}_mv = {mean - 4 * sigma:.2f}")
-    print(f"{count_name} = {values.size}")
+    if count_name:
+        print(f"{count_name} = {values.size}")
     print(f"{prefix}_mean_mv = {mean:.2f}")
     print(f"{prefix}_sigma_mv = {sigma:.3f}")
-    print(f"{prefix}_worst_mv = {millivolts.min():.2f}")
+    print(f"{prefix}_worst_mv = {worst:.2f}")
 
 
 def main(bench):
