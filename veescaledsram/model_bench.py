@@ -8,7 +8,7 @@ from veescaledsram.model_read import (ReadModelError, bitline_capacitance, contr
 
 def read_parameters(bench):
     wire = extracted_wire(bench)
-    t_control, _ = control_time(bench, wire)
+    t_control, control = control_time(bench, wire)
     v_trip = trip_point(bench)
     i_read, i_keeper = stack_currents(bench, v_trip)
     c_rbl, c_devices = bitline_capacitance(bench, v_trip, wire)
@@ -17,11 +17,11 @@ def read_parameters(bench):
     t_sense = sense_time(bench, v_trip, (i_read - i_keeper) / c_rbl, wire)
     parameters = ReadParameters(t_control=t_control, c_rbl=c_rbl, v_trip=v_trip, i_read=i_read,
                                 i_keeper=i_keeper, t_sense=t_sense, vdd=bench.vdd)
-    return parameters, wire, c_devices
+    return parameters, wire, c_devices, control
 
 
 def model_read_delay(bench):
-    parameters, wire, c_devices = read_parameters(bench)
+    parameters, wire, c_devices, control = read_parameters(bench)
     delay = read_delay(parameters)
     reference, _ = reference_delay(bench)
     rows = {
@@ -29,6 +29,7 @@ def model_read_delay(bench):
         "reference_delay_ns": reference * 1e9,
         "read_delay_error_pct": error_percent(delay, reference),
         "t_control_ns": parameters.t_control * 1e9,
+        "t_wordline_ns": control["t_wordline_ns"],
         "c_rbl_ff": parameters.c_rbl * 1e15,
         "c_rbl_wire_ff": wire.rbl * 1e15,
         "c_rbl_devices_ff": c_devices * 1e15,

@@ -210,31 +210,48 @@ def control_deck(setting, wire):
     lines += definition + ["", f"xperiph {' '.join(supplies.get(port, port) for port in ports)} control_path"]
     lines += pins + ["", benches.FUNCS, ".param max_step=100p", ".csparam max_step_cs = {max_step}"] + bench.ic
 
-    # row 15 stores ones and rbl stays precharged, which leaves the read gates in their state at the
-    # moment rwl crosses vdd/2
+    # row 15 stores ones and rbl stays precharged, as it is while rwl rises; the far cell's rbl
+    # has a source of its own to take its read current
     lines += ["", "* far read wordline: extracted wire and the sixteen read gates of row 15",
-              f"crwl_wire rwl{FAR_ROW} 0 {wire.rwl:.6g}"]
-    lines += [f"xrow{column} 0 rwl{FAR_ROW} 0 vdd vdd vdd 0 vdd 0 bitcell8t" for column in range(COLUMNS)]
+              f"crwl_wire rwl{FAR_ROW} 0 {wire.rwl:.6g}", "vrbl_far rbl_far 0 {vdd}"]
+    lines += [f"xrow{column} 0 rwl{FAR_ROW} 0 vdd {'rbl_far' if column == FAR_COLUMN else 'vdd'} vdd 0 vdd 0 bitcell8t"
+              for column in range(COLUMNS)]
     lines += ["", "* pch_b: extracted wire and the sixteen precharge gates",
               f"cpch_b_wire pch_b 0 {wire.pch_b:.6g}"]
     lines += [f"xpre{column} pch_b vdd 0 vdd 0 precharge" for column in range(COLUMNS)]
 
-    names = ["t_control_ns", "pch_to_rwl_ps"]
-    lines += ["", ".control", f"save v(clk) v(pch_b) v(rwl{FAR_ROW})", f"tran 50p {stop:.3f}n 0 $&max_step_cs",
-              "let half = vdd_cs/2",
-              f"meas tran control trig v(clk) val=$&half {window} rise=1 targ v(rwl{FAR_ROW}) val=$&half {window} rise=1",
+    # The read current follows rwl through its rise, so the discharge does not start at rwl's
+    # midpoint. It starts, in effect, at the instant from which the full current, switched on at
+    # once, would have drawn by the end of the run the same charge as the cell did.
+    opening, closing = evaluate - bench.period / 2, stop - 0.05
+    settled = closing - 0.5
+    names = ["t_control_ns", "t_wordline_ns", "pch_to_rwl_ps", "settled_ratio"]
+    lines += ["", ".control", f"save v(clk) v(pch_b) v(rwl{FAR_ROW}) i(vrbl_far)",
+              f"tran 50p {stop:.3f}n 0 $&max_step_cs", "let half = vdd_cs/2",
+              f"meas tran edge when v(clk)=$&half {window} rise=1",
+              f"meas tran wordline trig v(clk) val=$&half {window} rise=1 targ v(rwl{FAR_ROW}) val=$&half {window} rise=1",
               f"meas tran gap trig v(pch_b) val=$&half {window} rise=1 targ v(rwl{FAR_ROW}) val=$&half {window} rise=1",
-              "let t_control_ns = control*1e9", "let pch_to_rwl_ps = gap*1e12", *echoed(names), ".endc", ".end"]
+              f"meas tran charge integ i(vrbl_far) from={opening:.3f}n to={closing:.3f}n",
+              f"meas tran full find i(vrbl_far) at={closing:.3f}n",
+              f"meas tran earlier find i(vrbl_far) at={settled:.3f}n",
+              f"let t_control_ns = ({closing:.3f}e-9 - charge/full - edge)*1e9",
+              "let t_wordline_ns = wordline*1e9", "let pch_to_rwl_ps = gap*1e12", "let settled_ratio = earlier/full",
+              *echoed(names), ".endc", ".end"]
     return lines, names
 
 
 def control_time(setting, wire):
-    """Clock pin at vdd/2 to rwl15 at vdd/2, in s, and the pch_b to rwl15 gap."""
+    """Clock pin at vdd/2 to the charge-equivalent start of the far cell's read current, in s,
+    with the figures of the wordline's own rise."""
     lines, names = control_deck(setting, wire)
     found = figures(simulate(setting, "model_control", lines), names, "model_control")
-    if found["t_control_ns"] <= 0:
-        raise ReadModelError(f"t_control came out {found['t_control_ns']} ns")
-    return found["t_control_ns"] * 1e-9, found["pch_to_rwl_ps"] * 1e-12
+    if abs(found["settled_ratio"] - 1) > 0.01:
+        raise ReadModelError(f"the far cell's read current still moved {found['settled_ratio'] - 1:.2%} "
+                             f"in the last 0.5 ns of model_control")
+    if not 0 < found["t_wordline_ns"] < found["t_control_ns"]:
+        raise ReadModelError(f"the discharge starts at {found['t_control_ns']} ns, against rwl's midpoint at "
+                             f"{found['t_wordline_ns']} ns")
+    return found["t_control_ns"] * 1e-9, found
 
 
 # v_trip, i_read, i_keeper
