@@ -115,8 +115,8 @@ def fake_ngspice(replace=None, code=0, log=""):
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* stand-in\n")
+    (tmp_path / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
+    (tmp_path / "cells.spice").write_text("* stand-in\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
@@ -174,3 +174,11 @@ def test_failed_simulation_fails(bench, capsys, fake, message):
         bench(**fake)
     assert stop.value.code == 1
     assert message in capsys.readouterr().out
+
+
+def test_header_without_mismatch_fails(bench, capsys, tmp_path):
+    (tmp_path / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(SystemExit) as stop:
+        bench()
+    assert stop.value.code == 1
+    assert "no mismatch models" in capsys.readouterr().out

@@ -43,6 +43,9 @@ def failure_figures(name, values):
 
 
 def model_margins(setting):
+    # without mismatch every instance is the same and sigma is zero, so stop before simulating
+    if "_mismatch" not in setting.header.read_text():
+        raise MarginError(f"{setting.header.name} holds no mismatch models; run with --samples 2 or more")
     hold, read = hold_populations(setting)
     write = write_population(setting)
     for name, values in zip(POPULATIONS, (hold, read, write)):
