@@ -199,7 +199,8 @@ def control_deck(setting, wire):
     bench.preload([])
     evaluate = bench.edge(bench.evaluate_edge(0))
     window = f"td={evaluate - bench.period / 2:.3f}n"
-    stop = evaluate + bench.period / 2
+    # the run ends a nanosecond after the falling edge, so that rwl has settled at every corner
+    stop = evaluate + bench.period / 2 + 1.0
 
     ports, definition = control_path()
     supplies = {"vdd": "vdd", "vdd_logic": "vdd", "vss": "0"}
