@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from veescaledsram.model_read import (ReadModelError, figures, net_capacitance, spice_number, trip_from_table)
+from veescaledsram.model_read import (ReadModelError, control_path, figures, net_capacitance, spice_number,
+                                      trip_from_table)
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = (CASES / "model_read_extracted.spice").read_text()
@@ -74,3 +75,14 @@ def test_missing_figure_fails():
     text = (CASES / "model_read_log_garbled.log").read_text()
     with pytest.raises(ReadModelError, match="0 times"):
         figures(text, ["t_control_ns"], "model_control")
+
+
+def test_control_path_keeps_the_wordline_path_alone():
+    ports, lines = control_path()
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert lines[0].split()[:2] == [".subckt", "control_path"]
+    assert ports[:3] == ["vdd", "vdd_logic", "vss"]
+    assert {"xclkbuf", "xseq", "xbufpch", "xbufrwl", "xdec", "xwl15"} <= set(names)
+    assert not [name for name in names if name.startswith(("xwd", "xsa", "xol"))]
+    assert "rwl15" in ports and "pch_b" in ports
+    assert not [port for port in ports if port.startswith(("wbl", "rbl", "sout", "dout"))]

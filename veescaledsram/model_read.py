@@ -56,7 +56,8 @@ def stdcell_library():
 
 
 def prologue(title, setting, stdcells=False):
-    # the kit's standard cells come after the netlist, so its own copies win and the rest are ignored
+    # ngspice keeps the first copy of a subcircuit, so the kit's file after the netlist adds only
+    # the cells that the netlist lacks, such as the pin drivers
     lines = [f"* {title}", f'.include "{setting.header}"', f'.include "{setting.netlist}"']
     if stdcells:
         lines.append(f'.include "{stdcell_library()}"')
@@ -409,6 +410,8 @@ def sense_time(setting, v_trip, slope, wire):
     """rbl at v_trip to sout at vdd/2, with rbl falling at slope V/s, in s."""
     lines, names = sense_deck(setting, v_trip, slope, wire)
     found = figures(simulate(setting, "model_sense", lines), names, "model_sense")
+    if found["t_sense_ns"] <= 0:
+        raise ReadModelError(f"sout crossed vdd/2 {found['t_sense_ns']} ns after rbl crossed the trip point")
     return found["t_sense_ns"] * 1e-9
 
 
@@ -427,8 +430,7 @@ def reference_deck(setting):
     own = []
     for name, path in (("periphery", "periphery.sp"), ("veescaledsram", "veescaledsram.sp")):
         ports, body = subcircuit(ROOT / "spice" / path, name)
-        own += [f".subckt {name} {' '.join(ports)}", *(line for line in body if not line.lower().startswith(".include")),
-                f".ends {name}"]
+        own += [f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]
     library = f'.include "{stdcell_library()}"'
     out = []
     for index, line in enumerate(lines):
