@@ -294,6 +294,14 @@ def far_cell(name, mode, period):
             window = f"td={opening - bench.period / 2:.3f}n"
             bench.control += [f"meas tran rd{number}_sout15 trig v(clk) val=$&half {window} rise=1 targ v(sout15) val=$&half {window} rise=1",
                               f"let rd{number}_sout15_ns = rd{number}_sout15*1e9", f'echo "rd{number}_sout15_ns = $&rd{number}_sout15_ns"']
+
+    # clock to dout: from the edge that opens the latch to dout15 falling (rd2) and rising (rd4)
+    for number, direction in ((2, "fall"), (4, "rise")):
+        latch = bench.edge(bench.start(number) + 3 * CYCLES[mode] // 4)
+        window = f"td={latch - bench.period / 2:.3f}n"
+        bench.control += [f"meas tran rd{number}_dout15 trig v(clk) val=$&half {window} rise=1 targ v(dout15) val=$&half {window} {direction}=1",
+                          f"let rd{number}_clk_to_dout_ns = rd{number}_dout15*1e9",
+                          f'echo "rd{number}_clk_to_dout_ns = $&rd{number}_clk_to_dout_ns"']
     final = [(15, column, "1") for column in range(BITS)] + [(row, 15, "1") for row in range(13)] + [(13, 15, "0"), (14, 15, "1")]
     bench.counting(checks + bench.check_cells(final))
     for name, _, _, _ in checks:
