@@ -1,0 +1,225 @@
+"""Input setup and hold of the macro's pins around the edge that starts an access.
+
+Each search moves one pin's change against the clock pin's rising edge E0 and asks
+whether the sequencer still took the value, by bisection on transistor runs of the
+macro's clock buffer and the sequencer with their real loads.
+"""
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from veescaledsram.margins import LOG_FAILURES
+
+PERIOD = {"fast": 5.0, "slow": 25.0}
+EDGE_PS = 100
+IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
+# the change is placed from 1 ns before to 1 ns after E0, and bisected to 10 ps
+WINDOW_NS = 1.0
+RESOLUTION_NS = 0.01
+PINS = ("clk", "mode", "we", "re", "addr0", "addr1", "addr2", "addr3") + tuple(f"din{bit}" for bit in range(16))
+# the bench's drivers and loads come from the kit's library; the netlist's own copies come first
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OUTPUTS = ("a0 a1 a2 a3 " + " ".join(f"d{bit}" for bit in range(16)) + " pch_s wwl_s rwl_s lat_s").split()
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+@dataclass
+class Search:
+    """pin changes from before to after at E0 + offset; the run passes when probe reads
+    expected at the check time, E0 + check cycles."""
+
+    name: str
+    pin: str
+    before: int
+    after: int
+    kind: str              # setup: the new value must be taken; hold: the old one
+    probe: str
+    check: float
+    expected: int
+
+
+def groups(mode):
+    """Searches that share a run, each group with the pins it holds steady. The address and
+    data bits are captured by flip-flops of their own, so one write searches eight of them at once."""
+    slow = int(mode == "slow")
+    request = 2.5 if slow else 1.5
+    # a slow access holds rwl_en low through E1, a fast one raises it there
+    mode_level = 1 - slow
+    write = {"we": 1, "mode": slow}
+    return [
+        ([Search("re_setup", "re", 0, 1, "setup", "rwl_s", request, 1)], {"mode": slow}),
+        ([Search("re_hold", "re", 1, 0, "hold", "rwl_s", request, 1)], {"mode": slow}),
+        ([Search("we_setup", "we", 0, 1, "setup", "d0", 0.5, 1)], {"din0": 1, "mode": slow}),
+        ([Search("we_hold", "we", 1, 0, "hold", "d0", 0.5, 1)], {"din0": 1, "mode": slow}),
+        ([Search("mode_setup", "mode", 1 - slow, slow, "setup", "rwl_s", 1.5, mode_level)], {"re": 1}),
+        ([Search("mode_hold", "mode", slow, 1 - slow, "hold", "rwl_s", 1.5, mode_level)], {"re": 1}),
+        ([Search("addr_rise_setup", "addr0", 0, 1, "setup", "a0", 0.5, 1),
+          Search("addr_fall_setup", "addr1", 1, 0, "setup", "a1", 0.5, 0),
+          Search("addr_rise_hold", "addr2", 1, 0, "hold", "a2", 0.5, 1),
+          Search("addr_fall_hold", "addr3", 0, 1, "hold", "a3", 0.5, 0),
+          Search("din_rise_setup", "din4", 0, 1, "setup", "d4", 0.5, 1),
+          Search("din_fall_setup", "din5", 1, 0, "setup", "d5", 0.5, 0),
+          Search("din_rise_hold", "din6", 1, 0, "hold", "d6", 0.5, 1),
+          Search("din_fall_hold", "din7", 0, 1, "hold", "d7", 0.5, 0)], write),
+    ]
+
+
+def deck(header, netlist, trials, steady, mode):
+    """trials: (search, offset in ns) pairs sharing one run."""
+    period = PERIOD[mode]
+    e0 = 1.5 * period
+    stop = e0 + (max(search.check for search, _ in trials) + 0.5) * period
+    lines = [f"* {', '.join(f'{search.name} at {offset:+.3f} ns' for search, offset in trials)}",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{STDCELLS}"', "",
+             ".csparam vdd_cs = {vdd}", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
+
+    # clock: low at 0, rising at period / 2, E0 and on
+    clock = ["0 {vdd}"]
+    for index in range(int(stop / period) + 2):
+        rise = (0.5 * period + index * period) * 1000
+        fall = rise + period * 500
+        clock += [f"{rise:.0f}p {{vdd}}", f"{rise + EDGE_PS:.0f}p 0", f"{fall:.0f}p 0", f"{fall + EDGE_PS:.0f}p {{vdd}}"]
+    lines += ["vclk clk_n 0 pwl(" + " ".join(clock) + ")", "xdrv_clk clk clk_n vbench 0 sg13g2_inv_2"]
+
+    # pins go to their levels on the falling edge before E0, as the macro benches set them,
+    # so that no request is taken on the first edge; each searched pin then steps at E0 + its offset
+    preset = (e0 - 0.5 * period) * 1000
+    searched = {search.pin: (search, offset) for search, offset in trials}
+    for pin in PINS[1:]:
+        if pin in searched:
+            search, offset = searched[pin]
+            change = (e0 + offset) * 1000 - EDGE_PS / 2
+            steps = [(preset, search.before), (change, search.after)]
+        else:
+            steps = [(preset, steady.get(pin, 0))]
+        points, level = ["0 {vdd}"], 0
+        for time, value in steps:
+            if value != level:
+                points += [f"{time:.0f}p {{vdd*{1 - level}}}", f"{time + EDGE_PS:.0f}p {{vdd*{1 - value}}}"]
+                level = value
+        lines += [f"v{pin} {pin}_n 0 pwl(" + " ".join(points) + ")", f"xdrv_{pin} {pin} {pin}_n vbench 0 sg13g2_inv_1"]
+
+    # the macro's clock buffer and sequencer, each output into the cell it drives
+    lines += ["", "xclkbuf clk_buf clk vdd 0 sg13g2_buf_4",
+              "xseq clk_buf " + " ".join(PINS[1:]) + " " + " ".join(OUTPUTS) + " vdd 0 sequencer"]
+    for name in ("pch_s", "wwl_s", "rwl_s", "lat_s"):
+        lines.append(f"xbuf_{name} {name}_buf {name} vdd 0 sg13g2_buf_4")
+    for bit in range(4):
+        lines.append(f"xload_a{bit} a{bit}_load a{bit} vdd 0 sg13g2_inv_1")
+    for bit in range(16):
+        lines.append(f"xload_d{bit} d{bit}_load d{bit} vdd 0 sg13g2_inv_1")
+
+    lines += ["", "* sequencer idle, as the macro benches preset it"]
+    for register in IDLE_REGISTERS:
+        path = f"xseq.x{register}"
+        lines.append(f".ic v({path}.net6)={{vdd}} v({path}.net2)={{vdd}} v({path}.net4)=0 v({path}.net5)=0")
+
+    saved = sorted({f"v({search.probe})" for search, _ in trials} | {f"v({search.pin})" for search, _ in trials} | {"v(clk)"})
+    lines += ["", ".control", "save " + " ".join(saved), f"tran 20p {stop * 1000:.0f}p 0 100p", "let half = vdd_cs/2",
+              f"meas tran clk_cross when v(clk)=$&half rise=1 td={(e0 - 0.5 * period) * 1000:.0f}p",
+              'echo "clk_cross = $&clk_cross"']
+    for search, _ in trials:
+        check = (e0 + search.check * period) * 1000
+        lines += [f"meas tran {search.name}_level find v({search.probe}) at={check:.0f}p",
+                  f"meas tran {search.name}_cross when v({search.pin})=$&half cross=1 td={(e0 - WINDOW_NS - 0.2) * 1000:.0f}p",
+                  f'echo "{search.name}_level = $&{search.name}_level"',
+                  f'echo "{search.name}_cross = $&{search.name}_cross"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+NUMBER = r"([-+0-9.eE]+)"
+
+
+def printed(text, key, path):
+    found = re.search(rf"^{key} = {NUMBER}\s*$", text, re.MULTILINE)
+    if not found:
+        raise TimingError(f"{path.name} printed no {key}")
+    return float(found.group(1))
+
+
+def run(folder, header, netlist, trials, steady, mode, vdd):
+    """For each search, whether the sequencer took what it expects, and the pin's 50% crossing
+    less the clock pin's, in ns."""
+    name = f"{trials[0][0].name}_{mode}"
+    path = folder / f"{name}.sp"
+    path.write_text(deck(header, netlist, trials, steady, mode))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0:
+        raise TimingError(f"ngspice exited with {done.returncode} on {path.name}")
+    if found := LOG_FAILURES.search(text):
+        raise TimingError(f"ngspice reported '{found.group(0).strip()}' on {path.name}")
+    clock = printed(text, "clk_cross", path)
+    results = []
+    for search, _ in trials:
+        level = printed(text, f"{search.name}_level", path) / vdd
+        if 0.2 < level < 0.8:
+            raise TimingError(f"{search.probe} sits at {level:.2f} of vdd at the check time of {path.name}")
+        crossing = printed(text, f"{search.name}_cross", path)
+        results.append((round(level) == search.expected, 1e9 * (crossing - clock)))
+    return results
+
+
+def bisect(folder, header, netlist, group, steady, mode, vdd):
+    """Setup: the latest change before E0 that is still taken. Hold: the earliest change after E0
+    that leaves the old value. Both in ns from the clock pin's 50% crossing, positive outward.
+    Every search of the group halves its own bracket on each shared run."""
+    # a setup passes early and fails late; a hold fails early and passes late
+    passes_early = [search.kind == "setup" for search in group]
+    at_early = run(folder, header, netlist, [(search, -WINDOW_NS) for search in group], steady, mode, vdd)
+    at_late = run(folder, header, netlist, [(search, WINDOW_NS) for search in group], steady, mode, vdd)
+    for search, wanted, (took_early, _), (took_late, _) in zip(group, passes_early, at_early, at_late):
+        if took_early != wanted or took_late == wanted:
+            raise TimingError(f"{search.name} ({mode}) does not change over +-{WINDOW_NS} ns of E0")
+    early = [-WINDOW_NS] * len(group)
+    late = [WINDOW_NS] * len(group)
+    while max(b - a for a, b in zip(early, late)) > RESOLUTION_NS:
+        middle = [0.5 * (a + b) for a, b in zip(early, late)]
+        results = run(folder, header, netlist, list(zip(group, middle)), steady, mode, vdd)
+        for index, (took, _) in enumerate(results):
+            if took == passes_early[index]:
+                early[index] = middle[index]
+            else:
+                late[index] = middle[index]
+    edges = [a if wanted else b for a, b, wanted in zip(early, late, passes_early)]
+    final = run(folder, header, netlist, list(zip(group, edges)), steady, mode, vdd)
+    return [-crossing if search.kind == "setup" else crossing for search, (_, crossing) in zip(group, final)]
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        print(f"error: environment lacks {', '.join(missing)}")
+        sys.exit(1)
+    header, netlist, folder = (Path(os.environ[name]).resolve()
+                               for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    # the fast mode runs from 1.08 V, the slow one below
+    mode = "fast" if vdd >= 1.08 else "slow"
+    try:
+        worst = {"setup": None, "hold": None}
+        for group, steady in groups(mode):
+            for search, time in zip(group, bisect(folder, header, netlist, group, steady, mode, vdd)):
+                print(f"{search.name}_ns = {time:.3f}")
+                if worst[search.kind] is None or time > worst[search.kind]:
+                    worst[search.kind] = time
+        print(f"setup_ns = {worst['setup']:.3f}")
+        print(f"hold_ns = {worst['hold']:.3f}")
+    except TimingError as error:
+        print(f"error: {error}")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
