@@ -224,6 +224,10 @@ class Bench:
                 ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
         text += self.dut() + self.pin_lines() + ["", FUNCS] + self.params
         text += [f".param max_step={self.max_step}", ".csparam vdd_cs = {vdd}", ".csparam max_step_cs = {max_step}"] + self.ic
+        if self.ic:
+            # ngspice falls back from the plain operating point to gmin stepping here, and source
+            # stepping gets there in about 60% of its time (doc/cpu_time.rst)
+            text += ["", ".option gminsteps=0"]
         if self.grid:
             text += ["", f"* time points every {GRID_PS} ps over each read's evaluation, on a node of their own",
                      "vgrid grid 0 pwl(" + " ".join(self.grid_points()) + ")", "rgrid grid 0 1k"]
@@ -251,8 +255,8 @@ def checkerboard():
 
 
 def far_cell(name, mode, period):
-    # the slow mode's quiet cycles take a 1 ns step, and a grid of breakpoints over each read's
-    # discharge holds its timing, which a 100 ps maximum step alone left 3.5% off at ss, 0.9 V
+    # the slow mode's quiet cycles take a 1 ns step, and a grid of breakpoints over each discharging
+    # read holds its timing, which a 100 ps maximum step alone left 3.5% off at ss, 0.9 V
     bench = Bench(name, f"far cell of row 15 and column 15, {mode} mode, back-to-back one-cycle requests", mode, period, "slice",
                   max_step="1n" if mode == "slow" else "100p")
     bench.access("w", "15", ones("0"))
@@ -284,13 +288,14 @@ def far_cell(name, mode, period):
         if kind != "r":
             continue
         opening = bench.edge(bench.evaluate_edge(number))
-        if mode == "slow":
-            bench.grid.append((opening - 0.5, opening + 8.0))
         if (number, row) in ((2, "15"), (5, "13")):
             closing = bench.edge(bench.end_edge(number))
             bench.control += [f"meas tran rd{number}_rbl15_min_v min v(rbl15) from={opening:.3f}n to={closing:.3f}n",
                               f'echo "rd{number}_rbl15_min_v = $&rd{number}_rbl15_min_v"']
         else:
+            # the grid covers the discharging reads up to 1.5 ns past the slowest crossing, 3.5 ns at ss, 0.9 V
+            if mode == "slow":
+                bench.grid.append((opening - 0.5, opening + 5.0))
             window = f"td={opening - bench.period / 2:.3f}n"
             bench.control += [f"meas tran rd{number}_sout15 trig v(clk) val=$&half {window} rise=1 targ v(sout15) val=$&half {window} rise=1",
                               f"let rd{number}_sout15_ns = rd{number}_sout15*1e9", f'echo "rd{number}_sout15_ns = $&rd{number}_sout15_ns"']
