@@ -86,3 +86,67 @@ def test_control_path_keeps_the_wordline_path_alone():
     assert not [name for name in names if name.startswith(("xwd", "xsa", "xol"))]
     assert "rwl15" in ports and "pch_b" in ports
     assert not [port for port in ports if port.startswith(("wbl", "rbl", "sout", "dout"))]
+
+
+# sweep switch of the model bench
+
+def test_reference_stays_in_without_the_sweep_parameter(monkeypatch):
+    from veescaledsram import model_bench
+
+    monkeypatch.delenv("SIGNOFF_REFERENCE", raising=False)
+    assert model_bench.with_reference() is True
+
+
+@pytest.mark.parametrize("word, expected", [("0", False), ("0.0", False), ("1", True), ("1.0", True)])
+def test_sweep_parameter_values(monkeypatch, word, expected):
+    from veescaledsram import model_bench
+
+    monkeypatch.setenv("SIGNOFF_REFERENCE", word)
+    assert model_bench.with_reference() is expected
+
+
+@pytest.mark.parametrize("word", ["", "no", "2"])
+def test_garbled_sweep_parameter_fails(monkeypatch, word):
+    from veescaledsram import model_bench
+    from veescaledsram.model import ModelError
+
+    monkeypatch.setenv("SIGNOFF_REFERENCE", word)
+    with pytest.raises(ModelError, match="not 0 or 1"):
+        model_bench.with_reference()
+
+
+def test_bench_without_the_sweep_parameter_runs_the_reference(monkeypatch, capsys):
+    from types import SimpleNamespace
+
+    from veescaledsram import model_bench
+    from veescaledsram.model import ReadParameters
+
+    parameters = ReadParameters(t_control=1.1e-9, c_rbl=28e-15, v_trip=0.58, i_read=65e-6, i_keeper=2e-6,
+                                t_sense=0.13e-9, vdd=1.08)
+    wire = SimpleNamespace(rbl=18e-15)
+    calls = []
+
+    def extracted_read(bench):
+        calls.append(bench)
+        return 1.5e-9, 0.4e-12
+
+    monkeypatch.delenv("SIGNOFF_REFERENCE", raising=False)
+    monkeypatch.setattr(model_bench, "setting", lambda: SimpleNamespace(vdd=1.08))
+    monkeypatch.setattr(model_bench, "read_parameters",
+                        lambda bench: (parameters, wire, 10e-15, {"t_wordline_ns": 1.05}))
+    monkeypatch.setattr(model_bench, "reference_delay", extracted_read)
+    model_bench.main()
+    printed = capsys.readouterr().out
+    assert len(calls) == 1
+    assert "reference_delay_ns = 1.5" in printed
+    assert "read_delay_error_pct = " in printed
+
+
+def test_sweep_below_the_fast_mode_needs_the_reference_off():
+    from types import SimpleNamespace
+
+    from veescaledsram import model_bench
+    from veescaledsram.model import ModelError
+
+    with pytest.raises(ModelError, match="set reference=0"):
+        model_bench.model_read_delay(SimpleNamespace(vdd=0.9), reference=True)

@@ -1,8 +1,9 @@
+import os
 import sys
 
 from veescaledsram.margins import MarginError, setting
 from veescaledsram.model import ModelError, ReadParameters, bitline_time, error_percent, net_read_current, read_delay
-from veescaledsram.model_read import (ReadModelError, bitline_capacitance, control_time, extracted_wire,
+from veescaledsram.model_read import (FAST_VDD, ReadModelError, bitline_capacitance, control_time, extracted_wire,
                                       reference_delay, sense_time, stack_currents, trip_point)
 
 
@@ -20,14 +21,33 @@ def read_parameters(bench):
     return parameters, wire, c_devices, control
 
 
-def model_read_delay(bench):
+def with_reference():
+    """True unless SIGNOFF_REFERENCE is 0: supply sweeps set it to skip the extracted read."""
+    word = os.environ.get("SIGNOFF_REFERENCE")
+    if word is None:
+        return True
+    try:
+        value = float(word)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_REFERENCE is {word!r}, not 0 or 1") from None
+    if value not in (0, 1):
+        raise ModelError(f"SIGNOFF_REFERENCE is {word!r}, not 0 or 1")
+    return value == 1
+
+
+def model_read_delay(bench, reference=True):
+    # read_delay.sp reads in the fast mode, which the macro leaves below 1.08 V
+    if reference and bench.vdd < FAST_VDD:
+        raise ModelError(f"the reference read runs the fast mode, which the macro does not use at {bench.vdd} V; "
+                         f"set reference=0")
     parameters, wire, c_devices, control = read_parameters(bench)
     delay = read_delay(parameters)
-    reference, _ = reference_delay(bench)
-    rows = {
-        "read_delay_ns": delay * 1e9,
-        "reference_delay_ns": reference * 1e9,
-        "read_delay_error_pct": error_percent(delay, reference),
+    rows = {"read_delay_ns": delay * 1e9}
+    if reference:
+        extracted, _ = reference_delay(bench)
+        rows["reference_delay_ns"] = extracted * 1e9
+        rows["read_delay_error_pct"] = error_percent(delay, extracted)
+    rows |= {
         "t_control_ns": parameters.t_control * 1e9,
         "t_wordline_ns": control["t_wordline_ns"],
         "c_rbl_ff": parameters.c_rbl * 1e15,
@@ -46,7 +66,7 @@ def model_read_delay(bench):
 
 def main():
     try:
-        model_read_delay(setting())
+        model_read_delay(setting(), with_reference())
     except (MarginError, ModelError, ReadModelError) as error:
         print(f"error: {error}")
         sys.exit(1)

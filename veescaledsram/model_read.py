@@ -17,6 +17,10 @@ FAR_ROW = 15
 FAR_COLUMN = 15
 MAX_SECONDS = 600
 
+# the macro reads in its slow mode below this supply
+FAST_VDD = 1.08
+SLOW_PERIOD = 25.0
+
 # periphery instances that the clock-to-wordline path does not need
 OFF_PATH = re.compile(r"x(wd|sa|ol)\d+$")
 
@@ -194,8 +198,17 @@ def control_path():
     return ports, [f".subckt control_path {' '.join(ports)}", *kept, ".ends control_path"]
 
 
+def read_mode(vdd):
+    """Mode and clock period (ns) in which the macro reads at vdd."""
+    return ("slow", SLOW_PERIOD) if vdd < FAST_VDD else ("fast", benches.FAST_PERIOD)
+
+
 def control_deck(setting, wire):
-    bench = benches.Bench("model_control", "", "fast", benches.FAST_PERIOD, target="slice")
+    # Below 1.08 V the mode pin is high, so the phase gate passes every second clock and evaluation
+    # opens on E2 of a 25 ns access. The deck follows the mode that the macro runs at the supply,
+    # so that the clock gate and sequencer are timed as they switch there.
+    mode, period = read_mode(setting.vdd)
+    bench = benches.Bench("model_control", "", mode, period, target="slice")
     bench.access("r", str(FAR_ROW))
     bench.preload([])
     evaluate = bench.edge(bench.evaluate_edge(0))
