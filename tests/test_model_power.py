@@ -197,8 +197,8 @@ def test_leakage_fits_from_the_logs():
     assert all(abs(temps[f"{deck}_{tag}"] - temp) < 0.01 for deck in ("cell", "periphery") for tag, temp in (("0c", 0), ("70c", 70)))
 
     # by hand from the printed currents
-    assert fits["cell_zero"].t_s == pytest.approx(70.0 / math.log(8.4495869220e-11 / 9.7593092125e-12), rel=1e-9)
-    assert fits["cell_one"].at(70.0) == pytest.approx(1.9943006425e-10, rel=1e-9)
+    assert fits["cell_zero"].t_s == pytest.approx(70.0 / math.log(8.1645869220e-11 / 6.9093092125e-12), rel=1e-9)
+    assert fits["cell_one"].at(70.0) == pytest.approx(1.9658006425e-10, rel=1e-9)
     assert fits["periphery"].at(0.0) == pytest.approx(periphery_value(periphery, "periphery_0c"), rel=1e-9)
 
 
@@ -207,11 +207,11 @@ def periphery_value(text, name):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("cell_one_70c = 1.9943006425e-10", "cell_one_70c = 1.99430O6425e-10", "not a number"),
-    ("cell_zero_70c = 8.4495869220e-11", "", "lacks cell_zero_70c"),
+    ("cell_one_70c = 1.9658006425e-10", "cell_one_70c = 1.96580O6425e-10", "not a number"),
+    ("cell_zero_70c = 8.1645869220e-11", "", "lacks cell_zero_70c"),
     ("cell_states_wrong_0c = 0.0000000000e+00", "cell_states_wrong_0c = 1.0000000000e+00", "left their data"),
     ("thermometer_70c = -9.587727719e-04", "thermometer_70c = -1.000000000e-03", "ran at 27.000 C"),
-    ("cell_one_0c = 1.5994811434e-11", "cell_one_0c = -1.5994811434e-11", "no exponential"),
+    ("cell_one_0c = 1.3144811434e-11", "cell_one_0c = -1.3144811434e-11", "no exponential"),
 ])
 def test_broken_cell_log_fails(old, new, message):
     cell, periphery = leakage_logs()
@@ -268,3 +268,25 @@ def test_energy_deck_with_an_unknown_include_fails(tmp_path, monkeypatch):
     setting = Setting(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2)
     with pytest.raises(PowerError, match="other.sp"):
         model_power.energy_deck(setting, "")
+
+
+def test_error_on_stderr_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'e_read = 1.0'\necho 'Error: no such vector e_write' >&2\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(PowerError, match="deck.err"):
+        model_power.run(tmp_path, "deck", "* deck\n.end\n")
+
+
+@pytest.mark.parametrize("header, conductance", [
+    (".option seed=1 method=gear reltol=1e-3 rshunt=1e12 klu\n.temp 27\n", 1e-12),
+    (".options RSHUNT=1T\n", 1e-12),
+    (".option rshunt = 100meg\n", 1e-8),
+    (".option method=gear\n.temp 70\n", 0.0),
+])
+def test_shunt_from_the_header(header, conductance):
+    assert model_power.shunt_conductance(header) == pytest.approx(conductance, rel=1e-12)
+
+
+def test_unreadable_shunt_fails():
+    with pytest.raises(PowerError, match="not a SPICE number"):
+        model_power.shunt_conductance(".option rshunt=lots\n")

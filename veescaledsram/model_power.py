@@ -17,6 +17,9 @@ COLUMNS = 16
 FIT_TEMPS = (0.0, 70.0)
 REPORT_TEMPS = (0.0, 27.0, 70.0)
 
+# the standby bench stores checkerboard row 0 and ones in the other 15 rows
+STANDBY_BENCH_ONES = 8 + 15 * COLUMNS
+
 # slow_current in benches/make_benches.py: eight cycles an access at a 25 ns clock
 SLOW_CYCLES = 8
 SLOW_PERIOD = 25e-9
@@ -45,17 +48,23 @@ class PowerError(RuntimeError):
 # running decks
 
 def run(folder, title, text):
+    """Run a deck in folder and return what ngspice printed on stdout.
+
+    stderr goes to a file of its own, because its notes otherwise land inside printed numbers.
+    """
     deck = folder / f"{title}.sp"
     log = folder / f"{title}.log"
+    errors = folder / f"{title}.err"
     deck.write_text(text)
-    with open(log, "w") as stream:
+    with open(log, "w") as stream, open(errors, "w") as error_stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                              stderr=error_stream, stdin=subprocess.DEVNULL)
     output = log.read_text(errors="replace")
     if done.returncode != 0:
-        raise PowerError(f"ngspice exited with {done.returncode}, see {log}")
-    if found := LOG_FAILURES.search(output):
-        raise PowerError(f"ngspice reported '{found.group(0).strip()}', see {log}")
+        raise PowerError(f"ngspice exited with {done.returncode}, see {log} and {errors}")
+    for path in (log, errors):
+        if found := LOG_FAILURES.search(path.read_text(errors="replace")):
+            raise PowerError(f"ngspice reported '{found.group(0).strip()}', see {path}")
     return output
 
 
@@ -202,13 +211,39 @@ def state_checks(nodes, at=None):
     return lines
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise PowerError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def shunt_conductance(header_text):
+    """1/rshunt from the header's options, 0 without one."""
+    found = re.findall(r"^\.options?\b.*?\brshunt\s*=\s*(\S+)", header_text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        return 0.0
+    resistance = spice_number(found[-1])
+    if resistance <= 0:
+        raise PowerError(f"rshunt {found[-1]} is not a resistance")
+    return 1.0 / resistance
+
+
 def cell_deck(setting):
     nodes = [("zero_q", 0), ("zero_qb", 1), ("one_q", 1), ("one_qb", 0)]
+
+    # rshunt ties every node to ground, so the current of each source also carries its own node's
+    # shunt. In the macro vdd and the bitlines are shared by 16 or 256 cells, so those three
+    # shunts are taken off the cell.
+    shunts = f"3*vdd_cs*{shunt_conductance(setting.header.read_text()):.6g}"
 
     def measure(tag):
         lines = []
         for data in ("zero", "one"):
-            lines += report(f"cell_{data}_{tag}", f"-(i(v{data}_vdd) + i(v{data}_wblb) + i(v{data}_rbl))")
+            lines += report(f"cell_{data}_{tag}", f"-(i(v{data}_vdd) + i(v{data}_wblb) + i(v{data}_rbl)) - {shunts}")
         return lines + state_checks(nodes) + report(f"cell_states_wrong_{tag}", "states_wrong")
 
     lines = ["* cell leakage storing 0 and 1, wordlines low, write bitlines idle, rbl precharged",
@@ -311,7 +346,8 @@ def leakage_lines(fits, temps, bench_temp):
                   f"deck_temp_{tag} = {round(temps[f'cell_{tag}'], 3) + 0.0:.3f}"]
     lines += [f"{name}_ts_k = {fit.t_s:.3f}" for name, fit in fits.items()]
     parts = (fits["cell_zero"], fits["cell_one"], fits["periphery"])
-    lines.append(f"bench_temp_c = {bench_temp:g}")
+    lines += [f"bench_temp_c = {bench_temp:g}",
+              f"standby_bench_data_ua = {1e6 * model.standby_current(*parts, bench_temp, ones=STANDBY_BENCH_ONES):.4g}"]
     for label, temp in [("", bench_temp)] + [(f"_{temp:g}c", temp) for temp in REPORT_TEMPS]:
         lines += [f"standby_worst{label}_ua = {1e6 * model.worst_standby_current(*parts, temp):.4g}",
                   f"standby_checkerboard{label}_ua = {1e6 * model.standby_current(*parts, temp):.4g}"]
