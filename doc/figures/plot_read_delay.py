@@ -100,6 +100,17 @@ def far_cell_points(values, bench):
     return points
 
 
+def netlist_of_array(run, netlist):
+    """values.csv names the periphery's netlist; the array in the same run is the extraction
+    when the run's cells.spice says so."""
+    cells = run / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"{cells} does not exist")
+    with open(cells) as stream:
+        head = "".join(stream.readline() for _ in range(5))
+    return "extracted array" if "sram_array, extracted by Magic" in head else netlist
+
+
 def one_netlist(points, source):
     netlists = {point[-1] for point in points}
     if len(netlists) != 1:
@@ -110,8 +121,8 @@ def one_netlist(points, source):
 def main(sweep_values, bench_values, target=TARGET):
     model = model_points(sweep_values)
     slices = far_cell_points(bench_values, "far_cell_slow") + far_cell_points(bench_values, "far_cell_fast")
-    arrays = [(corner, at["vdd"], at["temp"], value, netlist)
-              for corner, at, value, netlist, _ in bench_rows(bench_values, "read_delay")]
+    arrays = [(corner, at["vdd"], at["temp"], value, netlist_of_array(Path(bench_values).parent / "read_delay" / folder, netlist))
+              for corner, at, value, netlist, folder in bench_rows(bench_values, "read_delay")]
     slice_netlist, array_netlist = one_netlist(slices, "far_cell"), one_netlist(arrays, "read_delay")
 
     print("source,corner,vdd,temp,read_delay_ns,note")
@@ -133,8 +144,8 @@ def main(sweep_values, bench_values, target=TARGET):
                       label=f"model, {corner} {', '.join(f'{temp:g}' for temp in temps)} C")
 
     # bench points
-    for points, marker, label in ((slices, "s", f"slice, far_cell_fast and _slow ({slice_netlist})"),
-                                  (arrays, "^", f"whole array, read_delay ({array_netlist})")):
+    for points, marker, label in ((slices, "s", f"slice, far_cell_fast and _slow ({slice_netlist}, extracted line loads)"),
+                                  (arrays, "^", f"whole macro, read_delay ({array_netlist})")):
         for corner, vdd, _, delay, _ in points:
             axis.plot(vdd, delay, marker, markerfacecolor="none", color=COLOURS.get(corner, OTHER), markersize=6)
         axis.plot([], [], marker, markerfacecolor="none", color="black", label=label)
