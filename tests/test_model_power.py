@@ -193,8 +193,14 @@ def leakage_logs():
 
 def test_leakage_fits_from_the_logs():
     cell, periphery = leakage_logs()
-    fits, temps = model_power.leakage_fits(cell, periphery, 146)
-    assert all(abs(temps[f"{deck}_{tag}"] - temp) < 0.01 for deck in ("cell", "periphery") for tag, temp in (("0c", 0), ("70c", 70)))
+    fits, temps, simulated = model_power.leakage_fits(cell, periphery, 146)
+    assert all(abs(temps[f"{deck}_{temp:g}c"] - temp) < 0.01 for deck in ("cell", "periphery") for temp in (0, 27, 70))
+    assert simulated["cell_one"][70.0] == pytest.approx(fits["cell_one"].at(70.0), rel=1e-12)
+
+    lines = dict(line.split(" = ") for line in model_power.leakage_lines(fits, temps, simulated, 27.0))
+    error = 100 * (fits["periphery"].at(27.0) - simulated["periphery"][27.0]) / simulated["periphery"][27.0]
+    assert float(lines["periphery_fit_error_27c_percent"]) == pytest.approx(error, abs=0.01)
+    assert float(lines["standby_worst_ua"]) == float(lines["standby_worst_27c_ua"])
 
     # by hand from the printed currents
     assert fits["cell_zero"].t_s == pytest.approx(70.0 / math.log(8.1645869220e-11 / 6.9093092125e-12), rel=1e-9)

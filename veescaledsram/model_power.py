@@ -14,7 +14,9 @@ PERIPHERY = ROOT / "spice" / "periphery.sp"
 SEQUENCER = "sequencer"
 COLUMNS = 16
 
+# the decks run at every temperature, the fit takes the ends, and 27 C checks the exponential
 FIT_TEMPS = (0.0, 70.0)
+RUN_TEMPS = (0.0, 27.0, 70.0)
 REPORT_TEMPS = (0.0, 27.0, 70.0)
 
 # the standby bench stores checkerboard row 0 and ones in the other 15 rows
@@ -175,7 +177,7 @@ def temperature_runs(measure):
     """Control lines that run an operating point at each fit temperature; measure(tag) gives the
     lines after each."""
     lines = []
-    for temp in FIT_TEMPS:
+    for temp in RUN_TEMPS:
         tag = f"{temp:g}c"
         lines += [f"option temp={temp:g}", "op", *report(f"thermometer_{tag}", "i(vtherm)")]
         lines += measure(tag)
@@ -186,7 +188,7 @@ def settled_runs(measure):
     """Control lines that run a short transient from the .ic states at each fit temperature;
     measure(tag) reads the end of it."""
     lines = []
-    for temp in FIT_TEMPS:
+    for temp in RUN_TEMPS:
         tag = f"{temp:g}c"
         lines += [f"option temp={temp:g}", f"tran 0.1n {SETTLE_NS:g}n",
                   f"meas tran therm find i(vtherm) at={SETTLE_NS:g}n", *report(f"thermometer_{tag}", "therm")]
@@ -304,8 +306,9 @@ def periphery_deck(setting, netlist_text):
 
 
 def leakage_fits(cell_output, periphery_output, states):
-    """Fitted Leakage of cell_zero, cell_one and periphery, with the deck temperatures read back."""
-    tags = [f"{temp:g}c" for temp in FIT_TEMPS]
+    """Fitted Leakage of cell_zero, cell_one and periphery, the deck temperatures read back, and
+    the simulated currents at every temperature."""
+    tags = [f"{temp:g}c" for temp in RUN_TEMPS]
     cells = figures(cell_output, [f"{name}_{tag}" for tag in tags for name in
                                   ("cell_zero", "cell_one", "cell_states_wrong", "thermometer")], "the cell deck")
     periphery = figures(periphery_output, [f"{name}_{tag}" for tag in tags for name in
@@ -315,7 +318,7 @@ def leakage_fits(cell_output, periphery_output, states):
         raise PowerError(f"the periphery deck checked {periphery['periphery_states_checked']:g} nodes, not {states}")
 
     temps = {}
-    for tag, temp in zip(tags, FIT_TEMPS):
+    for tag, temp in zip(tags, RUN_TEMPS):
         for deck, values in (("cell", cells), ("periphery", periphery)):
             read = deck_temperature(values[f"thermometer_{tag}"])
             if abs(read - temp) > TEMP_TOLERANCE:
@@ -331,13 +334,14 @@ def leakage_fits(cell_output, periphery_output, states):
             raise PowerError(f"{periphery[f'periphery_states_wrong_{tag}']:g} periphery nodes are not idle at {temp:g} C")
 
     low, high = FIT_TEMPS
-    fits = {}
+    fits, simulated = {}, {}
     for name, values in (("cell_zero", cells), ("cell_one", cells), ("periphery", periphery)):
-        fits[name] = model.Leakage.from_two(low, values[f"{name}_{tags[0]}"], high, values[f"{name}_{tags[1]}"])
-    return fits, temps
+        simulated[name] = {temp: values[f"{name}_{tag}"] for tag, temp in zip(tags, RUN_TEMPS)}
+        fits[name] = model.Leakage.from_two(low, simulated[name][low], high, simulated[name][high])
+    return fits, temps, simulated
 
 
-def leakage_lines(fits, temps, bench_temp):
+def leakage_lines(fits, temps, simulated, bench_temp):
     lines = []
     for tag, temp in zip((f"{temp:g}c" for temp in FIT_TEMPS), FIT_TEMPS):
         lines += [f"cell_zero_{tag}_pa = {1e12 * fits['cell_zero'].at(temp):.4g}",
@@ -345,6 +349,15 @@ def leakage_lines(fits, temps, bench_temp):
                   f"periphery_{tag}_ua = {1e6 * fits['periphery'].at(temp):.4g}",
                   f"deck_temp_{tag} = {round(temps[f'cell_{tag}'], 3) + 0.0:.3f}"]
     lines += [f"{name}_ts_k = {fit.t_s:.3f}" for name, fit in fits.items()]
+
+    # the exponential against the decks between the fitted ends
+    for temp in (temp for temp in RUN_TEMPS if temp not in FIT_TEMPS):
+        tag = f"{temp:g}c"
+        for name, fit in fits.items():
+            lines.append(f"{name}_fit_error_{tag}_percent = {100 * (fit.at(temp) - simulated[name][temp]) / simulated[name][temp]:.2f}")
+        worst = model.ARRAY_BITS * max(simulated["cell_zero"][temp], simulated["cell_one"][temp]) + simulated["periphery"][temp]
+        lines.append(f"standby_worst_{tag}_simulated_ua = {1e6 * worst:.4g}")
+
     parts = (fits["cell_zero"], fits["cell_one"], fits["periphery"])
     lines += [f"bench_temp_c = {bench_temp:g}",
               f"standby_bench_data_ua = {1e6 * model.standby_current(*parts, bench_temp, ones=STANDBY_BENCH_ONES):.4g}"]
@@ -472,8 +485,8 @@ def bench(where):
     cell_output = run(where.folder, "leakage_cell", cell_deck(where))
     periphery_text, states = periphery_deck(where, netlist_text)
     periphery_output = run(where.folder, "leakage_periphery", periphery_text)
-    fits, temps = leakage_fits(cell_output, periphery_output, states)
-    lines = leakage_lines(fits, temps, bench_temp)
+    fits, temps, simulated = leakage_fits(cell_output, periphery_output, states)
+    lines = leakage_lines(fits, temps, simulated, bench_temp)
 
     deck_text = energy_deck(where, netlist_text)
     energy_output = run(where.folder, "energy", deck_text)
