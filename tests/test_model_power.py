@@ -185,6 +185,8 @@ def test_thermometer_reads_the_set_temperatures():
     assert model_power.deck_temperature(-1.0 / 0.973e3) == pytest.approx(0.0, abs=1e-9)
     assert model_power.deck_temperature(-1.0 / 1.043e3) == pytest.approx(70.0, abs=1e-9)
     assert model_power.deck_temperature(-1e-3) == pytest.approx(27.0, abs=1e-9)
+    with pytest.raises(PowerError, match="thermometer"):
+        model_power.deck_temperature(0.0)
 
 
 def leakage_logs():

@@ -93,6 +93,8 @@ def figures(output, names, source="the log"):
 
 def deck_temperature(current):
     """Temperature from the thermometer's current out of its 1 V source (negative in ngspice)."""
+    if current >= 0:
+        raise PowerError(f"the thermometer carries {current:g} A, not a current out of its source")
     resistance = 1.0 / -current / 1e3
     return TNOM + (resistance - 1.0) / THERMOMETER_TC1
 
