@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SEQUENCER := build/sequencer/sequencer.sp
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sequencer netlists layout layout-rules test signoff pending clean
+.PHONY: all venv sequencer netlists layout layout-rules test signoff datasheet pending clean
 
 all: venv sequencer
 
@@ -47,6 +47,26 @@ test: all
 signoff: all layout
 	signoff run signoff/veescaledsram.toml
 	signoff run signoff/sram_array.toml
+
+# the datasheet's sweeps, transistor points and plots, outside CI; the read-delay plot takes the
+# benches' points from the values.csv of a whole run (make signoff)
+JOBS ?= 4
+SIM := signoff sim signoff/veescaledsram.toml
+RUNS := build/datasheet
+CI_VALUES ?= build/signoff/veescaledsram/spec/values.csv
+
+datasheet: all layout
+	$(SIM) model --corner tt,ss,ff --at vdd=0.8,0.9,1.0,1.08,1.2,1.32 --at reference=0 -j $(JOBS) --out $(RUNS)/read_delay
+	$(PY) doc/figures/plot_read_delay.py $(RUNS)/read_delay/spec/values.csv $(CI_VALUES)
+	sh benches/sweep_margins.sh
+	$(PY) doc/figures/plot_margins.py build/model_margins doc/figures
+	$(SIM) model_power --corner tt,ff --at vdd=0.9,1.2,1.32 -j $(JOBS) --out $(RUNS)/power
+	$(SIM) standby --corner tt --at vdd=0.9,1.2,1.32 --at temp=0,27,70 -j $(JOBS) --out $(RUNS)/standby_tt
+	$(SIM) standby --corner ff --at vdd=0.9,1.32 --at temp=70 -j $(JOBS) --out $(RUNS)/standby_ff
+	$(PY) doc/figures/plot_leakage.py doc/figures/leakage.png $(RUNS)/power $(RUNS)/standby_tt $(RUNS)/standby_ff
+	$(SIM) setup_hold --corner tt,ss,ff -j $(JOBS) --out $(RUNS)/setup_hold_fast
+	$(SIM) setup_hold --corner tt,ss,ff --at vdd=0.9,1.0 -j $(JOBS) --out $(RUNS)/setup_hold_slow
+	$(PY) doc/figures/plot_timing.py
 
 pending:
 	@cat signoff/pending
