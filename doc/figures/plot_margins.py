@@ -97,7 +97,7 @@ def read_rows(path):
 
 
 def plot_margins(data, rows, target):
-    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7, 3))
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7, 3.4))
     for axis, population, title in zip(axes, ["hold", "write"], ["hold and read, own temperature", "write, 0 C"]):
         for corner in CORNERS:
             values = data[population][corner][:, :, 0]
@@ -114,13 +114,14 @@ def plot_margins(data, rows, target):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("mean - 4 sigma (mV)", fontsize=8)
-    axes[0].legend(fontsize=6, ncol=2, title="line: model_margins, x: read, o: row", title_fontsize=6)
-    figure.tight_layout()
+    figure.legend(*axes[0].get_legend_handles_labels(), loc="lower center", ncol=5, fontsize=7, frameon=False,
+                  title="lines: model_margins, x: read square, o: hold_snm and write_margin rows", title_fontsize=7)
+    figure.tight_layout(rect=(0, 0.14, 1, 1))
     figure.savefig(target, dpi=90, metadata=GENERATOR)
 
 
 def plot_failure(data, target):
-    figure, axes = plt.subplots(1, 2, figsize=(7, 3))
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.4))
     for axis, population, title in zip(axes, ["hold", "write"], ["hold and read, own temperature", "write, 0 C"]):
         for corner in CORNERS:
             values = data[population][corner].mean(axis=1)
@@ -131,8 +132,9 @@ def plot_failure(data, target):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("log10 failure probability", fontsize=8)
-    axes[0].legend(fontsize=6, ncol=2, title="solid: bit, dashed: 256-bit array", title_fontsize=6)
-    figure.tight_layout()
+    figure.legend(*axes[0].get_legend_handles_labels(), loc="lower center", ncol=5, fontsize=7, frameon=False,
+                  title="solid: one bit, dashed: the 256-bit array", title_fontsize=7)
+    figure.tight_layout(rect=(0, 0.14, 1, 1))
     figure.savefig(target, dpi=90, metadata=GENERATOR)
 
 
