@@ -3,26 +3,17 @@ import sys
 
 import numpy as np
 
-from veescaledsram.butterfly import write_margin
 from veescaledsram.hold_margin import hold_populations
-from veescaledsram.margins import MarginError, Sweep, margins, run_deck, setting, statistics
+from veescaledsram.margins import MarginError, setting, statistics
 from veescaledsram.model import ModelError, log_array_failure, log_bit_failure
-from veescaledsram.write_margin import WRITE_ONE, WRITE_ZERO
+from veescaledsram.write_margin import write_populations
 
 POPULATIONS = ("hold", "read", "write")
 
 
 def write_population(setting):
-    """Write margin of each instance in its worse direction, as write_margin runs it."""
-    sweeps = [
-        Sweep("write0_force_q", "q", WRITE_ZERO),
-        Sweep("write0_force_qb", "qb", WRITE_ZERO),
-        Sweep("write1_force_q", "q", WRITE_ONE),
-        Sweep("write1_force_qb", "qb", WRITE_ONE),
-    ]
-    curves = run_deck("write_margin", setting, sweeps)
-    zero = margins(curves, "write0_force_q", "write0_force_qb", setting.vdd, write_margin)
-    one = margins(curves, "write1_force_q", "write1_force_qb", setting.vdd, write_margin)
+    """Write margin of each instance in its worse direction, as write_margin takes it."""
+    zero, one = write_populations(setting)
     return np.minimum(zero, one)
 
 

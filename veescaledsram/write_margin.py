@@ -8,7 +8,8 @@ WRITE_ZERO = {"wwl": 1, "rwl": 0, "wbl": 0, "wblb": 1, "rbl": 1}
 WRITE_ONE = {"wwl": 1, "rwl": 0, "wbl": 1, "wblb": 0, "rbl": 1}
 
 
-def write_margins(setting):
+def write_populations(setting):
+    """Write margins of one population writing 0 and writing 1, in volts."""
     sweeps = [
         Sweep("write0_force_q", "q", WRITE_ZERO),
         Sweep("write0_force_qb", "qb", WRITE_ZERO),
@@ -18,6 +19,11 @@ def write_margins(setting):
     curves = run_deck("write_margin", setting, sweeps)
     zero = margins(curves, "write0_force_q", "write0_force_qb", setting.vdd, write_margin)
     one = margins(curves, "write1_force_q", "write1_force_qb", setting.vdd, write_margin)
+    return zero, one
+
+
+def write_margins(setting):
+    zero, one = write_populations(setting)
 
     # the worse direction of each instance
     worst = np.minimum(zero, one)
