@@ -207,3 +207,50 @@ Cases of the review of the whole-macro landing
      - read_path: keeper to read current at most 0.063 (sf, 0.9 V, 0 C), keeper to leakage at
        least 62.4 (ff, 0.9 V, 70 C), 0 bits wrong in all 50 samples (``signoff sim
        signoff/veescaledsram.toml read_path``, 17.2 CPU minutes for its 62 runs)
+
+Cases of the review of the layout and model plan
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - The model's energy counted the phase chain on every slow cycle, while the chain steps only
+       on every second cycle of a slow access, so one clocked term a cycle overstates the
+       slow-mode current.
+     - serious
+     - E_access splits the clock that runs every cycle (E_clock, from the energy deck's gated
+       slow cycle) from the chain's steps (E_step, the idle cycle less E_clock), four steps an
+       access in either mode and one an idle cycle.
+     - model_power at tt, 0.95 V (``sim model_power tt --at vdd=0.95``): 12.85 uA from the model
+       against 13.3 uA from slow_current (CI, extracted array), 3.4% under it; one clocked term
+       on each of the 8 cycles gives 14.38 uA, 11.9% over the model and 8.1% over the bench
+   * - M2
+     - With a margin of 30 sigma, 1 - (1 - P_bit)^256 is exactly 0 in double precision for any
+       P_bit under about 1e-16, so the array's failure probability would print as 0 and its log
+       plot would be empty.
+     - serious
+     - model.py keeps the normal tail and the array's figure in logarithms, the latter as
+       -expm1(256 log1p(-P_bit)), with the asymptotic series of the tail beyond 37 sigma.
+     - tests/test_model_probability.py: P_bit = 1e-20 gives 2.56e-18 by both routes, and a
+       30-sigma margin gives a finite array figure where the plain form is 0;
+       doc/figures/failure_sweep.png plots log10 P_array from -48 to -1,080
+   * - M3
+     - A read-buffer device at half width, the fault first planned, moves the read delay by about
+       8%, since the control path is most of it, so the model and its extracted reference move
+       together inside 15% and no row fails.
+     - serious
+     - The planted fault is the half keeper typed 0.20u long in place of 2.00u
+       (tests/faults/keeper_short.patch), which fails keeper_read_ratio on read_path and moves
+       the model's net read current.
+     - the [[fault]] keeper_short in CI; with the patch applied, ``sim read_path ss,sf`` gave
+       keeper_read_ratio 0.25 to 0.43 against its 0.2 limit at all eight points, and ``sim model
+       sf`` gave I_keeper 19.5 uA in place of 2.3 uA and I_read less I_keeper 39.0 uA in place of
+       56.2 uA, moving the model's read delay from 1.510 to 1.583 ns while the extracted read,
+       whose keeper is drawn at 2.00u, stayed at 1.502 ns
