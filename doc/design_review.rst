@@ -240,7 +240,7 @@ Cases of the review of the layout and model plan
        -expm1(256 log1p(-P_bit)), with the asymptotic series of the tail beyond 37 sigma.
      - tests/test_model_probability.py: P_bit = 1e-20 gives 2.56e-18 by both routes, and a
        30-sigma margin gives a finite array figure where the plain form is 0; the supply sweep
-       of ``make datasheet`` gives a finite log10 P_array at all 90 points, the highest -47.7
+       of ``make datasheet`` gives a finite log10 P_array at every corner and supply, the highest -47.7
        (write, sf, 0.8 V, 0 C), drawn in doc/figures/failure_sweep.png
    * - M3
      - A read-buffer device at half width, the fault first planned, moves the read delay by about
