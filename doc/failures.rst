@@ -142,3 +142,37 @@ the extracted array shows the same trend (1.935 ns at 100 ps, 1.865 ns at 10 ps,
 so the judged delays at 100 ps err on the slow side. far_cell_slow now takes a 1 ns step with a
 50 ps breakpoint grid over each read's discharge, which stays within 0.34% of a 25 ps grid at every
 point it runs (doc/cpu_time.rst). The fast-mode decks keep their 100 ps step.
+
+Model read delay short by taking the wordline's midpoint
+--------------------------------------------------------
+
+With t_control taken from the clock pin to rwl15 at half the supply, the model's read delay came
+out 3.2 to 4.4% short of the extracted read at the five corners at 1.08 V. The read current
+follows rwl through its slow top (at tt rwl crosses 0.54 V at 1.09 ns and reaches 0.9 V only at
+1.18 ns), so the bitline starts late against the midpoint. t_control now ends at the charge-equal
+start of the far cell's read current, found in the same control run, and the model lands within
+1.1% at every corner (doc/model.rst).
+
+Model control run ended before the read current settled at ss
+--------------------------------------------------------------
+
+The first five-corner run of the model bench failed at ss, because the far cell's read current
+was still moving by 1.3% when the control run ended: rwl overshoots to 1.093 V at ss, 1.08 V, 0 C
+and settles late. The control run now ends a nanosecond after the falling clock edge.
+
+Cell leakage inflated by the shunts of the bench's own sources
+--------------------------------------------------------------
+
+The project's ``rshunt=1e12`` adds about 1 pA to every node, and a one-cell leakage deck has three
+nodes (supply, write bitlines and read bitline) that in the macro are shared by 16 or 256 cells.
+The model's cell_zero at 0 C came out 29% high. model_power now takes those three shunts off each
+cell's current, with rshunt read from the header.
+
+Periphery leakage lost its latch states in the operating point
+--------------------------------------------------------------
+
+A plain operating point of the idle periphery with ``.nodeset`` left the output latches' states to
+gmin stepping, which resolved some of them away from the levels they hold in standby. The model's
+periphery deck now starts all 30 flip-flops and the latches from ``.ic`` states, settles 20 ns, and
+requires the current to hold within 0.5% over the last 10 ns and 146 nodes to sit at their idle
+levels.
