@@ -176,3 +176,14 @@ gmin stepping, which resolved some of them away from the levels they hold in sta
 periphery deck now starts all 30 flip-flops and the latches from ``.ic`` states, settles 20 ns, and
 requires the current to hold within 0.5% over the last 10 ns and 146 nodes to sit at their idle
 levels.
+
+Standby deck not settled away from ff and 70 C
+----------------------------------------------
+
+The standby deck averages the supply current from 100 to 150 ns after the clock stops. At ff,
+70 C that window is settled to under 1%, but at tt and 0.9 V, 0 C a copy of the deck run to 480 ns
+kept falling: 23.8 nA at 80 to 130 ns, 19.1 nA in the deck's window and 13.4 nA at 330 to 480 ns,
+while the whole macro started from its standby states settled at 9.64 nA. The leakage-limited
+nodes of the idle macro take microseconds to settle when leakage is small. The standby_current
+row is judged at ff, 1.32 V, 70 C, where the deck holds, so it is unchanged. The datasheet gives
+the tt figures of the deck as upper bounds beside the model (doc/datasheet.rst).
