@@ -56,6 +56,7 @@ class Bench:
         self.control = []
         self.ic = []
         self.stop_after = None
+        self.preloaded = 0
 
     def cycle(self, index):
         """Clock period of cycle index in ns. The idle cycles run at the fast period, which only
@@ -178,6 +179,7 @@ class Bench:
                 path = f"{sequencer}.x{register}"
                 lines.append(f".ic v({path}.net6)={{vdd}} v({path}.net2)={{vdd}} v({path}.net4)=0 v({path}.net5)=0")
         lines += ["", "* preloaded cells"]
+        self.preloaded = len(set((row, column) for row, column, _ in cells))
         for row, column, level in cells:
             path = self.cell(row, column)
             lines.append(f".ic v({path}_q)={{vdd*({level})}} v({path}_qb)={{vdd*(1-({level}))}}")
@@ -224,9 +226,10 @@ class Bench:
                 ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
         text += self.dut() + self.pin_lines() + ["", FUNCS] + self.params
         text += [f".param max_step={self.max_step}", ".csparam vdd_cs = {vdd}", ".csparam max_step_cs = {max_step}"] + self.ic
-        if self.ic:
+        if self.preloaded == {"macro": 256, "split": 256, "slice": 31}[self.target]:
             # ngspice falls back from the plain operating point to gmin stepping here, and source
-            # stepping gets there in about 60% of its time (doc/cpu_time.rst)
+            # stepping gets there in about 60% of its time (doc/cpu_time.rst); with cells left
+            # unset it did not converge, and ngspice took its transient fallback
             text += ["", ".option gminsteps=0"]
         if self.grid:
             text += ["", f"* time points every {GRID_PS} ps over each read's evaluation, on a node of their own",
