@@ -13,127 +13,111 @@ Runs of a CI run
 
 CI stops at 120 minutes, and a machine may have two cores in place of eight, so the whole of
 ``.ci/run`` is aimed at 200 CPU minutes (under 30 minutes of wall time on eight cores, under 120
-on two). The table lists every run that CI makes, the planted faults included. The expected
-minutes were set before the array was drawn, and the measured ones come from the clean-clone CI
-run with an empty HOME named in the README, as the time from each run's deck to the end of its
-log (one thread each, eight at a time, so close to its CPU time).
+on two). The table lists every run that CI makes, the planted faults included. The measured
+minutes come from the clean-clone CI run with an empty HOME named in the README, as the time from
+each run's first file to the last file it wrote (one thread each, eight at a time, so close to its
+CPU time). The last column gives the same for the run before the model was added (the run of
+216 CPU minutes below).
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Runs
-     - Expected CPU minutes a run
-     - Expected in all
      - Measured minutes a run
      - Measured in all
+     - In all, run before the model
    * - make all, make test, make layout and make layout-rules
      - 1
-     - 4
-     - 4
      - not timed apart
-     -
-   * - hold_margin
+     - about 3
+     - about 3
+   * - hold_margin, with the read square
      - 10
-     - 0.5
-     - 5
-     - 0.3 to 0.4
+     - 0.60 to 0.84
+     - 7.3
      - 3.5
    * - write_margin
      - 10
-     - 0.8
-     - 8
-     - 0.5 to 0.6
+     - 0.53 to 0.71
+     - 5.7
      - 5.5
    * - sequencer_bench and sequencer_flow
      - 2
-     - 0.5 and 1.0
-     - 1.5
-     - 0.03 and 0.7
+     - 0.04 and 0.84
+     - 0.9
      - 0.7
    * - read_path, twelve keeper points and the mismatch rows
-     - 62 (112 as run)
-     - 0.25
-     - 15.5
-     - 0.11 to 0.14
+     - 112
+     - 0.12 to 0.17
+     - 14.6
      - 13.7
    * - checkerboard, extracted array
      - 8
-     - 8
-     - 64
-     - 5.8 to 6.2
+     - 5.7 to 6.1
+     - 47.2
      - 48.1
    * - far_cell_fast, slice
      - 10
-     - 4
-     - 40
-     - 2.9 to 3.4
+     - 2.9 to 3.7
+     - 32.7
      - 31.7
    * - far_cell_slow, slice
      - 10
-     - 7
-     - 70
-     - 6.4 to 7.6
+     - 5.4 to 6.8
+     - 60.5
      - 70.2
    * - read_delay, extracted array
      - 10
-     - 2
-     - 20
-     - 1.5 to 2.0
+     - 1.3 to 2.1
+     - 16.6
      - 18.5
    * - standby and energy, extracted array
      - 2
-     - 5 and 4.5
-     - 9.5
-     - 2.9 and 4.7
+     - 2.8 and 5.0
+     - 7.8
      - 7.6
    * - slow_current, extracted array
      - 1
-     - 5
-     - 5
-     - 5.3
+     - 6.1
+     - 6.1
      - 5.3
    * - low_voltage, slice
      - 1
-     - 15
-     - 15
+     - 6.3
+     - 6.3
      - 5.7
-     - 5.7
-   * - faults bitcell_wide_pullup and sequencer_start_when_idle
-     - 11
-     - 0.8 and 0.5
-     - 8.5
-     - 0.5 and 0.03
+   * - model: blocks and the reference read of the extracted array
+     - 5
+     - 1.8 to 2.3
+     - 9.6
+     - not built
+   * - faults bitcell_wide_pullup, sequencer_start_when_idle and keeper_short
+     - 19
+     - 0.55, 0.04 and 0.13
+     - about 7
      - about 5
    * - signoff/sram_array.toml: DRC, LVS, extraction, array_standby and the layout fault
      - 1
-     - 8
-     - 8
      - 2
      - 2
-   * - model bench (comes with the model)
-     - 5
-     - 3
-     - 15
-     - not built
-     -
-   * - total
+     - 2
+   * - total, as ``.ci/run`` prints it
      -
      -
-     - 289
-     -
+     - 223.5
      - 216
 
-The clean-clone CI run with an empty HOME took 216 CPU minutes (215.6 user and 0.8 system, as
-``.ci/run`` prints them) and 29 minutes of wall time on eight cores, with every step passing,
-SIGNOFF PASS for signoff/sram_array.toml and SIGNOFF OPEN for signoff/veescaledsram.toml, whose
-only open row is the model's. That is over the 200-minute aim by 16 minutes, and about 108 minutes
-on two cores, under CI's 120. No run took over 15 CPU minutes. A first clean-clone run before the
-breakpoint grid took 253 CPU minutes and 35 minutes of wall time. A third, on the final commit
-with the same decks (only documents and the generator's unused arguments changed), took 235 CPU
-minutes and 32 minutes of wall time, so two runs of the same decks differed by 9% on this
-machine. A lever not taken yet is the
-breakpoint grid for slow_current and the fast-mode decks, which has not been tried at their points.
+The clean-clone CI run with an empty HOME took 223.5 CPU minutes (222.6 user and 0.9 system, as
+``.ci/run`` prints them) and 32.8 minutes of wall time on eight cores, with every step passing and
+SIGNOFF PASS for both configurations. That misses the 200-minute aim by 23.5 minutes and the
+30-minute wall time by 2.8 minutes. On two cores it would take about 112 minutes, under CI's 120
+but with little room. The model bench added 9.6 CPU minutes, the read square of the hold bench
+3.8 and the keeper fault about 1. The two levers taken with the model saved about 12: source
+stepping for the operating point of the preloaded decks, and the breakpoint grid of far_cell_slow
+held to its two discharging reads. No single run took over 15 CPU minutes. Two earlier runs of the
+same decks differed by 9% on this machine, so a run-to-run spread of that size applies to every
+figure here.
 
 What each lever gave, measured against the runs before it (details in the sections below):
 
@@ -165,9 +149,22 @@ What each lever gave, measured against the runs before it (details in the sectio
      - tried, not kept: slow_current's current moved 5.1% at 1 ns, and a 250 ps step cut a
        read_delay run by under 10%
      -
+   * - source stepping for the operating point of the decks that preload every cell
+     - checkerboard, read_delay, standby, energy, far_cell_fast, far_cell_slow, low_voltage and
+       the model's reference read
+     - 45 s of operating point in a read_delay run at ss
+     - 28 s; read_delay 18.5 to 16.6 minutes in all
+   * - far_cell_slow's breakpoint grid on its two discharging reads only, to 5 ns past the edge
+     - far_cell_slow
+     - 6.4 to 7.6 minutes a run, 70.2 in all
+     - 5.4 to 6.8 minutes a run, 60.5 in all
 
 Earlier CI runs
 ---------------
+
+Before the model was added, a clean-clone CI run took 216 CPU minutes and 29 minutes of wall time,
+and a second one of the same decks 235 CPU minutes and 32 minutes. A first run before the
+breakpoint grid of far_cell_slow took 253 CPU minutes and 35 minutes.
 
 The first CI run on a clean clone took 43 minutes of wall time and 280 CPU minutes, and its
 energy deck stopped under KLU (doc/failures.rst). The second, with the energy deck on the sparse
@@ -942,3 +939,56 @@ figures in parentheses come from the eight-cycle decks at the same points.
      - ff, 1.32 V, 70 C, schematic and extracted array
      - 1.1
      - idd_ua 0.383 and 0.380, bits_wrong 0
+
+Operating point of the preloaded decks
+--------------------------------------
+
+Every deck that preloads its cells with ``.ic`` starts from an operating point that the plain
+Newton iteration does not reach, so ngspice fell back to dynamic gmin stepping. The read_delay
+deck that CI wrote for ss, 1.08 V, 0 C was run in ngspice alone, with ``rusage all`` after the
+transient, beside other work on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Analysis seconds
+     - Of it, operating point
+     - delay_ns
+   * - as in CI: gmin stepping
+     - 103.2
+     - 45.0
+     - 1.93453
+   * - ``noopiter``: gmin stepping at once
+     - 92.1
+     - 30.8
+     - 1.93453
+   * - ``gminsteps=0``: source stepping
+     - 85.9
+     - 28.1
+     - 1.93453
+   * - ``gminsteps=0 vntol=1e-5 abstol=1e-10``
+     - 87.6
+     - 27.2
+     - 1.93454
+   * - ``gminsteps=0 trtol=14``
+     - 84.6
+     - 28.7
+     - 1.93202
+   * - ``uic``: no operating point
+     - 62.1
+     - 0
+     - 1.93323
+
+Parsing and subcircuit expansion took a further 12 to 14 s in every case. ``uic`` is not used: it
+starts every node not set by ``.ic`` at 0 V, and in its first time point a cell storing 0 rose to
+0.41 V, a cell storing 1 fell to 0.96 V, and wwl0 and rwl0 reached 0.28 V and 0.50 V, a disturbance
+that no power-up makes. Looser tolerances and ``trtol`` gained too little to justify their error.
+
+The generated decks that preload every cell now set ``gminsteps=0``. slow_current, which preloads
+one row, keeps gmin stepping, because with source stepping its operating point converged only by
+ngspice's transient fallback, as signoff noted in the CI run. The CI run named in the README is the
+check at every point: against the run before the model, read_delay, far_cell_fast, energy and
+checkerboard gave the same figures to four digits, far_cell_slow's crossings and bitline minima
+stayed within 0.03% of the grid runs above, and standby moved from 1.4313 to 1.4344 uA (0.2%).
+

@@ -76,8 +76,11 @@ leaves the read bitlines floating, and the skewed sense stages then draw current
 Each figure names the run that made it and the netlist it comes from: the extracted array (the
 Magic extraction of the drawn sram_array, with the periphery as transistors from its schematic),
 the slice (row 15 and column 15 as transistors with the extracted line loads), or a schematic
-block. CI is the clean-clone `.ci/run` of 25 December 2026, and `sim BENCH CORNER` is
-`signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`. Nothing comes from the model yet.
+block, or the model (veescaledsram/model.py, doc/model.rst), whose parameters come from block
+simulations at the same corner. CI is the clean-clone `.ci/run` of 25 December 2026 named in
+doc/cpu_time.rst, and `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --corner
+CORNER`. The datasheet, doc/datasheet.rst, gives both modes' timing, energy, standby current,
+margins and failure probability, with the source of each figure.
 
 | Row | Specification | Figure | Netlist | Run |
 |---|---|---|---|---|
@@ -85,12 +88,16 @@ block. CI is the clean-clone `.ci/run` of 25 December 2026, and `sim BENCH CORNE
 | Far cell, fast mode, 1.08 and 1.32 V | 0 bit errors | 0 of 95 at every corner | slice | CI |
 | Far cell, slow mode, 0.9 and 1.0 V | 0 bit errors | 0 of 95 at every corner | slice | CI |
 | Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 1.93 ns worst (ss, 0 C); 1.52 ns at tt, 0 C | extracted array | CI |
+| Read delay from the model against the extracted array, 1.08 V | within 15% at every corner | 1.09% worst (ff: 1.184 against 1.171 ns); 0.53% at ss (1.945 against 1.935 ns) | model and extracted array | CI |
+| Read delay, slow mode, 0.9 V | (datasheet) | 3.52 ns worst (ss, 0 C) | slice | CI |
+| Clock to dout, from the edge opening the latch | (datasheet) | 1.15 ns worst fast (ss, 1.08 V), 2.13 ns worst slow (ss, 0.9 V) | slice | CI |
 | Hold margin, 0.9 V, mean minus 4 sigma | at least 100 mV | 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
+| Read margin (a read in progress), 0.9 V, mean minus 4 sigma | (datasheet) | equal to the hold margin in every instance, 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
 | Write margin, 0.9 V, 0 C, mean minus 4 sigma | at least 100 mV | 339 mV worst (ff) | bitcell8t | CI, seeds 1 and 2 |
-| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.43 uA, every cell but the read row storing 1 | extracted array | CI |
+| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.43 uA, every cell but the read row storing 1; the model gives 1.44 uA | extracted array; model | CI; `sim model_power ff` |
 | Standby current of the array alone, ff, 1.32 V, 70 C | at most 2 uA | 0.380 uA, every cell written with 1 through the ports | extracted array | CI, signoff/sram_array.toml |
-| Energy per access, 1.2 V, tt | at most 4 pJ | 3.51 pJ (write 3.28, read 3.74) | extracted array | CI |
-| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.3 uA | extracted array | CI |
+| Energy per access, 1.2 V, tt | at most 4 pJ | 3.51 pJ (write 3.28, read 3.74); the model gives 3.36 pJ (-4.3%) | extracted array; model | CI; `sim model_power tt` |
+| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.3 uA; the model gives 12.85 uA (-3.3%) | extracted array; model | CI; `sim model_power tt --at vdd=0.95` |
 | Row 15 both ways, 0.8 V, 1 MHz, ss, 0 C (stretch) | 0 bit errors | 0 of 63 checked bits | slice | CI |
 | Keeper against read current (project row) | at most 0.2 | 0.054 worst (sf, 0 C, 0.9 V); 0.063 worst of 25 mismatch samples | read column | CI |
 | Keeper against leakage of 15 cells (project row) | at least 10 | 87 worst (ff, 70 C, 0.9 V); 62.4 worst of 25 mismatch samples | read column | CI |
@@ -125,6 +132,19 @@ from the logic supply and a slow cycle with the phase chain held 190 fJ (doc/seq
 
 doc/corners.rst gives each block at the corner crossings that no row runs.
 
+Four planted faults are caught in CI, each a patch under tests/faults that signoff applies to a
+copy: the bitcell's pull-ups at the read buffer's width (write_margin fails), a sequencer that
+takes requests only while idle (sequencer_bench fails), a missing via from the precharge drains to
+rbl in the drawn array (LVS fails), and the half keeper typed 0.20u long in place of 2.00u
+(keeper_read_ratio fails). The last one also moves the model: at sf, 1.08 V the model's net read
+current falls from 56.2 to 39.0 uA and its read delay rises from 1.510 to 1.583 ns
+(doc/design_review.rst, M3).
+
+![read delay against supply](doc/figures/read_delay_supply.png)
+
+The model's read delay against supply at tt, ss and ff, beside the far-cell benches and read_delay
+of CI; doc/datasheet.rst gives the other plots.
+
 Rows that are not met or not built yet are listed in signoff/pending with their reasons, and CI
 prints that list.
 
@@ -141,6 +161,7 @@ SIGNOFF OPEN means every miss is on the pending list.
 | `make layout-rules` | measures the substrate-tie distance (LU.b) and the wide-metal spaces on that GDS |
 | `make signoff` | builds everything and runs `signoff run` on signoff/veescaledsram.toml and signoff/sram_array.toml |
 | `make netlists` | types out sram_array.sp, sram_slice.sp and the system benches again |
+| `make datasheet` | runs the model's sweeps and the transistor points of the datasheet and draws its plots (outside CI, several hours of CPU) |
 
 `.ci/run` installs what it uses, runs `make test`, draws the array and measures its rules, then
 runs `signoff run` on both configurations in signoff/ at the same time, and prints signoff/pending.
