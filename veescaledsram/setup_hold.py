@@ -14,6 +14,9 @@ from pathlib import Path
 from veescaledsram.margins import LOG_FAILURES
 
 PERIOD = {"fast": 5.0, "slow": 25.0}
+MAX_STEP_PS = {"fast": 100, "slow": 1000}
+GRID_PS = 20
+GRID_SPAN_NS = 1.5
 EDGE_PS = 100
 IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
 # the change is placed from 1 ns before to 1 ns after E0, and bisected to 10 ps
@@ -73,23 +76,34 @@ def groups(mode):
 def deck(header, netlist, trials, steady, mode):
     """trials: (search, offset in ns) pairs sharing one run."""
     period = PERIOD[mode]
-    e0 = 1.5 * period
+    # one idle cycle at the fast period before E0, as the macro benches run it
+    e0 = 1.5 * PERIOD["fast"]
     stop = e0 + (max(search.check for search, _ in trials) + 0.5) * period
     lines = [f"* {', '.join(f'{search.name} at {offset:+.3f} ns' for search, offset in trials)}",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{STDCELLS}"', "",
              ".csparam vdd_cs = {vdd}", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
 
-    # clock: low at 0, rising at period / 2, E0 and on
+    # clock: low at 0, rising at E0 less one fast period, at E0 and on
     clock = ["0 {vdd}"]
-    for index in range(int(stop / period) + 2):
-        rise = (0.5 * period + index * period) * 1000
-        fall = rise + period * 500
+    rises = [e0 - PERIOD["fast"]] + [e0 + index * period for index in range(int((stop - e0) / period) + 2)]
+    for index, start in enumerate(rises):
+        rise = start * 1000
+        fall = rise + (PERIOD["fast"] if index == 0 else period) * 500
         clock += [f"{rise:.0f}p {{vdd}}", f"{rise + EDGE_PS:.0f}p 0", f"{fall:.0f}p 0", f"{fall + EDGE_PS:.0f}p {{vdd}}"]
     lines += ["vclk clk_n 0 pwl(" + " ".join(clock) + ")", "xdrv_clk clk clk_n vbench 0 sg13g2_inv_2"]
 
+    if mode == "slow":
+        # the slow mode's quiet cycles take a 1 ns step, and breakpoints every 20 ps hold the
+        # steps fine around E0, where the pins change and the capture registers switch
+        points, level = ["0 0"], 0
+        for index in range(round(2 * GRID_SPAN_NS * 1000 / GRID_PS) + 1):
+            level = 1 - level
+            points.append(f"{(e0 - GRID_SPAN_NS) * 1000 + index * GRID_PS:.0f}p {level}m")
+        lines += ["vgrid grid 0 pwl(" + " ".join(points) + ")", "rgrid grid 0 1k"]
+
     # pins go to their levels on the falling edge before E0, as the macro benches set them,
     # so that no request is taken on the first edge; each searched pin then steps at E0 + its offset
-    preset = (e0 - 0.5 * period) * 1000
+    preset = (e0 - 0.5 * PERIOD["fast"]) * 1000
     searched = {search.pin: (search, offset) for search, offset in trials}
     for pin in PINS[1:]:
         if pin in searched:
@@ -121,8 +135,8 @@ def deck(header, netlist, trials, steady, mode):
         lines.append(f".ic v({path}.net6)={{vdd}} v({path}.net2)={{vdd}} v({path}.net4)=0 v({path}.net5)=0")
 
     saved = sorted({f"v({search.probe})" for search, _ in trials} | {f"v({search.pin})" for search, _ in trials} | {"v(clk)"})
-    lines += ["", ".control", "save " + " ".join(saved), f"tran 20p {stop * 1000:.0f}p 0 100p", "let half = vdd_cs/2",
-              f"meas tran clk_cross when v(clk)=$&half rise=1 td={(e0 - 0.5 * period) * 1000:.0f}p",
+    lines += ["", ".control", "save " + " ".join(saved), f"tran 20p {stop * 1000:.0f}p 0 {MAX_STEP_PS[mode]}p", "let half = vdd_cs/2",
+              f"meas tran clk_cross when v(clk)=$&half rise=1 td={(e0 - 0.5 * PERIOD['fast']) * 1000:.0f}p",
               'echo "clk_cross = $&clk_cross"']
     for search, _ in trials:
         check = (e0 + search.check * period) * 1000
