@@ -73,7 +73,7 @@ def test_garbled_figure_fails():
 
 def test_missing_figure_fails():
     text = (CASES / "model_read_log_garbled.log").read_text()
-    with pytest.raises(ReadModelError, match="0 times"):
+    with pytest.raises(ReadModelError, match="lacks t_control_ns"):
         figures(text, ["t_control_ns"], "model_control")
 
 

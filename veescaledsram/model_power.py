@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -7,6 +6,7 @@ from pathlib import Path
 
 from veescaledsram import model
 from veescaledsram.margins import LOG_FAILURES, MarginError, setting
+from veescaledsram.spice_table import printed_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 ENERGY_DECK = ROOT / "benches" / "energy.sp"
@@ -38,7 +38,6 @@ SETTLE_TOLERANCE = 0.005
 # a node counts as settled within a tenth of vdd of its rail
 RAIL_FRACTION = 0.1
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
 INTEGRAL = re.compile(r"^meas tran q_(\w+) integ i\((\w+)\) from=([\d.]+)n to=([\d.]+)n\s*$", re.MULTILINE)
 SUPPLIES = ("vdd", "vdd_logic", "vdd_array")
 
@@ -71,24 +70,7 @@ def run(folder, title, text):
 
 
 def figures(output, names, source="the log"):
-    """Values printed as 'name = number' for each of names; every one must be there once and finite."""
-    found = {}
-    for name, text in FIGURE.findall(output):
-        found.setdefault(name, []).append(text)
-    values = {}
-    for name in names:
-        if name not in found:
-            raise PowerError(f"{source} lacks {name}")
-        if len(found[name]) > 1:
-            raise PowerError(f"{source} prints {name} {len(found[name])} times")
-        try:
-            value = float(found[name][0])
-        except ValueError:
-            raise PowerError(f"{source} gives {name} as {found[name][0]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise PowerError(f"{source} gives {name} as {value}")
-        values[name] = value
-    return values
+    return printed_figures(output, names, source, PowerError)
 
 
 def deck_temperature(current):

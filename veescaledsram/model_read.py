@@ -1,5 +1,4 @@
 import importlib.util
-import math
 import os
 import re
 import subprocess
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from veescaledsram.margins import LOG_FAILURES
-from veescaledsram.spice_table import read_table
+from veescaledsram.spice_table import printed_figures, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 16
@@ -92,20 +91,7 @@ def simulate(setting, name, lines, outputs=()):
 
 
 def figures(text, names, source):
-    """Numbers printed once each as 'name = number' in a log."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise ReadModelError(f"{source} printed {name} {len(found)} times, not once")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ReadModelError(f"{source} printed {name} = {found[0]}, not a number") from None
-        if not math.isfinite(value):
-            raise ReadModelError(f"{source} printed {name} = {value}")
-        values[name] = value
-    return values
+    return printed_figures(text, names, source, ReadModelError)
 
 
 def echoed(names):

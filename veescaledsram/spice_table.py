@@ -1,3 +1,6 @@
+import math
+import re
+
 import numpy as np
 
 
@@ -13,3 +16,24 @@ def read_table(path, failure):
         except ValueError as error:
             raise failure(f"{path.name} holds a line that is not numbers: {error}") from None
     return names, table
+
+
+def printed_figures(text, names, source, failure):
+    """Numbers that a log prints as 'name = number', each exactly once and finite; failure is the
+    exception class raised otherwise."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise failure(f"{source} lacks {name}")
+        if len(found) > 1:
+            raise failure(f"{source} prints {name} {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise failure(f"{source} gives {name} as {found[0]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise failure(f"{source} gives {name} as {value}")
+        values[name] = value
+    return values
+

@@ -96,9 +96,12 @@ def read_rows(path):
     return rows
 
 
+TITLES = ["hold and read, own temperature", "write, 0 C"]
+
+
 def plot_margins(data, rows, target):
     figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7, 3.4))
-    for axis, population, title in zip(axes, ["hold", "write"], ["hold and read, own temperature", "write, 0 C"]):
+    for axis, population in zip(axes, ["hold", "write"]):
         for corner in CORNERS:
             values = data[population][corner][:, :, 0]
             axis.plot(SUPPLIES, values.mean(axis=1), color=COLOURS[corner], linewidth=1, label=corner)
@@ -109,33 +112,32 @@ def plot_margins(data, rows, target):
             axis.plot([0.9 + 0.01] * len(bench), bench, linestyle="none", marker="o", markersize=4,
                       markerfacecolor="none", color=COLOURS[corner])
         axis.axhline(100, color="grey", linewidth=0.8, linestyle=":")
+    finish(figure, axes, TITLES, "mean - 4 sigma (mV)",
+           "lines: model_margins, x: read square, o: hold_snm and write_margin rows", target)
+
+
+def finish(figure, axes, titles, ylabel, legend, target):
+    for axis, title in zip(axes, titles):
         axis.set_title(title, fontsize=8)
         axis.set_xlabel("vdd (V)", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("mean - 4 sigma (mV)", fontsize=8)
+    axes[0].set_ylabel(ylabel, fontsize=8)
     figure.legend(*axes[0].get_legend_handles_labels(), loc="lower center", ncol=5, fontsize=7, frameon=False,
-                  title="lines: model_margins, x: read square, o: hold_snm and write_margin rows", title_fontsize=7)
+                  title=legend, title_fontsize=7)
     figure.tight_layout(rect=(0, 0.14, 1, 1))
     figure.savefig(target, dpi=90, metadata=GENERATOR)
 
 
 def plot_failure(data, target):
     figure, axes = plt.subplots(1, 2, figsize=(7, 3.4))
-    for axis, population, title in zip(axes, ["hold", "write"], ["hold and read, own temperature", "write, 0 C"]):
+    for axis, population in zip(axes, ["hold", "write"]):
         for corner in CORNERS:
             values = data[population][corner].mean(axis=1)
             axis.plot(SUPPLIES, values[:, 1], color=COLOURS[corner], linewidth=1, label=corner)
             axis.plot(SUPPLIES, values[:, 2], color=COLOURS[corner], linewidth=1, linestyle="--")
-        axis.set_title(title, fontsize=8)
-        axis.set_xlabel("vdd (V)", fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("log10 failure probability", fontsize=8)
-    figure.legend(*axes[0].get_legend_handles_labels(), loc="lower center", ncol=5, fontsize=7, frameon=False,
-                  title="solid: one bit, dashed: the 256-bit array", title_fontsize=7)
-    figure.tight_layout(rect=(0, 0.14, 1, 1))
-    figure.savefig(target, dpi=90, metadata=GENERATOR)
+    finish(figure, axes, TITLES, "log10 failure probability",
+           "solid: one bit, dashed: the 256-bit array", target)
 
 
 def main(sweep="build/model_margins", figures="doc/figures"):
