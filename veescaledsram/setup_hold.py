@@ -14,13 +14,14 @@ from pathlib import Path
 from veescaledsram.margins import LOG_FAILURES
 
 PERIOD = {"fast": 5.0, "slow": 25.0}
-MAX_STEP_PS = {"fast": 100, "slow": 1000}
+# 1 ns lost the time step on a clock edge at ss, 1.0 V
+MAX_STEP_PS = {"fast": 100, "slow": 250}
 GRID_PS = 20
-GRID_SPAN_NS = 1.5
 EDGE_PS = 100
 IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
-# the change is placed from 1 ns before to 1 ns after E0, and bisected to 10 ps
-WINDOW_NS = 1.0
+# the change is placed up to 1 ns (2 ns in the slow mode, where din may arrive over 1 ns late at
+# ss, 0.9 V) either side of E0, and bisected to 10 ps
+WINDOW_NS = {"fast": 1.0, "slow": 2.0}
 RESOLUTION_NS = 0.01
 PINS = ("clk", "mode", "we", "re", "addr0", "addr1", "addr2", "addr3") + tuple(f"din{bit}" for bit in range(16))
 # the bench's drivers and loads come from the kit's library; the netlist's own copies come first
@@ -96,9 +97,10 @@ def deck(header, netlist, trials, steady, mode):
         # the slow mode's quiet cycles take a 1 ns step, and breakpoints every 20 ps hold the
         # steps fine around E0, where the pins change and the capture registers switch
         points, level = ["0 0"], 0
-        for index in range(round(2 * GRID_SPAN_NS * 1000 / GRID_PS) + 1):
+        span = WINDOW_NS[mode] + 0.5
+        for index in range(round(2 * span * 1000 / GRID_PS) + 1):
             level = 1 - level
-            points.append(f"{(e0 - GRID_SPAN_NS) * 1000 + index * GRID_PS:.0f}p {level}m")
+            points.append(f"{(e0 - span) * 1000 + index * GRID_PS:.0f}p {level}m")
         lines += ["vgrid grid 0 pwl(" + " ".join(points) + ")", "rgrid grid 0 1k"]
 
     # pins go to their levels on the falling edge before E0, as the macro benches set them,
@@ -141,7 +143,7 @@ def deck(header, netlist, trials, steady, mode):
     for search, _ in trials:
         check = (e0 + search.check * period) * 1000
         lines += [f"meas tran {search.name}_level find v({search.probe}) at={check:.0f}p",
-                  f"meas tran {search.name}_cross when v({search.pin})=$&half cross=1 td={(e0 - WINDOW_NS - 0.2) * 1000:.0f}p",
+                  f"meas tran {search.name}_cross when v({search.pin})=$&half cross=1 td={(e0 - WINDOW_NS[mode] - 0.2) * 1000:.0f}p",
                   f'echo "{search.name}_level = $&{search.name}_level"',
                   f'echo "{search.name}_cross = $&{search.name}_cross"']
     lines += [".endc", ".end", ""]
@@ -189,13 +191,14 @@ def bisect(folder, header, netlist, group, steady, mode, vdd):
     Every search of the group halves its own bracket on each shared run."""
     # a setup passes early and fails late; a hold fails early and passes late
     passes_early = [search.kind == "setup" for search in group]
-    at_early = run(folder, header, netlist, [(search, -WINDOW_NS) for search in group], steady, mode, vdd)
-    at_late = run(folder, header, netlist, [(search, WINDOW_NS) for search in group], steady, mode, vdd)
+    window = WINDOW_NS[mode]
+    at_early = run(folder, header, netlist, [(search, -window) for search in group], steady, mode, vdd)
+    at_late = run(folder, header, netlist, [(search, window) for search in group], steady, mode, vdd)
     for search, wanted, (took_early, _), (took_late, _) in zip(group, passes_early, at_early, at_late):
         if took_early != wanted or took_late == wanted:
-            raise TimingError(f"{search.name} ({mode}) does not change over +-{WINDOW_NS} ns of E0")
-    early = [-WINDOW_NS] * len(group)
-    late = [WINDOW_NS] * len(group)
+            raise TimingError(f"{search.name} ({mode}) does not change over +-{window} ns of E0")
+    early = [-window] * len(group)
+    late = [window] * len(group)
     while max(b - a for a, b in zip(early, late)) > RESOLUTION_NS:
         middle = [0.5 * (a + b) for a, b in zip(early, late)]
         results = run(folder, header, netlist, list(zip(group, middle)), steady, mode, vdd)
