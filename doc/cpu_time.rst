@@ -117,7 +117,9 @@ but with little room. The model bench added 9.6 CPU minutes, the read square of 
 stepping for the operating point of the preloaded decks, and the breakpoint grid of far_cell_slow
 held to its two discharging reads. No single run took over 15 CPU minutes. Two earlier runs of the
 same decks differed by 9% on this machine, so a run-to-run spread of that size applies to every
-figure here.
+figure here. A second clean-clone run, on the commit that widened the slow mode's setup and hold
+search (a bench that CI does not run), took 221.5 CPU minutes and 38.9 minutes of wall time with
+two setup_hold runs sharing the machine, and ended SIGNOFF PASS for both configurations again.
 
 What each lever gave, measured against the runs before it (details in the sections below):
 
