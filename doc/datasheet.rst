@@ -17,7 +17,9 @@ Every figure below says where it comes from:
   lines, with line loads taken from the extraction;
 - **model**: veescaledsram/model.py, with its parameters from block simulations at the same corner.
 
-The runs are named in each table. CI is the clean-clone ``.ci/run`` named in the README, and
+The runs are named in each table. CI is the clean-clone ``.ci/run`` named in the README and
+doc/cpu_time.rst (the first of its two runs unless the table says otherwise; the two gave the same
+figures except slow_current, whose deck changed its operating-point method between them), and
 ``sim BENCH CORNER`` is ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`` with the
 points given. ``make datasheet`` runs the sweeps and draws the plots.
 
@@ -384,9 +386,9 @@ less E_clock), and the write and read less their clocks and steps.
      - 299.4 fJ (E_clock 190.4 + E_step 109.1)
      - the model's parts come from this cycle
    * - supply current, slow mode, 5 MHz accesses, 0.95 V
-     - 13.29 uA (extracted, slow_current, CI)
+     - 13.30 uA (extracted, slow_current, second CI run)
      - 12.85 uA
-     - -3.3%
+     - -3.4%
 
 The model's figures come from ``sim model_power tt`` at 1.2 V and at 0.95 V. The write and read
 energies cover different windows of the deck (four clock cycles for the write, five for the read,

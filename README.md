@@ -97,7 +97,7 @@ margins and failure probability, with the source of each figure.
 | Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.43 uA, every cell but the read row storing 1; the model gives 1.44 uA | extracted array; model | CI; `sim model_power ff` |
 | Standby current of the array alone, ff, 1.32 V, 70 C | at most 2 uA | 0.380 uA, every cell written with 1 through the ports | extracted array | CI, signoff/sram_array.toml |
 | Energy per access, 1.2 V, tt | at most 4 pJ | 3.51 pJ (write 3.28, read 3.74); the model gives 3.36 pJ (-4.3%) | extracted array; model | CI; `sim model_power tt` |
-| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.3 uA; the model gives 12.85 uA (-3.3%) | extracted array; model | CI; `sim model_power tt --at vdd=0.95` |
+| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.3 uA; the model gives 12.85 uA (-3.4%) | extracted array; model | CI; `sim model_power tt --at vdd=0.95` |
 | Row 15 both ways, 0.8 V, 1 MHz, ss, 0 C (stretch) | 0 bit errors | 0 of 63 checked bits | slice | CI |
 | Keeper against read current (project row) | at most 0.2 | 0.054 worst (sf, 0 C, 0.9 V); 0.063 worst of 25 mismatch samples | read column | CI |
 | Keeper against leakage of 15 cells (project row) | at least 10 | 87 worst (ff, 70 C, 0.9 V); 62.4 worst of 25 mismatch samples | read column | CI |
