@@ -18,8 +18,9 @@ Every figure below says where it comes from:
 - **model**: veescaledsram/model.py, with its parameters from block simulations at the same corner.
 
 The runs are named in each table. CI is the clean-clone ``.ci/run`` named in the README and
-doc/cpu_time.rst (the first of its two runs unless the table says otherwise; the two gave the same
-figures except slow_current, whose deck changed its operating-point method between them), and
+doc/cpu_time.rst (the first of the runs recorded there unless a table says otherwise; the runs gave
+the same figures except slow_current, whose deck changed its operating-point method after the
+first), and
 ``sim BENCH CORNER`` is ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`` with the
 points given. ``make datasheet`` runs the sweeps and draws the plots.
 
