@@ -120,6 +120,10 @@ same decks differed by 9% on this machine, so a run-to-run spread of that size a
 figure here. A second clean-clone run, on the commit that widened the slow mode's setup and hold
 search (a bench that CI does not run), took 221.5 CPU minutes and 38.9 minutes of wall time with
 two setup_hold runs sharing the machine, and ended SIGNOFF PASS for both configurations again.
+A third, on the commit that added the datasheet, had the machine to itself: 208.6 CPU minutes
+(207.8 user and 0.9 system) and 30.3 minutes of wall time, SIGNOFF PASS for both configurations,
+with the same figures as the second. The three runs of the same benches thus spread from 208.6 to
+223.5 CPU minutes, all above the 200-minute aim, and the best wall time is 0.3 minutes over 30.
 
 What each lever gave, measured against the runs before it (details in the sections below):
 
