@@ -94,7 +94,7 @@ def deck(header, netlist, trials, steady, mode):
     lines += ["vclk clk_n 0 pwl(" + " ".join(clock) + ")", "xdrv_clk clk clk_n vbench 0 sg13g2_inv_2"]
 
     if mode == "slow":
-        # the slow mode's quiet cycles take a 1 ns step, and breakpoints every 20 ps hold the
+        # the slow mode's quiet cycles take a longer step, and breakpoints every 20 ps hold the
         # steps fine around E0, where the pins change and the capture registers switch
         points, level = ["0 0"], 0
         span = WINDOW_NS[mode] + 0.5
