@@ -45,12 +45,14 @@ The read current follows the read wordline through its rise, so the discharge of
 start at the wordline's midpoint. t_control runs from the clock pin to the instant from which the
 full read current, switched on at once, would have drawn the same charge by the end of the control
 run as the far cell did while its wordline rose. The wordline's midpoint is printed beside it as
-t_wordline_ns. Taking the midpoint in its place made the model 3 to 4.4% short at the five corners.
+t_wordline_ns. Taking the midpoint in its place made the model 3 to 4.4% short at the five corners
+(model bench at each corner, 1.08 V, against the extracted read).
 
 C_rbl has two parts. The extracted netlist gives the wire, every capacitor on rbl15 with coupling
-capacitors counted whole (17.75 fF). The devices on the line (sixteen read-access drains, the
+capacitors counted whole (17.75 fF in the extraction of CI). The devices on the line (sixteen read-access drains, the
 precharge and keeper drains and the sense stage input) give about 10 fF more, measured as the
-charge drawn by the column between vdd and V_trip on two linear ramps, one twice as long as the
+charge drawn by the schematic column between vdd and V_trip (9.9 to 10.1 fF at the five corners,
+model bench in CI) on two linear ramps, one twice as long as the
 other, which cancels the steady currents. The charge over the whole swing is used because the
 junctions and gates are nonlinear and rbl swings the whole way to the trip point, while an AC run
 would give the slope at one level only.
@@ -71,12 +73,14 @@ Leakage
 -------
 
 Each part follows a single exponential in temperature fitted at 0 and 70 C. The fit overstates the
-simulated current at 27 C by up to 24% at tt and up to 11% at ff, because the leakage of these
-devices rises more steeply than one exponential over the range. model_power prints the error of the
+schematic decks' current at 27 C by up to 24% at tt and up to 11% at ff (``sim model_power`` at tt
+and ff), because the log of the current bends upward with temperature, so the exponential through
+its ends lies above it in between. model_power prints the error of the
 fit at 27 C.
 
 Agreement
 ---------
 
 The bench ``model`` prints the model's read delay beside the read of the extracted array at the same
-corner, and the row model_read_delay holds their difference to 15% at every corner at 1.08 V.
+corner, and the row model_read_delay holds their difference to 15% at every corner at 1.08 V. In
+CI the difference was 0.14% (tt), 0.53% (ss), 1.09% (ff), 0.55% (sf) and 0.40% (fs).
