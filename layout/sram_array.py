@@ -15,6 +15,7 @@ layout.dbu = 0.001
 poly = layout.layer(5, 0)
 contact = layout.layer(6, 0)
 metal1 = layout.layer(8, 0)
+metal1_text = layout.layer(8, 25)
 psd = layout.layer(14, 0)
 via1 = layout.layer(19, 0)
 metal2 = layout.layer(10, 0)
@@ -185,22 +186,25 @@ for y in vss_rails:
         square(array, psd, x + 2.0, y, 0.54)
         place(substrate_tie, array, x + 2.0 - 0.18, y - 0.18)
         cut(array, via1, x + 2.0, y)
+# the cells' rails carry vddr on the column straps; the precharge row's rail is vdd, joined on metal1 alone
 for y in vdd_rails:
     box(array, metal1, 0, y - 0.14, rail_end, y + 0.14)
     tie_x = -2.6 if y < 0 else -2.4
     for x in centres:
         place(well_tie, array, x + tie_x - 0.5, y - 0.3)
-        cut(array, via1, x - 2.25, y)
+        if y > 0:
+            cut(array, via1, x - 2.25, y)
+array.shapes(metal1_text).insert(pya.DText("vdd", pya.DTrans(pya.DVector(0.2, vdd_rails[0]))))
 for y in vdd_rails[1:]:
     box(array, nwell, 0, y - 1.11, width, y + 1.11)
 box(array, nwell, 0, -3.2, width, -0.6)
 
 # column tracks
 for column, x in enumerate(centres):
-    for name, offset in (("rbl", -3.47), ("vdd", -2.25), ("wbl", -1.465), ("wblb", 1.465), ("vss", 2.0)):
+    for name, offset in (("rbl", -3.47), ("vddr", -2.25), ("wbl", -1.465), ("wblb", 1.465), ("vss", 2.0)):
         box(array, metal2, x + offset - 0.1, bottom, x + offset + 0.1, top)
-        if column == 0 or name not in ("vdd", "vss"):
-            text(metal2_text, name if name in ("vdd", "vss") else f"{name}{column}", x + offset, bottom + 0.1)
+        if column == 0 or name not in ("vddr", "vss"):
+            text(metal2_text, name if name in ("vddr", "vss") else f"{name}{column}", x + offset, bottom + 0.1)
     text(metal2_text, f"sout{column}", x + 0.63, bottom + 0.1)
 
 # wordlines

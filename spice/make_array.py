@@ -21,7 +21,7 @@ def ports():
     names = []
     for group in ("wwl", "rwl", "wbl", "wblb", "rbl", "sout"):
         names += [f"{group}{index}" for index in range(16)]
-    return names + ["pch_b", "vdd", "vss"]
+    return names + ["pch_b", "vdd", "vddr", "vss"]
 
 
 def cell_devices():
@@ -61,7 +61,7 @@ def precharge(lines):
 
 def whole(row, column):
     name = f"xr{row}c{column}"
-    return f"{name} wwl{row} rwl{row} wbl{column} wblb{column} rbl{column} {name}_q {name}_qb vdd vss bitcell8t"
+    return f"{name} wwl{row} rwl{row} wbl{column} wblb{column} rbl{column} {name}_q {name}_qb vddr vss bitcell8t"
 
 
 def array():
@@ -86,13 +86,13 @@ def slice_():
         for column in range(15):
             name = f"r{row}c{column}"
             model, size = devices["xpg_q"]
-            lines.append(f"xpgq_{name} wbl{column} wwl{row} vdd vss {model} {size}")
+            lines.append(f"xpgq_{name} wbl{column} wwl{row} vddr vss {model} {size}")
             model, size = devices["xpg_qb"]
             lines.append(f"xpgqb_{name} wblb{column} wwl{row} vss vss {model} {size}")
             model, size = devices["xrd_wl"]
             lines.append(f"xrdwl_{name} rbl{column} rwl{row} rn_{name} vss {model} {size}")
             model, size = devices["xrd_q"]
-            lines.append(f"xrdq_{name} rn_{name} vdd vss vss {model} {size}")
+            lines.append(f"xrdq_{name} rn_{name} vddr vss vss {model} {size}")
     precharge(lines)
     wires(lines)
     return "\n".join(lines + [".ends sram_slice", ""])

@@ -1,6 +1,6 @@
 * one row: write wordline = sel and wwl_en, read wordline = sel and rwl_en and pch_b
 * pch_b is the buffered precharge signal, so rwl cannot rise while precharge is still on
-.subckt wordline_driver sel wwl_en rwl_en pch_b wwl rwl vdd vss
+.subckt wordline_driver sel wwl_en rwl_en pch_b ret wwl rwl vdd vss
 
 * write nand2, stack nmos doubled
 xpw1 wn sel vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
