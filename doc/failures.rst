@@ -187,3 +187,29 @@ while the whole macro started from its standby states settled at 9.64 nA. The le
 nodes of the idle macro take microseconds to settle when leakage is small. The standby_current
 row is judged at ff, 1.32 V, 70 C, where the deck holds, so it is unchanged. The datasheet gives
 the tt figures of the deck as upper bounds beside the model (doc/datasheet.rst).
+
+Read slowed by the retention cut of the wordline driver
+-------------------------------------------------------
+
+The retention cut is a PMOS in series with each wordline driver's 2.00 um pull-up, gated by ret.
+At 4.00 um it took read_delay at ss, 1.08 V, 0 C from 1.93 to 2.04 ns and the gap from pch_b to
+the read wordline from 314 to 372 ps (extracted array, ``sim read_delay ss --at vdd=1.08 --at
+temp=0``). The cut was widened to 6.00 um, which gave 2.02 ns and 355 ps. The pull-up itself was
+kept at 2.00 um, so its leakage is unchanged.
+
+Retention clamp too weak against a pull-up left on
+--------------------------------------------------
+
+A 1.00 um clamp NMOS was sized first. In an operating point of one driver stage with its cut held
+fully on (schematic, every corner), the wordline reached 0.25 to 0.39 V with a 4.00 um cut and up to
+0.48 V with the 6.00 um one, which would turn on the access devices. At 2.00 um the line stays at
+0.17 V or below, and the planted fault that ties the cut's gate to vss reaches 179 mV at ff in the
+row strip with row 15 intact.
+
+Peak of a window outside the run
+--------------------------------
+
+An ngspice ``meas max`` whose window lies outside the simulated time returns 0 with no error, so a
+peak taken that way can pass by not being measured. The row-strip deck takes the highest wordline
+from the vectors themselves, with every point outside the window where ret is high set to -10 V,
+and prints the count of time points in the window and of wordlines measured beside the figure.
