@@ -20,6 +20,8 @@ FLUSH_IDLE = 8
 CYCLES = {"fast": 4, "slow": 8}
 FAST_PERIOD = 5.0
 RAMP_NS = 1.0
+# the lowest vddr at which the hold margin is 100 mV at every corner, 0 and 70 C, rounded up to 50 mV
+V_RET = 0.45
 IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
 
 FUNCS = """.func cb(r,c) {(r+c+pattern) - 2*floor((r+c+pattern)/2)}
@@ -187,6 +189,17 @@ class Bench:
             lines.append(f".ic v({path}_q)={{vdd*({level})}} v({path}_qb)={{vdd*(1-({level}))}}")
         self.ic += lines
 
+    def quiet_wordlines(self, rows=13):
+        """Highest level of the wordlines that the slice lumps into one load device a column."""
+        self.control += ["let quiet_wordline_max_v = 0"]
+        for row in range(rows):
+            for line in ("wwl", "rwl"):
+                self.control += [f"meas tran quiet_{line}{row} max v({line}{row})",
+                                 f"let quiet_wordline_max_v = quiet_wordline_max_v + (quiet_{line}{row} gt quiet_wordline_max_v)"
+                                 f"*(quiet_{line}{row} - quiet_wordline_max_v)"]
+        self.control += [f"let quiet_wordlines = {2 * rows}", 'echo "quiet_wordline_max_v = $&quiet_wordline_max_v"',
+                         'echo "quiet_wordlines = $&quiet_wordlines"']
+
     # checks
 
     def check_reads(self, columns=range(BITS), expected=None, numbers=None):
@@ -313,6 +326,7 @@ def far_cell(name, mode, period):
                           f"let rd{number}_clk_to_dout_ns = rd{number}_dout15*1e9",
                           f'echo "rd{number}_clk_to_dout_ns = $&rd{number}_clk_to_dout_ns"']
     final = [(15, column, "1") for column in range(BITS)] + [(row, 15, "1") for row in range(13)] + [(13, 15, "0"), (14, 15, "1")]
+    bench.quiet_wordlines()
     bench.counting(checks + bench.check_cells(final))
     for name, _, _, _ in checks:
         number, bit = name[2:].split("_")
@@ -337,7 +351,9 @@ def read_delay():
     bench.write("row 15 stores ones over zeros elsewhere, so no leakage helps the far cell")
 
 
-def standby():
+def standby(settle=100.0):
+    """settle: the quiet time in ns from the clock stop to the window, the deck's default of the
+    parameter settle_ns."""
     bench = Bench("standby", "standby current: clock stopped low after a read of a checkerboard row", "fast", 5.0)
     bench.params = [".param pattern=0 quarter=0"]
     bench.access("r", "0")
@@ -345,14 +361,35 @@ def standby():
     bench.preload([(row, column, f"cb(0,{column})" if row == 0 else "1") for row in range(16) for column in range(BITS)])
     bench.stop_after = bench.end_edge(0)
     stopped = bench.edge(bench.stop_after) + bench.period / 2
-    settle, window = 100.0, 50.0
+    window = 50.0
+
+    # the window follows settle_ns, so a longer quiet time needs no other deck
+    bench.params += [f".param settle_ns={settle:g}", ".csparam settle_cs = {settle_ns}"]
+    bench.params += [f".csparam window_{name} = {{({stopped:.3f} + settle_ns + {offset:g})*1e-9}}"
+                     for name, offset in (("from", 0), ("middle", window / 2), ("to", window))]
     bench.control += [
-        f"meas tran supply avg i(vdd) from={stopped + settle:.3f}n to={stopped + settle + window:.3f}n",
-        "let idd_ua = -supply*1e6", f"let settle_ns = {settle}",
-        'echo "idd_ua = $&idd_ua"', 'echo "settle_ns = $&settle_ns"',
+        "meas tran supply avg i(vdd) from=$&window_from to=$&window_to",
+        "meas tran supply_first avg i(vdd) from=$&window_from to=$&window_middle",
+        "meas tran supply_second avg i(vdd) from=$&window_middle to=$&window_to",
+        "let idd_ua = -supply*1e6", "let idd_first_ua = -supply_first*1e6", "let idd_second_ua = -supply_second*1e6",
+        "let settle_ns = settle_cs",
+        'echo "idd_ua = $&idd_ua"', 'echo "idd_first_ua = $&idd_first_ua"', 'echo "idd_second_ua = $&idd_second_ua"',
+        'echo "settle_ns = $&settle_ns"',
+    ]
+
+    # settled_ns: the last time after the clock stop at which the current lay more than 1% from the window's mean
+    bench.control += [
+        f"let outside = (abs(i(vdd) - supply) gt 0.01*abs(supply))*(time gt {stopped:.3f}e-9)",
+        f"let last_outside = vecmax(outside*time) - {stopped:.3f}e-9",
+        "let settled_ns = (last_outside + abs(last_outside))/2*1e9", 'echo "settled_ns = $&settled_ns"',
     ]
     bench.counting(bench.check_reads(expected=lambda row, bit: f"cb(0,{bit})"))
-    bench.write("clock stops low after the falling edge that follows the access-ending edge", stop=stopped + settle + window)
+    stop = stopped + settle + window
+    bench.write("clock stops low after the falling edge that follows the access-ending edge", stop=stop)
+
+    # the run ends with the window
+    path = HERE / "standby.sp"
+    path.write_text(path.read_text().replace(f"tran 50p {stop:.3f}n ", "tran 50p $&window_to ", 1))
 
 
 def energy():
@@ -383,26 +420,6 @@ def energy():
     for register, net in outputs.items():
         lines += [f"meas tran powerup_{register}_v find v({net}) at={before_edge:.3f}n",
                   f'echo "powerup_{register}_v = $&powerup_{register}_v"']
-    for supply in ("vdd", "vdd_logic", "vdd_array"):
-        for part, (begin, end) in {"write": (first, middle), "read": (middle, last)}.items():
-            lines.append(f"meas tran q_{supply}_{part} integ i({supply}) from={begin:.3f}n to={end:.3f}n")
-    for bit in range(BITS):
-        lines.append(f"meas tran q_out{bit} integ i(vload{bit}) from={middle:.3f}n to={last:.3f}n")
-    lines += [
-        "let e_write = -(q_vdd_write + q_vdd_logic_write + q_vdd_array_write)*vdd_cs*1e12",
-        "let e_read = -(q_vdd_read + q_vdd_logic_read + q_vdd_array_read)*vdd_cs*1e12",
-        "let access_pj = (e_write + e_read)/2",
-        "let logic_pj = -(q_vdd_logic_write + q_vdd_logic_read)*vdd_cs*1e12/2",
-        "let array_pj = -(q_vdd_array_write + q_vdd_array_read)*vdd_cs*1e12/2",
-        "let charged = 0",
-    ] + [f"let charged = charged + (q_out{bit} gt 0)*q_out{bit}" for bit in range(BITS)] + [
-        "let output_pj = charged*vdd_cs*1e12/2",
-        "let periphery_pj = access_pj - logic_pj - array_pj - output_pj",
-        'echo "access_pj = $&access_pj"', 'echo "write_pj = $&e_write"', 'echo "read_pj = $&e_read"',
-        'echo "logic_pj = $&logic_pj"', 'echo "array_pj = $&array_pj"', 'echo "output_pj = $&output_pj"',
-        'echo "periphery_pj = $&periphery_pj"',
-    ]
-
     # one idle cycle, two edges after the read, when the recharged bitlines have settled, and the
     # second cycle of a slow read, whose edge the phase gate holds back
     idle = bench.end_edge(1) + 2
@@ -412,6 +429,30 @@ def energy():
         for supply in ("vdd", "vdd_logic", "vdd_array"):
             lines += [f"meas tran q_{cycle}_{supply} integ i({supply}) from={begin:.3f}n to={end:.3f}n",
                       f"let {cycle}_{supply}_fj = -q_{cycle}_{supply}*vdd_cs*1e15", f'echo "{cycle}_{supply}_fj = $&{cycle}_{supply}_fj"']
+
+    # The read window runs one clock past the access to hold the bitline recharge, so the clock
+    # of that cycle, one idle cycle's energy, is counted apart and both accesses cost four cycles.
+    for supply in ("vdd", "vdd_logic", "vdd_array"):
+        for part, (begin, end) in {"write": (first, middle), "read": (middle, last)}.items():
+            lines.append(f"meas tran q_{supply}_{part} integ i({supply}) from={begin:.3f}n to={end:.3f}n")
+    for bit in range(BITS):
+        lines.append(f"meas tran q_out{bit} integ i(vload{bit}) from={middle:.3f}n to={last:.3f}n")
+    lines += [
+        "let e_write = -(q_vdd_write + q_vdd_logic_write + q_vdd_array_write)*vdd_cs*1e12",
+        "let idle_pj = (idle_vdd_fj + idle_vdd_logic_fj + idle_vdd_array_fj)*1e-3",
+        "let e_read = -(q_vdd_read + q_vdd_logic_read + q_vdd_array_read)*vdd_cs*1e12 - idle_pj",
+        "let access_pj = (e_write + e_read)/2",
+        "let logic_pj = -(q_vdd_logic_write + q_vdd_logic_read - q_idle_vdd_logic)*vdd_cs*1e12/2",
+        "let array_pj = -(q_vdd_array_write + q_vdd_array_read - q_idle_vdd_array)*vdd_cs*1e12/2",
+        "let charged = 0",
+    ] + [f"let charged = charged + (q_out{bit} gt 0)*q_out{bit}" for bit in range(BITS)] + [
+        "let output_pj = charged*vdd_cs*1e12/2",
+        "let periphery_pj = access_pj - logic_pj - array_pj - output_pj",
+        'echo "access_pj = $&access_pj"', 'echo "write_pj = $&e_write"', 'echo "read_pj = $&e_read"',
+        'echo "logic_pj = $&logic_pj"', 'echo "array_pj = $&array_pj"', 'echo "output_pj = $&output_pj"',
+        'echo "periphery_pj = $&periphery_pj"',
+    ]
+
     bench.control += lines
     bench.counting(bench.check_reads(expected=lambda row, bit: f"(1-cb(5,{bit}))", numbers=(0, 1)))
 
@@ -450,6 +491,7 @@ def low_voltage():
         if kind == "r":
             when = bench.edge(bench.end_edge(number)) + bench.period / 4
             checks += [(f"rd{number}_{bit}", f"v(dout{bit})", when, "0" if number == 1 else "1") for bit in range(BITS)]
+    bench.quiet_wordlines()
     bench.counting(checks + bench.check_cells(start))
     bench.write("1 MHz accesses are eight cycles of an 8 MHz clock")
 
@@ -501,6 +543,145 @@ def array_standby():
     (HERE / "array_standby.sp").write_text("\n".join(text))
 
 
+def pwl(points):
+    """A source value from (time ns, level expression) corners, or the level alone if it never changes."""
+    if len(points) == 1:
+        return f"{{{points[0][1]}}}"
+    return "pwl(" + " ".join(f"{time * 1000:.0f}p {{{level}}}" for time, level in points) + ")"
+
+
+class RetentionBench(Bench):
+    """The whole macro with vdd and vddr on sources of their own. The pins' drivers follow vdd and
+    ret's driver follows vddr; the clock and the accesses start offset ns into the run."""
+
+    def __init__(self, name, title, mode, period_ns, offset=0.0, **options):
+        super().__init__(name, title, mode, period_ns, **options)
+        self.offset = offset
+        self.rails = {"vdd": [(0, "vdd")], "vddr": [(0, "vdd")]}
+        self.ret = [(0, 0)]
+
+    def edge(self, index):
+        return self.offset + super().edge(index)
+
+    def dut(self, supply="vdd"):
+        lines = super().dut(supply)
+        lines[-1] = lines[-1].replace(" vdd vdd 0 veescaledsram", " vdd vddr 0 veescaledsram")
+        return lines
+
+    def pin_lines(self):
+        vdd, vddr = pwl(self.rails["vdd"]), pwl(self.rails["vddr"])
+        lines = ["", "* supplies", f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}", f"vddr vddr 0 {vddr}", f"vbench_ret vbench_ret 0 {vddr}",
+                 "", "* clock and pins through kit inverters", self.clock() if self.accesses else "vclk clk_n 0 {vdd}",
+                 "xdrv_clk clk clk_n vbench 0 sg13g2_inv_2"]
+
+        # ret's inverter input steps between vdd's level and 0, while its supply follows vddr
+        points, level = [], None
+        for time, high in self.ret:
+            value = "0" if high else "vdd"
+            if level is not None:
+                points += [(time, level), (time + EDGE_PS / 1000, value)]
+            else:
+                points.append((0, value))
+            level = value
+        lines += [f"vdrive_ret ret_n 0 {pwl(points)}", "xdrv_ret ret ret_n vbench_ret 0 sg13g2_inv_1"]
+
+        for pin, changes in self.waveforms().items():
+            lines += driven(pin, [(time, f"(1-({new}))") for time, new in changes], "sg13g2_inv_1")
+        return lines + ["", "* pin loads"] + [f"cdout{bit} dout{bit} 0 10f" for bit in range(BITS)]
+
+
+def retention_current():
+    bench = RetentionBench("retention_current", "retention current: vdd at 0 V, the cells on vddr at vret, ret high", "fast", 5.0,
+                           max_step="10n")
+    bench.params = [f".param vret={V_RET} stored=1"]
+    bench.rails = {"vdd": [(0, "0")], "vddr": [(0, "vret")]}
+    bench.ret = [(0, 1)]
+
+    # every cell stores 1, which leaks most: at ff, 70 C on the extracted array, 0.1260 uA against
+    # 0.1256 uA with 0 stored (sim retention_current ff --at stored=0,1)
+    # vdd is off, so the periphery has no state to preset: the operating point takes it to 0 V
+    bench.preload([(row, column, "stored") for row in range(16) for column in range(BITS)], idle_sequencer=False)
+    bench.ic = [line.replace("{vdd*(", "{vret*(") for line in bench.ic]
+
+    settle, window = 200.0, 200.0
+    begin, middle, end = settle, settle + window / 2, settle + window
+    lines = []
+    for source, figure in (("vddr", "idd"), ("vdd", "vdd"), ("vbench", "bench"), ("vbench_ret", "ret_bench")):
+        lines += [f"meas tran {figure}_avg avg i({source}) from={begin:.3f}n to={end:.3f}n", f"let {figure}_ua = -{figure}_avg*1e6",
+                  f'echo "{figure}_ua = $&{figure}_ua"']
+    for half, (start, stop) in (("first", (begin, middle)), ("second", (middle, end))):
+        lines += [f"meas tran idd_{half}_avg avg i(vddr) from={start:.3f}n to={stop:.3f}n", f"let idd_{half}_ua = -idd_{half}_avg*1e6",
+                  f'echo "idd_{half}_ua = $&idd_{half}_ua"']
+
+    # a cell holds while its q stays on the stored side of vret/2
+    lines.append("let cells_holding = 0")
+    for row in range(16):
+        for column in range(BITS):
+            name = f"r{row}c{column}"
+            lines += [f"meas tran q_{name} find v({bench.cell(row, column)}_q) at={end:.3f}n",
+                      f"let cells_holding = cells_holding + ((q_{name} gt 0.5*vret_cs) eq stored_cs)"]
+    lines += ["let cells_checked = 256", 'echo "cells_holding = $&cells_holding"', 'echo "cells_checked = $&cells_checked"']
+    bench.params += [".csparam vret_cs = {vret}", ".csparam stored_cs = {stored}"]
+    bench.control += lines
+    # the run goes one step past the window, so the last probe lies inside it
+    bench.write("the supplies are steady, so the step is coarse", stop=end + 10.0)
+
+
+def retention():
+    bench = RetentionBench("retention", "retention: entry, hold at vret, exit, flush and rows 0 and 15 read back", "fast", 5.0,
+                           idle=FLUSH_IDLE, max_step="1n")
+    bench.params = [f".param pattern=0 quarter=0 vret={V_RET}", ".csparam vret_cs = {vret}"]
+
+    # supply sequence, each ramp as slow as a supply switch and its pull-down give it
+    ramp, hold, gap = 500.0, 500.0, 20.0
+    ret_up = 5.0
+    vdd_off = ret_up + gap
+    vddr_down = vdd_off + ramp + gap
+    hold_end = vddr_down + ramp + hold
+    vdd_on = hold_end + ramp + gap
+    bench.offset = vdd_on + ramp + gap
+    bench.rails = {"vdd": [(0, "vdd"), (vdd_off, "vdd"), (vdd_off + ramp, "0"), (vdd_on, "0"), (vdd_on + ramp, "vdd")],
+                   "vddr": [(0, "vdd"), (vddr_down, "vdd"), (vddr_down + ramp, "vret"), (hold_end, "vret"), (hold_end + ramp, "vdd")]}
+
+    # flush, ret down, then the reads; the sequencer starts from whatever state vdd's ramp left
+    bench.access("r", "0", gap=1)
+    bench.access("r", "15")
+    ret_down = bench.falling(FLUSH_IDLE - 1)
+    bench.ret = [(0, 0), (ret_up, 1), (ret_down, 0)]
+
+    every = [(row, column) for row in range(16) for column in range(BITS)]
+    bench.preload([(row, column, f"cb({row},{column})") for row, column in every])
+
+    # every storage node at the end of the hold against vret, the reads and every cell at the end against vdd
+    held = [(f"hold_r{row}c{column}", f"v({bench.cell(row, column)}_q)", hold_end, f"cb({row},{column})") for row, column in every]
+    later = bench.check_reads() + bench.check_cells([(row, column, f"cb({row},{column})") for row, column in every])
+    bench.params += [f".csparam x_{name} = {{{level}}}" for name, _, _, level in held + later]
+    lines = ["let bit_errors = 0", "let hold_one_min_v = vret_cs", "let hold_zero_max_v = -vret_cs"]
+    for rail, checks in (("vret_cs", held), ("vdd_cs", later)):
+        for name, node, when, _ in checks:
+            lines += [f"meas tran m_{name} find {node} at={when:.3f}n",
+                      f"let bit_errors = bit_errors + (abs(m_{name} - x_{name}*{rail}) gt 0.5*{rail})"]
+            if checks is held:
+                lines += [f"let level = x_{name}*m_{name} + (1 - x_{name})*vret_cs",
+                          "let hold_one_min_v = (hold_one_min_v + level - abs(hold_one_min_v - level))/2",
+                          f"let level = (1 - x_{name})*m_{name} - x_{name}*vret_cs",
+                          "let hold_zero_max_v = (hold_zero_max_v + level + abs(hold_zero_max_v - level))/2"]
+    lines += [f"let bits_checked = {len(held) + len(later)}", f"let hold_checked = {len(held)}",
+              'echo "bit_errors = $&bit_errors"', 'echo "bits_checked = $&bits_checked"', 'echo "hold_checked = $&hold_checked"',
+              'echo "hold_one_min_v = $&hold_one_min_v"', 'echo "hold_zero_max_v = $&hold_zero_max_v"']
+
+    # highest wordline while ret is high, for information: ngspice resolves each ramp into one
+    # state, so this cannot show that the clamps work
+    lines.append("let wordline_max_v = 0")
+    for row in range(16):
+        for line in ("wwl", "rwl"):
+            lines += [f"meas tran {line}{row}_max max v({bench.net(f'{line}{row}')}) from={ret_up + 1:.3f}n to={ret_down:.3f}n",
+                      f"let wordline_max_v = (wordline_max_v + {line}{row}_max + abs(wordline_max_v - {line}{row}_max))/2"]
+    lines += ["let wordlines_checked = 32", 'echo "wordline_max_v = $&wordline_max_v"', 'echo "wordlines_checked = $&wordlines_checked"']
+    bench.control += lines
+    bench.write("the storage nodes are checked at the end of the hold against vret, and every cell again at the end")
+
+
 if __name__ == "__main__":
     checkerboard()
     far_cell("far_cell_fast", "fast", 5.0)
@@ -511,3 +692,5 @@ if __name__ == "__main__":
     slow_current()
     low_voltage()
     array_standby()
+    retention_current()
+    retention()

@@ -5,6 +5,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROWS = COLUMNS = 16
+QUIET_ROWS = 13
 
 # line loads of the slice, which stays a schematic: wire capacitance of row 15 and column 15 in
 # the drawn array, each net's capacitors summed from the extraction that
@@ -81,8 +82,8 @@ def slice_():
 
     # a stored 1 leaks most with the write data resting at 0: q = vdd faces wbl = 0,
     # qb = 0 faces wblb = vdd, and the read stack is on below rwl
-    lines += ["", "* load cells, q = 1"]
-    for row in range(15):
+    lines += ["", "* load cells of the accessed rows, q = 1"]
+    for row in range(QUIET_ROWS, 15):
         for column in range(15):
             name = f"r{row}c{column}"
             model, size = devices["xpg_q"]
@@ -93,6 +94,21 @@ def slice_():
             lines.append(f"xrdwl_{name} rbl{column} rwl{row} rn_{name} vss {model} {size}")
             model, size = devices["xrd_q"]
             lines.append(f"xrdq_{name} rn_{name} vddr vss vss {model} {size}")
+
+    # No slice deck raises the wordlines of rows 0 to 12, so in each column their load cells sit
+    # at one bias (gates low, q = 1) and are lumped into one kit device of m = 13 with its gate on
+    # vss. Their wordlines keep only the wire load, and no deck runs the slice with mismatch.
+    lines += ["", f"* load cells of rows 0 to {QUIET_ROWS - 1}, q = 1, one device a column"]
+    for column in range(15):
+        name = f"quiet_c{column}"
+        model, size = devices["xpg_q"]
+        lines.append(f"xpgq_{name} wbl{column} vss vddr vss {model} {size} m={QUIET_ROWS}")
+        model, size = devices["xpg_qb"]
+        lines.append(f"xpgqb_{name} wblb{column} vss vss vss {model} {size} m={QUIET_ROWS}")
+        model, size = devices["xrd_wl"]
+        lines.append(f"xrdwl_{name} rbl{column} vss rn_{name} vss {model} {size} m={QUIET_ROWS}")
+        model, size = devices["xrd_q"]
+        lines.append(f"xrdq_{name} rn_{name} vddr vss vss {model} {size} m={QUIET_ROWS}")
     precharge(lines)
     wires(lines)
     return "\n".join(lines + [".ends sram_slice", ""])

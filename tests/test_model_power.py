@@ -145,13 +145,14 @@ def test_energy_parts_from_the_energy_deck():
     spans = model_power.windows((Path(model_power.ENERGY_DECK)).read_text())
     assert spans == {"write": 20.0, "read": 25.0, "idle": 5.0, "gated": 5.0}
     energy, write_cycles, read_cycles = model_power.energy_parts(values, spans)
-    assert (write_cycles, read_cycles) == (4, 5)
+    assert (write_cycles, read_cycles) == (4, 4)
 
     # by hand: idle 0.481405 + 298.893 + 0.0548916, gated 0.375244 + 189.924 + 0.054888
     assert energy.clock == pytest.approx(190.354132e-15, rel=1e-9)
     assert energy.step == pytest.approx(109.0751646e-15, rel=1e-9)
     assert energy.write == pytest.approx((3277.25 - 4 * 299.4292966) * 1e-15, rel=1e-9)
-    assert energy.read == pytest.approx((3741.52 - 5 * 299.4292966) * 1e-15, rel=1e-9)
+    # read_pj has the extra cycle of its window taken off already
+    assert energy.read == pytest.approx((3442.09 - 4 * 299.4292966) * 1e-15, rel=1e-9)
 
 
 def test_energy_with_a_read_error_fails():
