@@ -241,10 +241,11 @@ class Bench:
                 ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
         text += self.dut() + self.pin_lines() + ["", FUNCS] + self.params
         text += [f".param max_step={self.max_step}", ".csparam vdd_cs = {vdd}", ".csparam max_step_cs = {max_step}"] + self.ic
-        if self.preloaded == {"macro": 256, "split": 256, "slice": 31}[self.target]:
-            # ngspice falls back from the plain operating point to gmin stepping here, and source
-            # stepping gets there in about 60% of its time (doc/cpu_time.rst); with cells left
-            # unset it did not converge, and ngspice took its transient fallback
+        # ngspice falls back from the plain operating point to gmin stepping here, and source
+        # stepping gets there in about 60% of its time (doc/cpu_time.rst); with cells left unset it
+        # did not converge, and ngspice took its transient fallback. The slice keeps gmin stepping,
+        # because with the retention devices its source stepping failed at ss (doc/failures.rst).
+        if self.target != "slice" and self.preloaded == 256:
             text += ["", ".option gminsteps=0"]
         if self.grid:
             text += ["", f"* time points every {GRID_PS} ps over each read's evaluation, on a node of their own",

@@ -188,6 +188,10 @@ nodes of the idle macro take microseconds to settle when leakage is small. The s
 row is judged at ff, 1.32 V, 70 C, where the deck holds, so it is unchanged. The datasheet gives
 the tt figures of the deck as upper bounds beside the model (doc/datasheet.rst).
 
+The fix is a longer quiet time. The deck's quiet time is now the parameter settle_ns (100 ns, the
+locked row's, by default), and the datasheet's tt points were run with 10 to 20 us at a 5 ns step,
+where the current settled to within 1% in 0.47 to 7.35 us (``sim standby tt --at settle_ns=...``).
+
 Read slowed by the retention cut of the wordline driver
 -------------------------------------------------------
 
@@ -213,3 +217,32 @@ An ngspice ``meas max`` whose window lies outside the simulated time returns 0 w
 peak taken that way can pass by not being measured. The row-strip deck takes the highest wordline
 from the vectors themselves, with every point outside the window where ret is high set to -10 V,
 and prints the count of time points in the window and of wordlines measured beside the figure.
+
+Retention current measured on the run's last point
+--------------------------------------------------
+
+The first retention_current decks probed the storage nodes with ``find ... at=`` on the last time
+point of the run, and at a 10 ns step every such probe failed with "out of interval", so the deck
+gave no figure (``sim retention_current ff --at temp=70``). The run now ends one step past the
+window.
+
+Fine-step comparison runs past the benches' time limits
+-------------------------------------------------------
+
+To check the coarse steps of the retention and standby decks, both were run at a 100 ps maximum
+step, and signoff stopped them at their limits of 20 and 10 minutes. The comparisons were finished
+as hand runs of the same run.sp in ngspice: the retention deck gave the same bits with every
+measured level within 54 uV of the 1 ns run (26.0 against 5.4 CPU minutes), and the standby deck at
+tt, 1.2 V, 70 C gave 0.20209 uA at both 100 ps and 5 ns.
+
+Slice operating point lost at ss with the retention devices
+-----------------------------------------------------------
+
+In the first CI run with the retention clamps and the lumped load cells of the slice, source
+stepping failed at every ss point of far_cell_fast, far_cell_slow and low_voltage, and ngspice took
+its transient fallback for the operating point. At ss, 1.0 V that fallback left a quiet wordline
+at 1.02 V and 26 bits of far_cell_slow wrong. Either change alone converged by source stepping
+(far_cell_fast at ss, 1.08 V with the old driver or with the full slice), so the failure is a
+fragile convergence rather than a fault of the circuit. The slice decks now keep ngspice's gmin
+stepping, which converged at ss, 1.08 V in 142.8 CPU seconds for the whole far_cell_fast run
+against 170.1 with the failed source stepping and its fallback, with the same bits and crossings.
