@@ -67,6 +67,21 @@ def setting():
     return Setting(header, netlist, folder, vdd)
 
 
+def switch(name, default=True):
+    """An on-off parameter of the bench, SIGNOFF_<NAME> set to 0 or 1 by --at name=0."""
+    variable = f"SIGNOFF_{name.upper()}"
+    word = os.environ.get(variable)
+    if word is None:
+        return default
+    try:
+        value = float(word)
+    except ValueError:
+        raise MarginError(f"{variable} is {word!r}, not 0 or 1") from None
+    if value not in (0, 1):
+        raise MarginError(f"{variable} is {word!r}, not 0 or 1")
+    return value == 1
+
+
 def read_node(sweep):
     return "qb" if sweep.forced == "q" else "q"
 

@@ -10,6 +10,18 @@ STEPS_PER_IDLE_CYCLE = 1
 # beyond this many sigmas 0.5 erfc(x / sqrt 2) leaves double precision
 TAIL_SERIES_FROM = 37.0
 
+# P_bit is given as a number only while the 95% interval of log10 P_bit, from the sampling error
+# of the population's mean and sigma, spans at most a decade either side
+CONFIDENCE_SIGMAS = 1.96
+DECADES = 1.0
+
+# 500 normal draws put their worst instance beyond 4.5 sigma in 0.2% of populations, so a part
+# that does has a heavier tail than normal, and its tail gives neither a figure nor a bound
+HEAVY_TAIL_SIGMAS = 4.5
+
+# the cells' supply in retention, the lowest with a hold margin of 100 mV at every corner
+RETENTION_SUPPLY = 0.45
+
 
 class ModelError(ValueError):
     pass
@@ -74,6 +86,8 @@ def log_array_failure(log_p_bit, bits=ARRAY_BITS):
     """log of 1 - (1 - P_bit)^bits, kept in logarithms."""
     if log_p_bit > 0:
         raise ModelError(f"log P_bit {log_p_bit} is above zero")
+    if log_p_bit == 0:
+        return 0.0
     if log_p_bit < -700:
         # P_bit under 1e-304: 1 - (1 - p)^n is n p to double precision
         return math.log(bits) + log_p_bit
@@ -82,6 +96,78 @@ def log_array_failure(log_p_bit, bits=ARRAY_BITS):
 
 def array_failure(p_bit, bits=ARRAY_BITS):
     return -math.expm1(bits * math.log1p(-p_bit))
+
+
+def tail_slope(x):
+    """-d log Phi(-x) / dx, the inverse Mills ratio phi(x) / Phi(-x)."""
+    return math.exp(-0.5 * x * x - 0.5 * math.log(2.0 * math.pi) - log_normal_tail(x))
+
+
+def log10_spread(ratio, count):
+    """Half-width in decades of the 95% interval of log10 P_bit at mean / sigma = ratio.
+
+    The estimate of mean / sigma from count normal samples has a variance of
+    1 / count + ratio^2 / (2 (count - 1)).
+    """
+    if count < 3:
+        raise ModelError(f"a population of {count} gives no spread")
+    error = math.sqrt(1.0 / count + ratio * ratio / (2.0 * (count - 1)))
+    return CONFIDENCE_SIGMAS * tail_slope(ratio) * error / math.log(10.0)
+
+
+def sigma_limit(count):
+    """Largest mean / sigma at which P_bit of a population of count is given as a number."""
+    low, high = 0.0, TAIL_SERIES_FROM
+    if log10_spread(low, count) > DECADES:
+        raise ModelError(f"a population of {count} is too small for any P_bit")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if log10_spread(middle, count) > DECADES:
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+def heavy_tail(mean, sigma, worst):
+    """True where the worst instance lies too far below the mean for a normal population."""
+    if not sigma > 0:
+        raise ModelError(f"sigma {sigma} is not a spread")
+    return (mean - worst) / sigma > HEAVY_TAIL_SIGMAS
+
+
+@dataclass
+class Failure:
+    """Natural logs of P_bit and P_array, or of their upper bounds where below is set."""
+
+    log_bit: float
+    log_array: float
+    below: bool
+
+
+def bounded_failure(parts, count):
+    """P_bit and P_array of a margin that fails when any of its parts falls below zero.
+
+    parts holds the (mean, sigma) of each part over a population of count, such as the two lobes
+    of a hold square. P_bit is the sum of the parts' normal tails, clipped at 1. A part beyond
+    sigma_limit(count) adds the tail at the limit in place of its own, which at most doubles the
+    tail of a part within it, and P_bit is a bound where every part lies beyond.
+    """
+    if not parts:
+        raise ModelError("a margin of no parts")
+    limit = sigma_limit(count)
+    tails, beyond = [], 0
+    for mean, sigma in parts:
+        if not sigma > 0:
+            raise ModelError(f"sigma {sigma} is not a spread")
+        ratio = mean / sigma
+        if ratio > limit:
+            ratio, beyond = limit, beyond + 1
+        tails.append(log_normal_tail(ratio))
+    below = beyond == len(parts)
+    top = max(tails)
+    log_bit = min(0.0, top + math.log(sum(math.exp(tail - top) for tail in tails)))
+    return Failure(log_bit, log_array_failure(log_bit), below)
 
 
 # leakage
@@ -114,6 +200,16 @@ def standby_current(cell_zero, cell_one, periphery, temp, ones=ARRAY_BITS // 2, 
 def worst_standby_current(cell_zero, cell_one, periphery, temp, bits=ARRAY_BITS):
     worse = max(cell_zero.at(temp), cell_one.at(temp))
     return bits * worse + periphery.at(temp)
+
+
+def retention_current(cell_zero, cell_one, temp, ones=None, bits=ARRAY_BITS):
+    """vddr current of the cells alone with vdd off, ones cells storing 1, or every cell storing
+    the leakier value if ones is None."""
+    if ones is None:
+        return bits * max(cell_zero.at(temp), cell_one.at(temp))
+    if not 0 <= ones <= bits:
+        raise ModelError(f"{ones} ones in {bits} bits")
+    return ones * cell_one.at(temp) + (bits - ones) * cell_zero.at(temp)
 
 
 # energy

@@ -3,31 +3,50 @@ import sys
 
 import numpy as np
 
-from veescaledsram.hold_margin import hold_populations
-from veescaledsram.margins import MarginError, setting, statistics
-from veescaledsram.model import ModelError, log_array_failure, log_bit_failure
+from veescaledsram.hold_margin import hold_lobes
+from veescaledsram.margins import MarginError, setting, statistics, switch
+from veescaledsram.model import ModelError, bounded_failure, heavy_tail, sigma_limit
 from veescaledsram.write_margin import write_populations
 
 POPULATIONS = ("hold", "read", "write")
+LOG10 = math.log(10.0)
 
 
-def write_population(setting):
-    """Write margin of each instance in its worse direction, as write_margin takes it."""
-    zero, one = write_populations(setting)
-    return np.minimum(zero, one)
+def skew(values):
+    deviation = values - values.mean()
+    return float(np.mean(deviation**3) / np.mean(deviation**2) ** 1.5)
 
 
-def failure_figures(name, values):
-    """Mean and sigma of a margin population, and the model's log10 P_bit and P_array."""
-    mean, sigma, _ = statistics(values)
-    log_bit = log_bit_failure(mean, sigma)
-    log_array = log_array_failure(log_bit)
+def failure_figures(name, parts):
+    """Figures of a margin that is the smallest of its parts (one column a part, in volts): the
+    margin's mean, sigma and worst instance in sigmas, and the model's log10 P_bit and P_array,
+    named _below where every part lies beyond sigma_limit and only a bound is known, and left
+    out where a part's tail is heavier than normal."""
+    if parts.ndim != 2 or parts.shape[1] < 1:
+        raise MarginError(f"{name} parts have shape {parts.shape}")
+    mean, sigma, worst = statistics(parts.min(axis=1))
+    part_stats = [statistics(column) for column in parts.T]
+    heavy = any(heavy_tail(*stats) for stats in part_stats)
+    failure = bounded_failure([stats[:2] for stats in part_stats], parts.shape[0])
+    suffix = "_below" if failure.below else ""
+
+    # the shape of the margin and of its parts: 500 normal draws have a skew within about 0.2
+    # and a worst instance near 3 sigma
+    part_skews = [skew(column) for column in parts.T]
     figures = {
         f"{name}_mean_mv": mean,
         f"{name}_sigma_mv": sigma,
-        f"{name}_log10_p_bit": log_bit / math.log(10),
-        f"{name}_log10_p_array": log_array / math.log(10),
+        f"{name}_skew": skew(parts.min(axis=1)),
+        f"{name}_worst_sigmas": (mean - worst) / sigma,
+        f"{name}_part_mean_over_sigma": min(part_mean / part_sigma for part_mean, part_sigma, _ in part_stats),
+        f"{name}_part_skew": max(part_skews, key=abs),
+        f"{name}_part_worst_sigmas": max((part_mean - part_worst) / part_sigma
+                                         for part_mean, part_sigma, part_worst in part_stats),
+        f"{name}_heavy_tail": float(heavy),
     }
+    if not heavy:
+        figures[f"{name}_log10_p_bit{suffix}"] = failure.log_bit / LOG10
+        figures[f"{name}_log10_p_array{suffix}"] = failure.log_array / LOG10
     if not all(math.isfinite(value) for value in figures.values()):
         raise MarginError(f"{name} figures are not all finite: {figures}")
     return figures
@@ -37,9 +56,20 @@ def model_margins(setting):
     # without mismatch every instance is the same and sigma is zero, so stop before simulating
     if "_mismatch" not in setting.header.read_text():
         raise MarginError(f"{setting.header.name} holds no mismatch models; run with --samples 2 or more")
-    hold, read = hold_populations(setting)
-    write = write_population(setting)
-    for name, values in zip(POPULATIONS, (hold, read, write)):
+
+    # read_square=0 and write_square=0 leave those sweeps out, for supplies that only hold data
+    read, write = switch("read_square"), switch("write_square")
+
+    # a hold or read square fails when either lobe closes, a write when either direction fails
+    hold, squares = hold_lobes(setting, read)
+    parts = {"hold": hold}
+    if read:
+        parts["read"] = squares
+    if write:
+        parts["write"] = np.column_stack(write_populations(setting))
+
+    print(f"sigma_limit = {sigma_limit(hold.shape[0]):.3f}")
+    for name, values in parts.items():
         for key, value in failure_figures(name, values).items():
             print(f"{key} = {value:.4f}")
 

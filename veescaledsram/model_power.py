@@ -244,6 +244,80 @@ def cell_deck(setting):
     return "\n".join(lines)
 
 
+def retention_supply():
+    """vddr in retention: the vret parameter of the run, or the model's own value."""
+    word = os.environ.get("SIGNOFF_VRET")
+    if word is None:
+        return model.RETENTION_SUPPLY
+    try:
+        value = float(word)
+    except ValueError:
+        raise PowerError(f"SIGNOFF_VRET is {word!r}, not a number") from None
+    if not 0 < value < 1.32:
+        raise PowerError(f"vret {value} V lies outside 0 to 1.32 V")
+    return value
+
+
+def retention_deck(setting, vret):
+    nodes = [("zero_q", 0), ("zero_qb", 1), ("one_q", 1), ("one_qb", 0)]
+
+    # as in cell_deck, the shunt on the shared rail is taken off the cell
+    shunt = f"{vret:g}*{shunt_conductance(setting.header.read_text()):.6g}"
+
+    def measure(tag):
+        lines = []
+        for data in ("zero", "one"):
+            lines += report(f"retention_{data}_{tag}", f"-i(v{data}_vddr) - {shunt}")
+        return lines + state_checks(nodes) + report(f"retention_states_wrong_{tag}", "states_wrong")
+
+    # vdd is off, so the write drivers, the precharge row and the wordline clamps hold every line at 0 V
+    lines = ["* retention leakage of a cell storing 0 and 1 on vddr at vret, every wordline and bitline at 0 V",
+             f'.include "{setting.header}"', f'.include "{setting.netlist}"', f".csparam vdd_cs = {vret:g}", ""]
+    for data in ("zero", "one"):
+        lines += [f"v{data}_vddr {data}_vddr 0 {vret:g}",
+                  f"x{data} 0 0 0 0 0 {data}_q {data}_qb {data}_vddr 0 bitcell8t"]
+    lines += ["", "* thermometer", "vtherm therm 0 1", f"rtherm therm 0 1k tc1={THERMOMETER_TC1:g}", ""]
+    lines.append(".nodeset " + " ".join(f"v({node})={vret * level:g}" for node, level in nodes))
+    lines += ["", ".control", *temperature_runs(measure), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def retention_fits(output):
+    """Fitted Leakage of a cell storing 0 and 1 in retention, and the simulated currents."""
+    tags = [f"{temp:g}c" for temp in RUN_TEMPS]
+    values = figures(output, [f"{name}_{tag}" for tag in tags for name in
+                              ("retention_zero", "retention_one", "retention_states_wrong", "thermometer")],
+                     "the retention deck")
+    for tag, temp in zip(tags, RUN_TEMPS):
+        read = deck_temperature(values[f"thermometer_{tag}"])
+        if abs(read - temp) > TEMP_TOLERANCE:
+            raise PowerError(f"the retention deck ran at {read:.3f} C where {temp:g} C was set")
+        if values[f"retention_states_wrong_{tag}"] != 0:
+            raise PowerError(f"{values[f'retention_states_wrong_{tag}']:g} cell nodes left their data in retention at {temp:g} C")
+
+    low, high = FIT_TEMPS
+    fits, simulated = {}, {}
+    for data in ("zero", "one"):
+        simulated[data] = {temp: values[f"retention_{data}_{tag}"] for tag, temp in zip(tags, RUN_TEMPS)}
+        fits[data] = model.Leakage.from_two(low, simulated[data][low], high, simulated[data][high])
+    return fits, simulated
+
+
+def retention_lines(fits, simulated, vret):
+    lines = [f"vret_v = {vret:g}"]
+    for data, fit in fits.items():
+        lines += [f"retention_cell_{data}_{temp:g}c_pa = {1e12 * fit.at(temp):.4g}" for temp in FIT_TEMPS]
+        lines.append(f"retention_cell_{data}_ts_k = {fit.t_s:.3f}")
+        for temp in (temp for temp in RUN_TEMPS if temp not in FIT_TEMPS):
+            error = 100 * (fit.at(temp) - simulated[data][temp]) / simulated[data][temp]
+            lines.append(f"retention_cell_{data}_fit_error_{temp:g}c_percent = {error:.2f}")
+    for temp in REPORT_TEMPS:
+        lines += [f"retention_worst_{temp:g}c_na = {1e9 * model.retention_current(fits['zero'], fits['one'], temp):.4g}",
+                  f"retention_checkerboard_{temp:g}c_na = "
+                  f"{1e9 * model.retention_current(fits['zero'], fits['one'], temp, ones=model.ARRAY_BITS // 2):.4g}"]
+    return lines
+
+
 def latch_levels():
     # the standby bench reads checkerboard row 0, so output latch b holds b mod 2
     return [bit % 2 for bit in range(COLUMNS)]
@@ -251,7 +325,7 @@ def latch_levels():
 
 def periphery_deck(setting, netlist_text):
     body = periphery_body()
-    pins = ["clk", "mode", "we", "re"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(COLUMNS)]
+    pins = ["ret", "clk", "mode", "we", "re"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(COLUMNS)]
     groups = ("wwl", "rwl", "wbl", "wblb", "rbl", "sout")
     ports = " ".join(f"{group}{index}" for group in groups for index in range(COLUMNS))
     outputs = " ".join(f"dout{bit}" for bit in range(COLUMNS))
@@ -420,10 +494,10 @@ def energy_parts(values, spans):
     if clock <= 0 or step <= 0:
         raise PowerError(f"the gated cycle ({gated * 1e15:.1f} fJ) and the idle cycle ({idle * 1e15:.1f} fJ) give no clock and step")
 
-    # every clock of the fast windows steps the chain, and the read window runs one clock past
-    # the access to hold the bitline recharge
+    # every clock of the fast windows steps the chain; the read window runs one clock past the
+    # access to hold the bitline recharge, and the deck takes an idle cycle off read_pj for it
     period = spans["idle"]
-    write_cycles, read_cycles = cycles(spans["write"], period), cycles(spans["read"], period)
+    write_cycles, read_cycles = cycles(spans["write"], period), cycles(spans["read"], period) - 1
     write = values["write_pj"] * 1e-12 - write_cycles * (clock + step)
     read = values["read_pj"] * 1e-12 - read_cycles * (clock + step)
     if write <= 0 or read <= 0:
@@ -471,6 +545,10 @@ def bench(where):
     periphery_output = run(where.folder, "leakage_periphery", periphery_text)
     fits, temps, simulated = leakage_fits(cell_output, periphery_output, states)
     lines = leakage_lines(fits, temps, simulated, bench_temp)
+
+    vret = retention_supply()
+    retention_output = run(where.folder, "retention_cell", retention_deck(where, vret))
+    lines += retention_lines(*retention_fits(retention_output), vret)
 
     deck_text = energy_deck(where, netlist_text)
     energy_output = run(where.folder, "energy", deck_text)

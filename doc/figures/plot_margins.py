@@ -1,9 +1,11 @@
 """Draw the margin and failure-probability figures of the datasheet.
 
 This script generated margin_sweep.png and failure_sweep.png in doc/figures from the runs that
-benches/sweep_margins.sh leaves in build/model_margins: model_margins at every corner and supply
-(corner/ and cold/, each run's "name = number" lines in its command.log), and the hold_snm and
-write_margin rows at 0.9 V (rows/spec/values.csv).
+benches/sweep_margins.sh leaves in build/model_margins: model_margins at every corner, 0 and 70 C
+(cold/, hot/ and low/, each run's "name = number" lines in its command.log), and the hold_snm,
+write_margin and retention_hold_snm rows (rows/spec/values.csv). P_bit and P_array are drawn only
+where model_margins gives them as numbers; where it gives a bound, a triangle marks the bound, and
+where it finds a tail heavier than normal and gives neither, a square sits on the lower edge.
 
 Usage: plot_margins.py [SWEEP_FOLDER] [FIGURE_FOLDER]
 """
@@ -22,13 +24,16 @@ import numpy as np
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 COLOURS = dict(zip(CORNERS, ["black", "tab:blue", "tab:red", "tab:green", "tab:orange"]))
-SUPPLIES = [0.8, 0.9, 1.0, 1.08, 1.2, 1.32]
+TEMPS = [0.0, 70.0]
+STYLES = {0.0: "-", 70.0: "--"}
+SUPPLIES = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0, 1.08, 1.2, 1.32]
+WRITE_SUPPLIES = [0.8, 0.9, 1.0, 1.08, 1.2, 1.32]
 SAMPLES = 2
-POPULATIONS = ["hold", "read", "write"]
-FIGURES = ["mean_mv", "sigma_mv", "log10_p_bit", "log10_p_array"]
-ROWS = {"hold_snm": "hold", "write_margin": "write"}
-RUN = re.compile(r"^(?P<corner>[a-z]+)(_temp_(?P<temp>-?[\d.]+))?_vdd_(?P<vdd>[\d.]+)_sample_(?P<sample>\d+)$")
+SWEEPS = ["cold", "hot", "low"]
+ROWS = {"hold_snm": "hold", "retention_hold_snm": "hold", "write_margin": "write"}
+RETENTION_SUPPLY = 0.45
 LINE = re.compile(r"^(\w+) = (-?\d+(\.\d*)?([eE][-+]?\d+)?)$")
+TITLE = re.compile(r"^\* (?P<corner>[a-z]+) (?P<settings>.*) sample (?P<sample>\d+)$")
 GENERATOR = {"Software": "doc/figures/plot_margins.py"}
 
 
@@ -39,45 +44,73 @@ def read_figures(path):
         if not match:
             raise SystemExit(f"{path}: unparsed line {line!r}")
         found[match.group(1)] = float(match.group(2))
-    wanted = {f"{population}_{figure}" for population in POPULATIONS for figure in FIGURES}
-    if missing := wanted - set(found):
-        raise SystemExit(f"{path} lacks {', '.join(sorted(missing))}")
+    for name in ("sigma_limit", "hold_mean_mv", "hold_sigma_mv"):
+        if name not in found:
+            raise SystemExit(f"{path} lacks {name}")
     return found
+
+
+def run_point(header):
+    """(corner, temp, vdd) from the title line of a run's header.spice."""
+    match = TITLE.match(header.read_text().splitlines()[0])
+    if not match:
+        raise SystemExit(f"{header} has no title line of corner, settings and sample")
+    settings = dict(word.split("=", 1) for word in match["settings"].split())
+    if "temp" not in settings or "vdd" not in settings:
+        raise SystemExit(f"{header} names no temp or vdd")
+    return match["corner"], float(settings["temp"]), float(settings["vdd"])
 
 
 def read_runs(folder):
     """Figures of every run, keyed by (corner, temp, vdd), one dictionary a sample."""
     runs = defaultdict(list)
-    bench = folder / "spec" / "model_margins"
-    if not bench.is_dir():
-        raise SystemExit(f"{bench} does not exist; run benches/sweep_margins.sh first")
-    for run in sorted(bench.iterdir()):
-        match = RUN.match(run.name)
-        if not match:
-            raise SystemExit(f"{run} is not a run folder")
-        temp = re.search(r"^\.temp\s+(\S+)", (run / "header.spice").read_text(), re.MULTILINE)
-        if not temp:
-            raise SystemExit(f"{run}/header.spice sets no temperature")
-        key = (match["corner"], float(temp.group(1)), float(match["vdd"]))
-        runs[key].append(read_figures(run / "command.log"))
+    for sweep in SWEEPS:
+        bench = folder / sweep / "spec" / "model_margins"
+        if not bench.is_dir():
+            raise SystemExit(f"{bench} does not exist; run benches/sweep_margins.sh first")
+        for run in sorted(bench.iterdir()):
+            runs[run_point(run / "header.spice")].append(read_figures(run / "command.log"))
     return runs
 
 
-def series(runs, population, cold):
-    """Per corner, each supply's samples as (mean - 4 sigma, log10 P_bit, log10 P_array)."""
+def figure(sample, population, name):
+    """(value, below) of log10 P_bit or P_array: below is set where the run gives only a bound,
+    and both are None where the run finds a heavy tail."""
+    number, bound = sample.get(f"{population}_{name}"), sample.get(f"{population}_{name}_below")
+    heavy = sample.get(f"{population}_heavy_tail")
+    if heavy not in (0, 1) or (heavy == 1) != (number is None and bound is None) or None not in (number, bound):
+        raise SystemExit(f"a run gives {population}_{name} as neither one number, one bound, nor a heavy tail")
+    if heavy:
+        return None, None
+    return (number, False) if bound is None else (bound, True)
+
+
+def points(runs, population, temp, supplies):
+    """Per corner, each supply's mean over samples of mean - 4 sigma, log10 P_bit and P_array, with
+    the logarithms set to nan where any sample gives only a bound (kept apart) or none at all
+    (flagged in the last column)."""
     table = {}
     for corner in CORNERS:
-        points = []
-        for vdd in SUPPLIES:
-            keys = [key for key in runs if key[0] == corner and key[2] == vdd and (key[1] == 0 or not cold)]
-            if len(keys) != 1 or len(runs[keys[0]]) != SAMPLES:
-                raise SystemExit(f"{population} at {corner} {vdd} V: {len(keys)} points, not one of "
-                                 f"{SAMPLES} samples")
-            samples = runs[keys[0]]
-            points.append([[sample[f"{population}_mean_mv"] - 4 * sample[f"{population}_sigma_mv"],
-                            sample[f"{population}_log10_p_bit"],
-                            sample[f"{population}_log10_p_array"]] for sample in samples])
-        table[corner] = np.array(points)
+        rows = []
+        for vdd in supplies:
+            samples = runs.get((corner, temp, vdd), [])
+            if len(samples) != SAMPLES or any(f"{population}_mean_mv" not in sample for sample in samples):
+                raise SystemExit(f"{population} at {corner}, {temp:g} C, {vdd} V: {len(samples)} samples "
+                                 f"with that population, not {SAMPLES}")
+            margin = np.mean([s[f"{population}_mean_mv"] - 4 * s[f"{population}_sigma_mv"] for s in samples])
+            row = [margin]
+            heavy = False
+            for name in ("log10_p_bit", "log10_p_array"):
+                found = [figure(sample, population, name) for sample in samples]
+                if any(value is None for value, _ in found):
+                    row += [np.nan, np.nan]
+                    heavy = True
+                    continue
+                bounded = any(below for _, below in found)
+                values = [value for value, _ in found]
+                row += [np.nan if bounded else np.mean(values), max(values) if bounded else np.nan]
+            rows.append(row + [heavy])
+        table[corner] = np.array(rows)
     return table
 
 
@@ -88,32 +121,16 @@ def read_rows(path):
     with open(path, newline="") as stream:
         for record in csv.DictReader(stream):
             if record["row"] in ROWS:
-                rows[(ROWS[record["row"]], record["where"].split()[0])].append(float(record["value"]))
-    for population in ROWS.values():
-        for corner in CORNERS:
-            if len(rows[(population, corner)]) != SAMPLES:
-                raise SystemExit(f"{path} holds {len(rows[(population, corner)])} {population} rows at {corner}")
+                where = record["where"].split()
+                vdd = next((float(word[4:]) for word in where if word.startswith("vdd=")), 0.9)
+                rows[(ROWS[record["row"]], where[0])].append((vdd, float(record["value"])))
+    for corner in CORNERS:
+        # hold_snm and retention_hold_snm at two temperatures, two samples each
+        for population, count in (("hold", 3 * SAMPLES), ("write", SAMPLES)):
+            if len(rows[(population, corner)]) != count:
+                raise SystemExit(f"{path} holds {len(rows[(population, corner)])} {population} rows at {corner}, "
+                                 f"not {count}")
     return rows
-
-
-TITLES = ["hold and read, own temperature", "write, 0 C"]
-
-
-def plot_margins(data, rows, target):
-    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7, 3.4))
-    for axis, population in zip(axes, ["hold", "write"]):
-        for corner in CORNERS:
-            values = data[population][corner][:, :, 0]
-            axis.plot(SUPPLIES, values.mean(axis=1), color=COLOURS[corner], linewidth=1, label=corner)
-            if population == "hold":
-                read = data["read"][corner][:, :, 0].mean(axis=1)
-                axis.plot(SUPPLIES, read, linestyle="none", marker="x", markersize=4, color=COLOURS[corner])
-            bench = rows[(population, corner)]
-            axis.plot([0.9 + 0.01] * len(bench), bench, linestyle="none", marker="o", markersize=4,
-                      markerfacecolor="none", color=COLOURS[corner])
-        axis.axhline(100, color="grey", linewidth=0.8, linestyle=":")
-    finish(figure, axes, TITLES, "mean - 4 sigma (mV)",
-           "lines: model_margins, x: read square, o: hold_snm and write_margin rows", target)
 
 
 def finish(figure, axes, titles, ylabel, legend, target):
@@ -129,35 +146,71 @@ def finish(figure, axes, titles, ylabel, legend, target):
     figure.savefig(target, dpi=90, metadata=GENERATOR)
 
 
-def plot_failure(data, target):
-    figure, axes = plt.subplots(1, 2, figsize=(7, 3.4))
-    for axis, population in zip(axes, ["hold", "write"]):
+def plot_margins(data, read, rows, target):
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7, 3.4), gridspec_kw={"width_ratios": [2, 1]})
+    hold, write = axes
+    for corner in CORNERS:
+        for temp in TEMPS:
+            hold.plot(SUPPLIES, data[("hold", temp)][corner][:, 0], color=COLOURS[corner], linewidth=1,
+                      linestyle=STYLES[temp], label=corner if temp == 0 else None)
+        hold.plot(WRITE_SUPPLIES, read[corner][:, 0], linestyle="none", marker="x", markersize=4, color=COLOURS[corner])
+        write.plot(WRITE_SUPPLIES, data[("write", 0.0)][corner][:, 0], color=COLOURS[corner], linewidth=1)
+        for axis, population in ((hold, "hold"), (write, "write")):
+            vdd, value = zip(*rows[(population, corner)])
+            axis.plot(np.array(vdd) + 0.01, value, linestyle="none", marker="o", markersize=4,
+                      markerfacecolor="none", color=COLOURS[corner])
+    for axis in axes:
+        axis.axhline(100, color="grey", linewidth=0.8, linestyle=":")
+    hold.axvline(RETENTION_SUPPLY, color="grey", linewidth=0.8, linestyle=":")
+    finish(figure, axes, ["hold, 0 C solid, 70 C dashed", "write, 0 C"], "mean - 4 sigma (mV)",
+           "lines: model_margins, x: read square at 0 C, o: hold_snm, retention_hold_snm and write_margin rows",
+           target)
+
+
+def plot_failure(data, limit, target):
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7, 3.4))
+    for axis, column in zip(axes, (1, 3)):
+        # every bound is the same tail at the limit, so it is drawn once a supply
+        bounds = {}
         for corner in CORNERS:
-            values = data[population][corner].mean(axis=1)
-            axis.plot(SUPPLIES, values[:, 1], color=COLOURS[corner], linewidth=1, label=corner)
-            axis.plot(SUPPLIES, values[:, 2], color=COLOURS[corner], linewidth=1, linestyle="--")
-    finish(figure, axes, TITLES, "log10 failure probability",
-           "solid: one bit, dashed: the 256-bit array", target)
+            for key, supplies, style in ((("hold", 0.0), SUPPLIES, "-"), (("hold", 70.0), SUPPLIES, "--"),
+                                         (("write", 0.0), WRITE_SUPPLIES, ":")):
+                values = data[key][corner]
+                axis.plot(supplies, values[:, column], color=COLOURS[corner], linewidth=1, linestyle=style,
+                          marker=".", markersize=4, label=corner if key == ("hold", 0.0) else None)
+                for vdd, bound in zip(supplies, values[:, column + 1]):
+                    if not np.isnan(bound):
+                        bounds[vdd] = max(bound, bounds.get(vdd, -np.inf))
+                heavy = values[:, 5] == 1
+                axis.plot(np.array(supplies)[heavy], np.full(heavy.sum(), -9.8), linestyle="none", marker="s",
+                          markersize=4, markerfacecolor="none", color=COLOURS[corner])
+        axis.plot(list(bounds), list(bounds.values()), linestyle="none", marker="v", markersize=4, color="grey")
+        axis.set_ylim(-10, 0.3)
+    finish(figure, axes, ["one bit", "256-bit array"], "log10 failure probability",
+           f"hold 0 C solid, 70 C dashed, write 0 C dotted; v: bound, beyond {limit:.2f} sigma; "
+           "square: heavy tail, no figure", target)
 
 
 def main(sweep="build/model_margins", figures="doc/figures"):
     sweep, figures = Path(sweep), Path(figures)
-    own = read_runs(sweep / "corner")
-    cold = {**read_runs(sweep / "cold"), **{key: value for key, value in own.items() if key[1] == 0}}
-    data = {
-        "hold": series(own, "hold", cold=False),
-        "read": series(own, "read", cold=False),
-        "write": series(cold, "write", cold=True),
-    }
+    runs = read_runs(sweep)
+    limits = {sample["sigma_limit"] for samples in runs.values() for sample in samples}
+    if len(limits) != 1:
+        raise SystemExit(f"the runs give {len(limits)} different sigma limits")
+    data = {("hold", temp): points(runs, "hold", temp, SUPPLIES) for temp in TEMPS}
+    data[("write", 0.0)] = points(runs, "write", 0.0, WRITE_SUPPLIES)
+    read = points(runs, "read", 0.0, WRITE_SUPPLIES)
     rows = read_rows(sweep / "rows" / "spec" / "values.csv")
-    plot_margins(data, rows, figures / "margin_sweep.png")
-    plot_failure(data, figures / "failure_sweep.png")
+    plot_margins(data, read, rows, figures / "margin_sweep.png")
+    plot_failure(data, limits.pop(), figures / "failure_sweep.png")
 
-    for population in POPULATIONS:
+    for (population, temp), table in data.items():
+        supplies = WRITE_SUPPLIES if population == "write" else SUPPLIES
         for corner in CORNERS:
-            values = data[population][corner].mean(axis=1)
-            print(f"{population} {corner}: " + ", ".join(
-                f"{vdd} V {margin:.1f} mV {bit:.1f} {array:.1f}" for vdd, (margin, bit, array) in zip(SUPPLIES, values)))
+            print(f"{population} {temp:g} C {corner}: " + ", ".join(
+                f"{vdd} V {margin:.1f} mV " + ("heavy tail" if heavy else f"{bit:.2f} {array:.2f}"
+                                               if np.isnan(bit_bound) else f"below {bit_bound:.2f} {array_bound:.2f}")
+                for vdd, (margin, bit, bit_bound, array, array_bound, heavy) in zip(supplies, table[corner])))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,156 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from veescaledsram import hold_margin, model, model_power
+from veescaledsram.model import Leakage, ModelError, retention_current
+from veescaledsram.margins import Setting
+from veescaledsram.model_power import PowerError
+from test_model_probability import fake_ngspice
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.9
+
+# one cell storing 0 leaks 1 pA at 0 C and doubles every 10 ln 2 K; one storing 1 leaks 2 pA and
+# doubles every 14 ln 2 K, so the leakier value changes between 0 and 70 C
+ZERO = Leakage(1e-12, 0.0, 10.0)
+ONE = Leakage(2e-12, 0.0, 14.0)
+
+
+# the retention current of the array
+
+def test_known_retention_current():
+    # by hand: 256 x 2 pA at 0 C, 256 x exp(2.7) pA at 27 C, 256 x exp(7) pA at 70 C
+    assert retention_current(ZERO, ONE, 0.0) == pytest.approx(512e-12, rel=1e-9)
+    assert retention_current(ZERO, ONE, 27.0) == pytest.approx(3.80921e-9, rel=1e-5)
+    assert retention_current(ZERO, ONE, 70.0) == pytest.approx(280.7381e-9, rel=1e-6)
+    # 128 cells each way
+    assert retention_current(ZERO, ONE, 0.0, ones=128) == pytest.approx(384e-12, rel=1e-9)
+
+
+def test_leakier_value_in_both_orders():
+    for temp in (0.0, 27.0, 70.0):
+        assert retention_current(ZERO, ONE, temp) == retention_current(ONE, ZERO, temp)
+    assert retention_current(ZERO, ONE, 0.0, ones=0) == pytest.approx(256e-12, rel=1e-9)
+    assert retention_current(ZERO, ONE, 0.0, ones=256) == pytest.approx(512e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("ones", [-1, 257])
+def test_impossible_data_fails(ones):
+    with pytest.raises(ModelError):
+        retention_current(ZERO, ONE, 27.0, ones=ones)
+
+
+# the retention deck and its log
+
+def retention_log():
+    return (CASES / "model_power_retention.log").read_text()
+
+
+def test_retention_fits_from_the_log():
+    fits, simulated = model_power.retention_fits(retention_log())
+    for data in ("zero", "one"):
+        for temp in (0.0, 70.0):
+            assert fits[data].at(temp) == pytest.approx(simulated[data][temp], rel=1e-9)
+    lines = dict(line.split(" = ") for line in model_power.retention_lines(fits, simulated, 0.45))
+    assert lines["vret_v"] == "0.45"
+    worst = 256 * max(simulated["zero"][70.0], simulated["one"][70.0])
+    assert float(lines["retention_worst_70c_na"]) == pytest.approx(1e9 * worst, rel=1e-3)
+    error = 100 * (fits["one"].at(27.0) - simulated["one"][27.0]) / simulated["one"][27.0]
+    assert float(lines["retention_cell_one_fit_error_27c_percent"]) == pytest.approx(error, abs=0.01)
+
+
+@pytest.mark.parametrize("name, new, message", [
+    ("retention_one_70c", "3.1O2e-10", "not a number"),
+    ("retention_zero_0c", None, "lacks retention_zero_0c"),
+    ("retention_zero_27c", "nan", "nan"),
+    ("retention_states_wrong_70c", "2.0000000000e+00", "left their data"),
+    ("thermometer_0c", "-1.000000000e-03", "ran at 27.000 C"),
+    ("retention_one_0c", "-1.0e-12", "no exponential"),
+])
+def test_broken_retention_log_fails(name, new, message):
+    lines = retention_log().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(f"{name} = "))
+    if new is None:
+        del lines[index]
+    else:
+        lines[index] = f"{name} = {new}"
+    with pytest.raises((PowerError, ModelError), match=message):
+        model_power.retention_fits("\n".join(lines))
+
+
+def test_retention_deck_holds_every_line_at_ground(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1 method=gear rshunt=1e12 klu\n")
+    setting = Setting(header, tmp_path / "cells.spice", tmp_path, 1.2)
+    deck = model_power.retention_deck(setting, 0.45).splitlines()
+    assert "xzero 0 0 0 0 0 zero_q zero_qb zero_vddr 0 bitcell8t" in deck
+    assert "xone 0 0 0 0 0 one_q one_qb one_vddr 0 bitcell8t" in deck
+    assert "vone_vddr one_vddr 0 0.45" in deck
+    assert not any("{vdd}" in line for line in deck)
+    assert "let retention_one_0c = -i(vone_vddr) - 0.45*1e-12" in deck
+
+
+@pytest.mark.parametrize("word, value", [(None, model.RETENTION_SUPPLY), ("0.5", 0.5)])
+def test_retention_supply(monkeypatch, word, value):
+    if word is None:
+        monkeypatch.delenv("SIGNOFF_VRET", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VRET", word)
+    assert model_power.retention_supply() == value
+
+
+@pytest.mark.parametrize("word", ["0.45V", "0", "1.5"])
+def test_garbled_retention_supply_fails(monkeypatch, word):
+    monkeypatch.setenv("SIGNOFF_VRET", word)
+    with pytest.raises(PowerError, match="vret|SIGNOFF_VRET"):
+        model_power.retention_supply()
+
+
+# the hold bench without its read squares
+
+@pytest.fixture
+def hold_bench(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
+    (tmp_path / "cells.spice").write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr("veescaledsram.margins.subprocess.run", fake_ngspice())
+
+    def run():
+        hold_margin.main(hold_margin.hold_margin)
+        return (tmp_path / "run" / "hold_margin.sp").read_text()
+
+    return run
+
+
+def printed(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def test_hold_bench_keeps_its_read_squares(hold_bench, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_READ_SQUARE", raising=False)
+    deck = hold_bench()
+    found = printed(capsys.readouterr().out)
+    assert deck.count("dc vsweep") == 4 and "wrdata read_force_qb.txt" in deck
+    assert {"hsnm_mv", "rsnm_mv"} <= set(found)
+
+
+def test_hold_bench_without_read_squares(hold_bench, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_READ_SQUARE", "0")
+    deck = hold_bench()
+    found = printed(capsys.readouterr().out)
+    assert deck.count("dc vsweep") == 2 and "read_force" not in deck
+    assert "hsnm_mv" in found and not any(name.startswith("rsnm") for name in found)
+    assert found["hold_instances"] == "500"
+
+
+def test_hold_bench_with_a_garbled_switch_fails(hold_bench, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_READ_SQUARE", "off")
+    with pytest.raises(SystemExit) as stop:
+        hold_bench()
+    assert stop.value.code == 1
+    assert "SIGNOFF_READ_SQUARE" in capsys.readouterr().out
