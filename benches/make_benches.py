@@ -9,7 +9,11 @@ eight cycles of the flush from a supply ramp. Levels that depend on the signoff 
 """
 
 import re
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from veescaledsram.model import RETENTION_SUPPLY  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BITS = 16
@@ -20,8 +24,7 @@ FLUSH_IDLE = 8
 CYCLES = {"fast": 4, "slow": 8}
 FAST_PERIOD = 5.0
 RAMP_NS = 1.0
-# the lowest vddr at which the hold margin is 100 mV at every corner, 0 and 70 C, rounded up to 50 mV
-V_RET = 0.45
+V_RET = RETENTION_SUPPLY
 IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
 
 FUNCS = """.func cb(r,c) {(r+c+pattern) - 2*floor((r+c+pattern)/2)}

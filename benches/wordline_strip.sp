@@ -4,6 +4,7 @@ row strip through a retention entry and exit: decoder, 16 wordline drivers, row 
 .include ../spice/wordline_driver.sp
 .include ../spice/bitcell8t.sp
 
+* vret is V_ret, RETENTION_SUPPLY of veescaledsram/model.py
 .param vret=0.45 violate=0
 * violate = 1 keeps vdd up while vddr and ret fall to vret, the case that the supply order rules out
 .param vdd_off={violate*vdd}

@@ -23,7 +23,8 @@ from veescaledsram import model  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
 RUN = re.compile(r"^(tt|ff|ss|sf|fs)_(?:temp_[\d.]+_)?vdd_([\d.]+)$")
-WHERE = re.compile(r"^(\w+) temp=([\d.]+) vdd=([\d.]+)$")
+# other keys (max_step, settle_ns) may stand between the corner and temp
+WHERE = re.compile(r"^(\w+) (?:\w+=\S+ )*temp=([\d.]+) vdd=([\d.]+)$")
 PARTS = ("cell_zero", "cell_one", "periphery")
 SCALE = {"cell_zero": 1e-12, "cell_one": 1e-12, "periphery": 1e-6}
 UNIT = {"cell_zero": "pa", "cell_one": "pa", "periphery": "ua"}
