@@ -73,6 +73,16 @@ def array():
     return "\n".join(lines + [".ends sram_array", ""])
 
 
+def load_cell(devices, name, column, wordline, read_wordline, multiple=""):
+    """The devices of a cell storing 1 that load its column's lines."""
+    lines = []
+    for device, nets in (("xpg_q", f"wbl{column} {wordline} vddr vss"), ("xpg_qb", f"wblb{column} {wordline} vss vss"),
+                         ("xrd_wl", f"rbl{column} {read_wordline} rn_{name} vss"), ("xrd_q", f"rn_{name} vddr vss vss")):
+        model, size = devices[device]
+        lines.append(f"{device.replace('_', '', 1)}_{name} {nets} {model} {size}{multiple}")
+    return lines
+
+
 def slice_():
     devices = cell_devices()
     lines = header("sram_slice", "row 15 and column 15 whole, every other cell as its line loads storing 1")
@@ -85,30 +95,14 @@ def slice_():
     lines += ["", "* load cells of the accessed rows, q = 1"]
     for row in range(QUIET_ROWS, 15):
         for column in range(15):
-            name = f"r{row}c{column}"
-            model, size = devices["xpg_q"]
-            lines.append(f"xpgq_{name} wbl{column} wwl{row} vddr vss {model} {size}")
-            model, size = devices["xpg_qb"]
-            lines.append(f"xpgqb_{name} wblb{column} wwl{row} vss vss {model} {size}")
-            model, size = devices["xrd_wl"]
-            lines.append(f"xrdwl_{name} rbl{column} rwl{row} rn_{name} vss {model} {size}")
-            model, size = devices["xrd_q"]
-            lines.append(f"xrdq_{name} rn_{name} vddr vss vss {model} {size}")
+            lines += load_cell(devices, f"r{row}c{column}", column, f"wwl{row}", f"rwl{row}")
 
     # No slice deck raises the wordlines of rows 0 to 12, so in each column their load cells sit
     # at one bias (gates low, q = 1) and are lumped into one kit device of m = 13 with its gate on
     # vss. Their wordlines keep only the wire load, and no deck runs the slice with mismatch.
     lines += ["", f"* load cells of rows 0 to {QUIET_ROWS - 1}, q = 1, one device a column"]
     for column in range(15):
-        name = f"quiet_c{column}"
-        model, size = devices["xpg_q"]
-        lines.append(f"xpgq_{name} wbl{column} vss vddr vss {model} {size} m={QUIET_ROWS}")
-        model, size = devices["xpg_qb"]
-        lines.append(f"xpgqb_{name} wblb{column} vss vss vss {model} {size} m={QUIET_ROWS}")
-        model, size = devices["xrd_wl"]
-        lines.append(f"xrdwl_{name} rbl{column} vss rn_{name} vss {model} {size} m={QUIET_ROWS}")
-        model, size = devices["xrd_q"]
-        lines.append(f"xrdq_{name} rn_{name} vddr vss vss {model} {size} m={QUIET_ROWS}")
+        lines += load_cell(devices, f"quiet_c{column}", column, "vss", "vss", f" m={QUIET_ROWS}")
     precharge(lines)
     wires(lines)
     return "\n".join(lines + [".ends sram_slice", ""])

@@ -91,28 +91,27 @@ def test_control_path_keeps_the_wordline_path_alone():
 # sweep switch of the model bench
 
 def test_reference_stays_in_without_the_sweep_parameter(monkeypatch):
-    from veescaledsram import model_bench
+    from veescaledsram.margins import switch
 
     monkeypatch.delenv("SIGNOFF_REFERENCE", raising=False)
-    assert model_bench.with_reference() is True
+    assert switch("reference") is True
 
 
 @pytest.mark.parametrize("word, expected", [("0", False), ("0.0", False), ("1", True), ("1.0", True)])
 def test_sweep_parameter_values(monkeypatch, word, expected):
-    from veescaledsram import model_bench
+    from veescaledsram.margins import switch
 
     monkeypatch.setenv("SIGNOFF_REFERENCE", word)
-    assert model_bench.with_reference() is expected
+    assert switch("reference") is expected
 
 
 @pytest.mark.parametrize("word", ["", "no", "2"])
 def test_garbled_sweep_parameter_fails(monkeypatch, word):
-    from veescaledsram import model_bench
-    from veescaledsram.model import ModelError
+    from veescaledsram.margins import MarginError, switch
 
     monkeypatch.setenv("SIGNOFF_REFERENCE", word)
-    with pytest.raises(ModelError, match="not 0 or 1"):
-        model_bench.with_reference()
+    with pytest.raises(MarginError, match="not 0 or 1"):
+        switch("reference")
 
 
 def test_bench_without_the_sweep_parameter_runs_the_reference(monkeypatch, capsys):

@@ -1,7 +1,6 @@
-import os
 import sys
 
-from veescaledsram.margins import MarginError, setting
+from veescaledsram.margins import MarginError, setting, switch
 from veescaledsram.model import ModelError, ReadParameters, bitline_time, error_percent, net_read_current, read_delay
 from veescaledsram.model_read import (FAST_VDD, ReadModelError, bitline_capacitance, control_time, extracted_wire,
                                       reference_delay, sense_time, stack_currents, trip_point)
@@ -19,20 +18,6 @@ def read_parameters(bench):
     parameters = ReadParameters(t_control=t_control, c_rbl=c_rbl, v_trip=v_trip, i_read=i_read,
                                 i_keeper=i_keeper, t_sense=t_sense, vdd=bench.vdd)
     return parameters, wire, c_devices, control
-
-
-def with_reference():
-    """True unless SIGNOFF_REFERENCE is 0: supply sweeps set it to skip the extracted read."""
-    word = os.environ.get("SIGNOFF_REFERENCE")
-    if word is None:
-        return True
-    try:
-        value = float(word)
-    except ValueError:
-        raise ModelError(f"SIGNOFF_REFERENCE is {word!r}, not 0 or 1") from None
-    if value not in (0, 1):
-        raise ModelError(f"SIGNOFF_REFERENCE is {word!r}, not 0 or 1")
-    return value == 1
 
 
 def model_read_delay(bench, reference=True):
@@ -66,7 +51,8 @@ def model_read_delay(bench, reference=True):
 
 def main():
     try:
-        model_read_delay(setting(), with_reference())
+        # supply sweeps set reference=0 to skip the extracted read
+        model_read_delay(setting(), switch("reference"))
     except (MarginError, ModelError, ReadModelError) as error:
         print(f"error: {error}")
         sys.exit(1)
