@@ -148,3 +148,56 @@ No block stopped working or missed a row at a crossing, so no case was added as 
 far_cell_fast runs used the slice with its earlier estimated line loads (8 fF on each wordline,
 10 fF on each bitline), before the loads were taken from the extracted array, and the deck with
 eight idle cycles before the first access.
+
+Wordline drivers with the retention clamp
+-----------------------------------------
+
+The row strip (wordline_strip: decoder, 16 wordline drivers with their cut and clamp, row 15 on
+vddr) runs in CI at each corner's own supply and temperature. It was run once more at the other end
+of the temperature range of each corner and at both ends of the supply range, with
+``signoff sim signoff/veescaledsram.toml wordline_strip --corner C --at temp=T --at vdd=0.9,1.32
+-j 1``. The highest of the 32 wordlines while ret is high, and the bits of row 15 after the
+sequence:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Highest wordline, 0.9 V (mV)
+     - Highest wordline, 1.32 V (mV)
+     - Row 15 bits wrong
+   * - tt
+     - 0
+     - 3.5
+     - 6.9
+     - 0
+   * - tt
+     - 70
+     - 3.3
+     - 7.2
+     - 0
+   * - ss
+     - 70
+     - 3.8
+     - 6.1
+     - 0
+   * - sf
+     - 70
+     - 3.6
+     - 7.5
+     - 0
+   * - ff
+     - 0
+     - 5.0
+     - 7.5
+     - 0
+   * - fs
+     - 0
+     - 3.3
+     - 6.9
+     - 0
+
+Every crossing stays under 8 mV against the row's 100 mV, close to the 4.7 to 7.8 mV of the rows'
+own points. The other blocks' crossing runs above were made before the retention devices went
+into the wordline drivers and were not made again.

@@ -12,12 +12,12 @@ Runs of a CI run
 ----------------
 
 CI stops at 120 minutes, and a machine may have two cores in place of eight, so the whole of
-``.ci/run`` is aimed at 200 CPU minutes (under 30 minutes of wall time on eight cores, under 120
-on two). The table lists every run that CI makes, the planted faults included. The measured
-minutes come from the clean-clone CI run with an empty HOME named in the README, as the time from
-each run's first file to the last file it wrote (one thread each, eight at a time, so close to its
-CPU time). The last column gives the same for the run before the model was added (the run of
-216 CPU minutes below).
+``.ci/run`` is held to 240 CPU minutes and under 30 minutes of wall time on eight cores, with
+200 CPU minutes as the aim (under 120 minutes on two cores). The table lists every run that CI
+makes, the planted faults included. The measured minutes come from the clean-clone CI run with an
+empty HOME of commit 5730cc6, named CI in the README, as the time from each run's first file to the
+last file it wrote (one thread each, eight at a time, so close to its CPU time). The last column
+gives the same for the run before the retention supply (the run of 223.5 CPU minutes below).
 
 .. list-table::
    :header-rows: 1
@@ -26,77 +26,92 @@ CPU time). The last column gives the same for the run before the model was added
      - Runs
      - Measured minutes a run
      - Measured in all
-     - In all, run before the model
+     - In all, run before the retention supply
    * - make all, make test, make layout and make layout-rules
      - 1
      - not timed apart
+     - about 2
      - about 3
-     - about 3
-   * - hold_margin, with the read square
-     - 10
-     - 0.60 to 0.84
+   * - hold_margin: the hold_snm row with the read square, and retention_hold_snm without it
+     - 30
+     - 0.57 to 0.65, and 0.25 to 0.33
+     - 11.6
      - 7.3
-     - 3.5
    * - write_margin
      - 10
-     - 0.53 to 0.71
+     - 0.55 to 0.60
+     - 5.8
      - 5.7
-     - 5.5
    * - sequencer_bench and sequencer_flow
      - 2
-     - 0.04 and 0.84
+     - 0.03 and 0.80
+     - 0.8
      - 0.9
-     - 0.7
    * - read_path, twelve keeper points and the mismatch rows
      - 112
-     - 0.12 to 0.17
+     - 0.12 to 0.18
+     - 14.8
      - 14.6
-     - 13.7
    * - checkerboard, extracted array
      - 8
-     - 5.7 to 6.1
+     - 5.9 to 6.3
+     - 48.6
      - 47.2
-     - 48.1
    * - far_cell_fast, slice
      - 10
-     - 2.9 to 3.7
+     - 2.1 to 2.8
+     - 24.3
      - 32.7
-     - 31.7
    * - far_cell_slow, slice
      - 10
-     - 5.4 to 6.8
+     - 4.2 to 5.1
+     - 46.7
      - 60.5
-     - 70.2
    * - read_delay, extracted array
      - 10
-     - 1.3 to 2.1
+     - 1.4 to 2.4
+     - 18.9
      - 16.6
-     - 18.5
    * - standby and energy, extracted array
      - 2
-     - 2.8 and 5.0
+     - 2.9 and 5.2
+     - 8.1
      - 7.8
-     - 7.6
    * - slow_current, extracted array
      - 1
+     - 5.9
+     - 5.9
      - 6.1
-     - 6.1
-     - 5.3
    * - low_voltage, slice
      - 1
+     - 4.8
+     - 4.8
      - 6.3
-     - 6.3
-     - 5.7
    * - model: blocks and the reference read of the extracted array
      - 5
-     - 1.8 to 2.3
+     - 1.7 to 2.3
+     - 9.9
      - 9.6
+   * - wordline_strip, row strip
+     - 5
+     - 0.12
+     - 0.6
      - not built
-   * - faults bitcell_wide_pullup, sequencer_start_when_idle and keeper_short
-     - 19
-     - 0.55, 0.04 and 0.13
+   * - retention_current, extracted array
+     - 5
+     - 0.18 to 0.20
+     - 1.0
+     - not built
+   * - retention, extracted array
+     - 1
+     - 5.4
+     - 5.4
+     - not built
+   * - faults bitcell_wide_pullup, sequencer_start_when_idle, keeper_short and wordline_cut_on
+     - 24
+     - 0.55, 0.04, 0.13 and 0.13
      - about 7
-     - about 5
+     - about 7
    * - signoff/sram_array.toml: DRC, LVS, extraction, array_standby and the layout fault
      - 1
      - 2
@@ -105,25 +120,32 @@ CPU time). The last column gives the same for the run before the model was added
    * - total, as ``.ci/run`` prints it
      -
      -
+     - 210.8
      - 223.5
-     - 216
 
-The clean-clone CI run with an empty HOME took 223.5 CPU minutes (222.6 user and 0.9 system, as
-``.ci/run`` prints them) and 32.8 minutes of wall time on eight cores, with every step passing and
-SIGNOFF PASS for both configurations. That misses the 200-minute aim by 23.5 minutes and the
-30-minute wall time by 2.8 minutes. On two cores it would take about 112 minutes, under CI's 120
-but with little room. The model bench added 9.6 CPU minutes, the read square of the hold bench
-3.8 and the keeper fault about 1. The two levers taken with the model saved about 12: source
-stepping for the operating point of the preloaded decks, and the breakpoint grid of far_cell_slow
-held to its two discharging reads. No single run took over 15 CPU minutes. Two earlier runs of the
-same decks differed by 9% on this machine, so a run-to-run spread of that size applies to every
-figure here. A second clean-clone run, on the commit that widened the slow mode's setup and hold
-search (a bench that CI does not run), took 221.5 CPU minutes and 38.9 minutes of wall time with
-two setup_hold runs sharing the machine, and ended SIGNOFF PASS for both configurations again.
-A third, on the commit that added the datasheet, had the machine to itself: 208.6 CPU minutes
-(207.8 user and 0.9 system) and 30.3 minutes of wall time, SIGNOFF PASS for both configurations,
-with the same figures as the second. The three runs of the same benches thus spread from 208.6 to
-223.5 CPU minutes, all above the 200-minute aim, and the best wall time is 0.3 minutes over 30.
+The clean-clone CI run of commit 5730cc6 with an empty HOME took 210.8 CPU minutes (209.8 user and
+1.0 system, as ``.ci/run`` prints them) and 29.9 minutes of wall time on eight cores (.ci/run
+prints whole minutes, 29), with every step passing and SIGNOFF PASS for both configurations. About
+2 CPU minutes of other runs (the row strip at the corner crossings, doc/corners.rst) shared the
+machine in its first minutes. The retention supply added about 13 CPU minutes (its four rows
+12.8 and the new fault 0.6, with the driver devices of every system deck within the run-to-run
+spread), and the lumped slice won back about 25 on far_cell_fast, far_cell_slow and low_voltage, so CI is 13 minutes below the run before
+it, within the 240-minute limit and 10.8 minutes over the aim of 200. On two cores the run would
+take about 106 minutes, under CI's 120.
+
+The run before it, of commit 03f5db6, took 209.6 CPU minutes and 31 minutes of wall time with the
+same figures. Its wall time missed 30 minutes because signoff starts its runs in the order of the
+rows, and the retention row, the longest run that the project's rows add, came last: it started
+24.0 minutes into the sign-off and ended at 28.7, 2.7 minutes after every other run. With the
+retention row first among the project's rows it started at 20.6 minutes and ended at 26.0, before
+slow_current (26.3). A first CI run of the same benches, made while margin sweeps of the datasheet
+shared the machine, took 235.0 CPU minutes and 47 minutes and failed far_cell_slow at ss, 1.0 V
+(doc/failures.rst, slice operating point), which the gmin stepping of the slice decks mended.
+
+Earlier runs before the retention supply: the clean-clone run of the landed project that preceded
+it took 253 CPU minutes and 36 minutes of wall time, and three runs of the same benches in the
+session that built the model took 223.5 (32.8 minutes of wall time), 221.5 (38.9, with two
+setup_hold runs sharing the machine) and 208.6 CPU minutes (30.3).
 
 What each lever gave, measured against the runs before it (details in the sections below):
 
@@ -164,6 +186,120 @@ What each lever gave, measured against the runs before it (details in the sectio
      - far_cell_slow
      - 6.4 to 7.6 minutes a run, 70.2 in all
      - 5.4 to 6.8 minutes a run, 60.5 in all
+
+Retention supply: runs costed before they were built
+------------------------------------------------------
+
+The retention supply adds four rows of the project's own and one planted fault, each on a small
+deck, and 64 devices to the wordline drivers of every system deck (about 1.5% of the whole macro).
+Each new run was costed here before it was built, from the measured cost of the decks it resembles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs
+     - Expected minutes a run
+     - Expected in all
+     - Basis
+   * - wordline_strip: decoder, 16 wordline drivers and row 15 through vdd down and up
+     - 5
+     - 0.5
+     - 2.5
+     - about 400 devices, a few microseconds with nothing switching at a coarse step
+   * - the fault on the ret gating, wordline_strip at every corner
+     - 5
+     - 0.5
+     - 2.5
+     - as wordline_strip
+   * - retention_current: whole macro, vdd at 0 V, vddr at V_ret
+     - 5
+     - 1.5
+     - 7.5
+     - the operating point of a preloaded deck (about 30 s) and a quiet transient
+   * - retention: whole macro at tt, entry, hold, exit, flush and two reads
+     - 1
+     - 5
+     - 5
+     - the operating point, two supply ramps and about 20 fast cycles at 6 to 9 s each
+   * - retention_hold_snm: hold bench at V_ret, five corners, 0 and 70 C
+     - 10
+     - 0.5
+     - 5
+     - a hold_margin run without its read square
+   * - the new driver devices in every system deck
+     -
+     -
+     - about 3
+     - 1.5% of the 190 minutes of system decks
+   * - total added
+     -
+     -
+     - about 25
+     -
+
+The clean-clone run of the landed project before the retention supply took 253 CPU minutes and
+36 minutes of wall time, so about 40 minutes had to be won back before the total could come under
+240, and 80 to reach the aim of 200.
+
+In CI (the run named below) the new runs took less than costed: wordline_strip 0.6 minutes in
+all, its fault about 0.6, retention_current 1.0, retention 5.4, and retention_hold_snm 5.8 in 20
+runs, since signoff refuses a row of one sample and the row runs two seeds as hold_snm does. That
+is 13.4 minutes against the 25 expected.
+
+Levers tried for the retention supply
+-------------------------------------
+
+Each lever was measured on one run of the deck it touches, with the command of the form
+``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER --at ... -j 1``, two runs at once
+on the same machine where a before and an after were compared, and CPU minutes from the shell's
+``time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Run
+     - Before
+     - After
+     - Kept
+   * - the slice's load cells of rows 0 to 12 lumped into one kit device of m = 13 a column, gates
+       on vss (900 load devices to 180)
+     - far_cell_fast, ss, 1.08 V
+     - 182.5 s
+     - 130.7 s (-28%), the crossings within 0.02% and the same bits
+     - yes; every slice deck prints quiet_wordline_max_v, the highest of the 26 lumped wordlines
+       over the run, 0.51 to 1.04 mV in the CI run
+   * - gmin stepping in place of source stepping for the slice decks, once source stepping
+       failed at ss with the retention devices (doc/failures.rst)
+     - far_cell_fast, ss, 1.08 V
+     - 170.1 s (failed source stepping and ngspice's transient fallback)
+     - 142.8 s, the same bits and crossings
+     - yes
+   * - a coarser maximum step for the checkerboard
+     - checkerboard, tt, pattern 0, quarter 3
+     - 6.1 minutes at 100 ps
+     - 6.2 minutes at 250 ps and at 500 ps, the same bits
+     - no: the clock and pin edges set the time points
+   * - ``.nodeset`` in place of ``.ic`` for the preloaded cells and the idle sequencer
+     - read_delay, ss, 1.08 V, 0 C
+     - 79.1 s
+     - 69.2 s, but the operating point lost the cells and the deck gave no figure
+     - no
+   * - a 5 ns maximum step in the row strip's quiet supply ramps
+     - wordline_strip, ff
+     - 0.68 minutes at 0.5 ns
+     - 0.15 minutes, the same peak (7.82 mV) and bits
+     - yes
+   * - a 1 ns maximum step in the retention sequence
+     - retention, tt (hand runs of the same run.sp)
+     - 26.0 minutes at 100 ps
+     - 5.4 minutes, the same bits and every level within 54 uV
+     - yes
+
+The new wordline driver devices added 0.4% to the energy deck's write (3.277 to 3.291 pJ) and
+slowed no deck measurably. The lumped slice is the one lever that won time back: on the about 100
+CPU minutes of far_cell_fast, far_cell_slow and low_voltage it saves about a quarter.
 
 Earlier CI runs
 ---------------

@@ -3,10 +3,11 @@ veescaledsram datasheet
 
 veescaledsram is a synchronous 256-bit static RAM, 16 words of 16 bits, for the always-on domain
 of a power-management chip on IHP SG13G2. It is built from sg13_lv MOS devices only and runs from
-one supply in two modes: 50 MHz accesses on 1.08 to 1.32 V and 5 MHz accesses on 0.9 to 1.0 V,
+a supply vdd in two modes: 50 MHz accesses on 1.08 to 1.32 V and 5 MHz accesses on 0.9 to 1.0 V,
 from 0 to 70 C. Each word is one row of read-decoupled 8T cells, whose two-NMOS read buffer has
 its own read wordline and bitline, so a read never disturbs the storage nodes. The mode pin only
-sets how many clock cycles each phase of an access lasts.
+sets how many clock cycles each phase of an access lasts. The cells sit on a rail of their own,
+vddr, which equals vdd in operation and alone holds the data at 0.45 V in retention.
 
 Every figure below says where it comes from:
 
@@ -17,10 +18,8 @@ Every figure below says where it comes from:
   lines, with line loads taken from the extraction;
 - **model**: veescaledsram/model.py, with its parameters from block simulations at the same corner.
 
-The runs are named in each table. CI is the clean-clone ``.ci/run`` named in the README and
-doc/cpu_time.rst (the first of the runs recorded there unless a table says otherwise; the runs gave
-the same figures except slow_current, whose deck changed its operating-point method after the
-first), and
+The runs are named in each table. CI is the clean-clone ``.ci/run`` of commit 5730cc6 named in the
+README and doc/cpu_time.rst, and
 ``sim BENCH CORNER`` is ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`` with the
 points given. ``make datasheet`` runs the sweeps and draws the plots.
 
@@ -46,7 +45,9 @@ Operating conditions
      - 8
      - 5 MHz
 
-The junction temperature range is 0 to 70 C. The corners of the sign-off are tt (1.2 V, 27 C),
+vddr is at vdd's level in both modes, ret is low, and every current and energy below outside the
+retention section is the sum of what vdd and vddr deliver. The junction temperature range is 0 to
+70 C. The corners of the sign-off are tt (1.2 V, 27 C),
 ss and sf (1.08 V, 0 C) and ff and fs (1.32 V, 70 C), with the slow-mode rows at 0.9 and 1.0 V
 at each corner's temperature.
 
@@ -77,9 +78,20 @@ Pins
    * - dout0 to dout15
      - output
      - read data, latched, held until the next read
-   * - vdd, vss
+   * - ret
+     - input
+     - retention, on vddr's level: 1 holds every write and read wordline at vss whatever the
+       periphery does; low in normal operation
+   * - vdd
      - supply
-     - one supply, 0.9 to 1.32 V
+     - periphery, precharge row and clock buffer, 0.9 to 1.32 V
+   * - vddr
+     - supply
+     - the cells and their NWell; at vdd's level whenever vdd is above 0.2 V, and the only supply up
+       in retention
+   * - vss
+     - supply
+     - ground
 
 Access sequence
 ---------------
@@ -145,17 +157,17 @@ limits: ss at 1.08 V and 0 C in the fast mode, ss at 0.9 V and 0 C in the slow m
      - 1.46 ns (din rising, ss, 0.9 V)
      - schematic, ``make datasheet`` (setup_hold)
    * - read delay, edge opening evaluation (E1, E2) to sout of the far cell
-     - 1.93 ns (ss, 1.08 V, 0 C)
-     - 3.52 ns (ss, 0.9 V, 0 C)
+     - 2.02 ns (ss, 1.08 V, 0 C)
+     - 3.66 ns (ss, 0.9 V, 0 C)
      - extracted (read_delay) in the fast mode, schematic slice (far_cell_slow) in the slow mode, CI
    * - clock to dout, edge opening the latch (E3, E6) to dout15 at half the supply
-     - 1.15 ns (ss, 1.08 V)
+     - 1.13 ns (ss, 1.08 V)
      - 2.13 ns (ss, 0.9 V)
      - schematic slice, far_cell_fast and far_cell_slow, CI
    * - read delay from the model
-     - 1.94 ns (ss, 1.08 V, 0 C)
-     - 3.67 ns (ss, 0.9 V, 0 C)
-     - model (model bench in CI; ``make datasheet`` at 0.9 V)
+     - 2.02 ns (ss, 1.08 V, 0 C)
+     - 3.67 ns (ss, 0.9 V, 0 C), before the retention devices
+     - model (model bench in CI; ``make datasheet`` at 0.9 V, not run again since)
 
 Setup and hold are the least times around E0 for which the macro still takes the new value
 (setup) and keeps the old one (hold). They were found by bisection to 10 ps on transistor runs of
@@ -289,69 +301,73 @@ Clock to dout and read delay at every corner of the rows (CI):
      - Read delay, slice
      - Clock to dout, falling and rising
    * - tt, 1.08 V
-     - 1.52, 1.48
-     - 1.51
+     - 1.58, 1.54
+     - 1.57
      - 0.88, 0.88
    * - ss, 1.08 V
-     - 1.93, 1.91
-     - 1.93
-     - 1.13, 1.15
+     - 2.02, 1.99
+     - 2.00
+     - 1.13, 1.13
    * - ff, 1.08 V
-     - 1.18, 1.17
-     - 1.17
+     - 1.22, 1.21
+     - 1.22
      - 0.69, 0.69
    * - sf, 1.08 V
-     - 1.50, 1.48
-     - 1.50
+     - 1.56, 1.53
+     - 1.56
      - 0.88, 0.88
    * - fs, 1.08 V
-     - 1.52, 1.52
-     - 1.50
+     - 1.58, 1.57
+     - 1.57
      - 0.89, 0.90
    * - tt, 1.32 V
      -
-     - 0.96
+     - 1.00
      - 0.57, 0.58
    * - ss, 1.32 V
      -
-     - 1.14
+     - 1.18
      - 0.68, 0.69
    * - tt, 0.9 V (slow mode)
      -
-     - 2.44
+     - 2.53
      - 1.45, 1.46
    * - ss, 0.9 V (slow mode)
      -
-     - 3.52
+     - 3.66
      - 2.09, 2.13
    * - sf, 0.9 V (slow mode)
      -
-     - 2.55
+     - 2.63
      - 1.50, 1.50
    * - fs, 0.9 V (slow mode)
      -
-     - 2.35
+     - 2.45
      - 1.43, 1.44
    * - ff, 0.9 V (slow mode)
      -
-     - 1.73
+     - 1.79
      - 1.04, 1.04
    * - ss, 1.0 V (slow mode)
      -
-     - 2.39
+     - 2.48
      - 1.42, 1.44
 
 All figures in ns. The slice points come from far_cell_fast and far_cell_slow at each corner's
 temperature, the extracted ones from read_delay, and clock to dout from the slice. Evaluation lasts
 two clock cycles (10 ns) in the fast mode and four (100 ns) in the slow mode, so the slowest read
-delay leaves 8.1 ns and 96.5 ns of the evaluation phase unused.
+delay leaves 8.0 ns and 96.3 ns of the evaluation phase unused. The retention cut in series with
+each wordline driver's pull-up slowed the far read by 0.09 ns at ss, 1.08 V, 0 C and by 0.14 ns at
+ss, 0.9 V (doc/failures.rst).
 
 .. image:: figures/read_delay_supply.png
 
 The plot gives the model's read delay against supply at tt, ss and ff beside the far-cell benches
 (slice) and read_delay (extracted array) of CI. Below 1.08 V the model runs the slow mode's
 control timing. It reads 3.5 to 4.8% slower than the slice at 0.9 and 1.0 V, and within 1.2% of
-it from 1.08 V up.
+it from 1.08 V up. The plot and these comparisons were drawn before the retention cut and clamp
+went into the wordline drivers and were not run again; the table above gives the reads of the
+present drivers.
 
 Energy and supply current
 -------------------------
@@ -371,15 +387,15 @@ less E_clock), and the write and read less their clocks and steps.
      - Model
      - Difference
    * - energy per access, mean of a write and a read, 1.2 V
-     - 3.51 pJ (extracted, CI)
-     - 3.36 pJ
-     - -4.3%
+     - 3.37 pJ (extracted, CI)
+     - 3.37 pJ
+     - 0.0%, the model's parts come from this deck
    * - energy per write, 1.2 V
-     - 3.28 pJ (extracted, CI)
+     - 3.29 pJ (extracted, CI)
      - 
      - 
    * - energy per read, 1.2 V
-     - 3.74 pJ (extracted, CI)
+     - 3.45 pJ (extracted, CI)
      - 
      - 
    * - idle clock cycle (phase chain stepping), 1.2 V
@@ -387,19 +403,21 @@ less E_clock), and the write and read less their clocks and steps.
      - 299.4 fJ (E_clock 190.4 + E_step 109.1)
      - the model's parts come from this cycle
    * - supply current, slow mode, 5 MHz accesses, 0.95 V
-     - 13.30 uA (extracted, slow_current, second CI run)
-     - 12.85 uA
-     - -3.4%
+     - 13.31 uA (extracted, slow_current, CI)
+     - 12.85 uA, before the retention devices
+     - -3.5%
 
-The model's figures come from ``sim model_power tt`` at 1.2 V and at 0.95 V. The write and read
-energies cover different windows of the deck (four clock cycles for the write, five for the read,
-which takes in the bitline's recharge), so the bench's mean access is about 4% above a
-back-to-back access, which is most of the model's difference. At 0.95 V the model's parts are
+The model's figures come from ``sim model_power tt`` at 1.2 V, and at 0.95 V from the run before
+the retention devices went into the wordline drivers, which was not made again. The deck's read
+window runs one clock cycle past the access to take in the bitline's recharge, and the clock of
+that cycle, the idle cycle's energy, is taken off the read, so the write and the read each cost
+four cycles as they do back to back. With the two windows of four cycles the model, built from
+the same deck's parts, gives the deck's access energy. At 0.95 V the model's parts were
 E_clock 116.5 fJ, E_step 72.8 fJ, E_write 1,217 fJ and E_read 1,208 fJ, and a slow access of
 eight clock cycles and four steps draws 12.85 uA. Counting a clock and a chain step on all eight
 cycles would give 14.38 uA, 8% above the bench.
 
-At 1.2 V the logic takes 2.55 pJ of an access, the array 0.20 pJ and the rest of the periphery
+At 1.2 V the logic takes 2.40 pJ of an access, the array 0.21 pJ and the rest of the periphery
 0.76 pJ (extracted, CI). The clock and the phase chain spend about 1.2 pJ of a fast access. A slow
 access runs eight clock cycles, so the clock takes a larger share of it, and the slow mode saves
 its energy through the lower supply: 2.44 pJ an access at 0.95 V in the model (12.85 uA over
@@ -408,73 +426,75 @@ its energy through the lower supply: 2.44 pJ an access at 0.95 V in the model (1
 Standby current
 ---------------
 
-Standby is the clock stopped low after an access, we and re low. The transistor figure is the
-standby deck (whole macro, extracted array), which averages the supply current from 100 to 150 ns
-after the clock stops. That window is settled at ff and 70 C, but at tt the current is still
-falling (doc/failures.rst), so its tt figures are upper bounds. The model is 256 cells of the data
-that leaks more plus the idle periphery, each an exponential in temperature fitted at 0 and 70 C
-(``sim model_power`` at tt and ff).
+Standby is the clock stopped low after an access, we and re low, with vddr at vdd. The transistor
+figure is the standby deck (whole macro, extracted array). In CI it averages the supply current
+from 100 to 150 ns after the clock stops, which is settled at ff and 70 C. At tt the leakage-limited
+nodes take microseconds to settle (doc/failures.rst), so the tt figures below come from the same
+deck with a quiet time of 20 us at 0 C and 10 us at 27 and 70 C at a 5 ns step, within 1% of
+their final value after 0.47 to 7.35 us. The model is 256 cells of the data that leaks more plus
+the idle periphery, each an exponential in temperature fitted at 0 and 70 C (``sim model_power``
+at tt and ff, 0.9, 1.2 and 1.32 V).
 
 .. list-table::
    :header-rows: 1
 
    * - Supply, temperature
      - Model, tt
-     - Deck, tt (upper bound)
+     - Deck, tt, settled
      - Model, ff
      - Deck, ff
    * - 0.9 V, 0 C
-     - 9.8 nA
-     - 19.1 nA
-     - 64.6 nA
+     - 10.9 nA
+     - 12.9 nA
+     - 68.1 nA
      -
    * - 0.9 V, 27 C
+     - 29.7 nA
      - 27.8 nA
-     - 34.9 nA
-     - 186 nA
+     - 192 nA
      -
    * - 0.9 V, 70 C
-     - 147 nA
-     - 158 nA
-     - 1,005 nA
-     - 1,003 nA
+     - 148 nA
+     - 149 nA
+     - 1,010 nA
+     - 1,003 nA (before the retention devices)
    * - 1.2 V, 0 C
-     - 22.9 nA
-     - 32.4 nA
-     - 119 nA
+     - 25.8 nA
+     - 28.3 nA
+     - 128 nA
      -
    * - 1.2 V, 27 C
-     - 52.5 nA
-     - 54.4 nA
-     - 297 nA
+     - 56.8 nA
+     - 49.1 nA
+     - 312 nA
      -
    * - 1.2 V, 70 C
-     - 196 nA
-     - 207 nA
-     - 1,285 nA
+     - 201 nA
+     - 201 nA
+     - 1,298 nA
      -
    * - 1.32 V, 0 C
-     - 34.5 nA
-     - 43.6 nA
-     - 162 nA
+     - 38.4 nA
+     - 41.1 nA
+     - 175 nA
      -
    * - 1.32 V, 27 C
-     - 71.4 nA
-     - 68.8 nA
-     - 377 nA
+     - 77.0 nA
+     - 65.6 nA
+     - 396 nA
      -
    * - 1.32 V, 70 C
-     - 228 nA
-     - 237 nA
-     - 1,439 nA
-     - 1,434 nA (CI, the row's point, limit 2 uA)
+     - 233 nA
+     - 234 nA
+     - 1,457 nA
+     - 1,453 nA (CI, the row's point, limit 2 uA)
 
-The tt and ff deck figures other than CI's come from ``sim standby`` at tt (0.9, 1.2 and 1.32 V at
-0, 27 and 70 C) and at ff (0.9 V, 70 C). Where the deck is settled the model agrees within 0.4%.
-A run of the whole macro from its standby states at tt, 0.9 V settled at 9.64 nA (0 C) and
-145.4 nA (70 C), within 1% of the model. The single exponential overstates the simulated current
-at 27 C by up to 24% at tt and 11% at ff. At 0.9 V and 70 C, the slow mode's hottest point, the
-macro draws at most 1.0 uA (ff, deck and model).
+The settled tt points come from ``sim standby tt --at settle_ns=20000 --at max_step=5n`` at 0 C
+and ``--at settle_ns=10000`` at 27 and 70 C, each at 0.9, 1.2 and 1.32 V; the ff point at
+0.9 V from ``sim standby ff --at vdd=0.9`` before the retention devices went into the drivers.
+Where both are at 70 C the model agrees with the deck within 0.7%. The single exponential sits
+up to 17% above the deck at 27 C and up to 16% below it at 0 C. At 0.9 V and 70 C, the slow
+mode's hottest point, the macro draws about 1.0 uA (ff, deck and model).
 
 .. image:: figures/leakage.png
 
@@ -519,43 +539,16 @@ Table II).
 The table gives the lower of the two seeds (schematic bitcell8t, hold_margin and write_margin in
 CI; the limit of each row is 100 mV).
 
-The model takes a cell as failing when a margin falls below zero, with the margin normal at the
-population's mean and sigma, so P_bit = Phi(-mean/sigma), and the 256-bit array fails when any
-cell does. Both are kept in logarithms, because the margins sit 30 to 160 sigma from zero.
-
-.. list-table::
-   :header-rows: 1
-
-   * - log10 failure probability, 0.9 V
-     - tt
-     - ss
-     - ff
-     - sf
-     - fs
-   * - hold or read, one bit
-     - -732
-     - -1,080
-     - -474
-     - -732
-     - -372
-   * - write, one bit (0 C)
-     - -322
-     - -330
-     - -234
-     - -212
-     - -278
-   * - write, 256-bit array (0 C)
-     - -320
-     - -327
-     - -232
-     - -210
-     - -275
-
-The highest figure of the sweep is at 0.8 V, sf, 0 C: a write margin of 242.8 mV, log10 P_bit
--50.2 and log10 P_array -47.7 (model, ``make datasheet``, seeds 1 and 2). These are Gaussian
-extrapolations far beyond any sample: 500 instances fix sigma to a few percent, so the exponent
-moves by tens from one corner or supply to the next, and the curves are not smooth. They say
-that mismatch alone does not fail a cell, not how often one fails.
+The model takes a cell as failing when either lobe of its butterfly closes (or either direction
+of a write fails), with each lobe normal at its own mean and sigma over the population, and the
+256-bit array fails when any cell does (doc/model.rst). A population of 500 instances fixes a
+failure probability to within a decade only up to 5.93 sigma, so beyond that the model gives a
+bound and no number. At 0.9 V, and at every supply from 0.3 V up, every lobe and write direction
+at every corner lies beyond 5.93 sigma: P_bit is below 3.0e-9 and P_array below 7.8e-7, and that
+is all the populations can say (model, ``make datasheet``, seeds 1 and 2). The hold P_bit becomes a
+number only near 0.2 V, for example 5.1e-4 to 7.7e-4 at 0.2 V, sf, 0 C. The write at sf, 0.8 V,
+0 C has a tail heavier than normal (its worst instance 4.9 to 5.7 sigma out), and there the model
+gives neither a number nor a bound.
 
 .. image:: figures/margin_sweep.png
 
@@ -581,6 +574,115 @@ that of a slow one. Precharge turns on at that falling edge. A clock stopped ear
 bitlines floating, and the skewed sense stages then draw current (0.49 V and 5.5 uA a column were
 seen at ff, 1.32 V, 70 C). The mode may change between accesses and takes effect at the next
 starting edge.
+
+Retention
+---------
+
+In retention only vddr stays up, at V_ret = 0.45 V, and it holds the cells alone: the periphery,
+the precharge row and the clock buffer are on vdd, which is switched off. ret, an input on vddr's
+level, acts at the last stage of every wordline driver: it cuts the driver's pull-up with a PMOS in
+series and turns on a clamp NMOS from the wordline to vss, so every write and read wordline stays
+at vss while vdd is down, ramping, or up with the periphery in any state. dout is not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Action
+     - Rule
+   * - 1
+     - ret rises
+     - after the clock-stop rule has been met (clock low, we and re low)
+   * - 2
+     - vdd is switched off and pulled below 0.2 V
+     - vdd may not be left floating
+   * - 3
+     - vddr falls to V_ret
+     - only once vdd is below 0.2 V
+   * - 4
+     - vddr returns to the level that vdd will have
+     - before vdd passes 0.2 V
+   * - 5
+     - vdd comes up
+     -
+   * - 6
+     - eight clock cycles with we and re low
+     - the power-up flush of the sequencer
+   * - 7
+     - ret falls
+     - the macro then takes accesses as after power-up
+
+.. image:: figures/timing_retention.png
+
+Because vddr is at vdd's level whenever vdd is above 0.2 V, ret is a full-swing input for every
+gate on vdd and no level shifter is needed. ret drives 256 um of gate (the cut and clamp devices
+of 16 drivers), about 0.3 pF by estimate. The order of steps 2 to 4 is what makes the clamp work.
+With vdd held at 1.32 V while vddr and ret fall to 0.45 V and a driver active, the cut PMOS stays
+on and the clamp is near its threshold: in the row-strip deck at ff the wordline reached 1,162 mV
+and all 16 bits of row 15 were overwritten (schematic, ``sim wordline_strip ff --at violate=1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source and run
+   * - V_ret
+     - 0.45 V
+     - the lowest vddr with a hold margin of at least 100 mV at every corner, 0 and 70 C, rounded
+       up to 50 mV (schematic, hold_margin, doc/model.rst)
+   * - hold margin at V_ret, mean minus four sigma
+     - 124.6 mV worst (sf, 0 C), 147.9 mV at ff, 70 C, limit 100 mV; 98.5 mV at sf, 0 C at 0.40 V
+     - schematic bitcell8t, seeds 1 and 2, CI (retention_hold_snm); 0.40 V from
+       ``sim hold_margin sf --samples 2 --at vdd=0.4 --at temp=0 --at read_square=0``
+   * - failure probability at V_ret
+     - P_bit below 3.0e-9, P_array below 7.8e-7, at every corner, 0 and 70 C; every lobe lies
+       14.7 to 21.8 sigma from zero, beyond what 500 instances can give as a number
+     - model, ``make datasheet`` (model_margins at 0.45 V)
+   * - highest wordline, vdd down and up with row 15's driver active
+     - 7.8 mV worst (ff), 4.7 mV best (ss), limit 100 mV; row 15 unchanged at every corner
+     - schematic row strip with extracted wire loads, CI (wordline_strip)
+   * - whole macro through entry, a 500 ns hold at V_ret, exit, flush and two reads, tt
+     - 0 of 544 bits wrong; lowest stored 1 at the end of the hold 0.44999 V
+     - extracted, CI (retention)
+
+The retention current is the current of vddr with vdd at 0 V and every cell storing 1, the value
+that leaks more (0.12600 uA storing 1 against 0.12564 uA storing 0 at ff, 70 C and 0.6 V, ``sim
+retention_current ff --at temp=70 --at vret=0.6 --at stored=0,1``). The bench is the whole macro
+with the extracted array. The model is 256 cells at V_ret with every line at 0 V, each storing the value
+that leaks more, as an exponential in temperature fitted at 0 and 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Bench, tt
+     - Model, tt
+     - Bench, ff
+     - Model, ff
+   * - 0 C
+     - 0.86 nA
+     - 0.94 nA
+     - 6.1 nA
+     - 6.9 nA
+   * - 27 C
+     - 2.2 nA
+     - 2.9 nA
+     - 20.3 nA
+     - 21.6 nA
+   * - 70 C
+     - 14.3 nA
+     - 16.9 nA
+     - 115.3 nA
+     - 134.4 nA
+
+The 70 C bench figures come from CI (retention_current, limit 0.15 uA at every corner; ss 1.5 nA,
+sf 20.0 nA and fs 22.0 nA), the 0 and 27 C ones from ``sim retention_current tt,ff --at
+temp=0,27``, and the model's from ``sim model_power tt,ff``. The model counts the 256 cells
+alone, each with every line held at exactly 0 V, and lies 6 to 30% above the bench, whose lines sit
+at whatever level the powered-down periphery leaves them. That difference was not traced further.
+At 27 C the single exponential adds up to 13% of its own (doc/model.rst). The retention current
+at ff, 70 C is 12.4 times below the macro's standby at 1.32 V (1.43 uA).
 
 Stability and start-up
 ----------------------

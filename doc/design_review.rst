@@ -255,3 +255,56 @@ Cases of the review of the layout and model plan
        sf`` gave I_keeper 19.5 uA in place of 2.3 uA and I_read less I_keeper 39.0 uA in place of
        56.2 uA, moving the model's read delay from 1.510 to 1.583 ns while the extracted read,
        whose keeper is drawn at 2.00u, stayed at 1.502 ns
+
+Cases of the review of the retention supply
+-------------------------------------------
+
+The plan of the specification's later release was reviewed against the design as built before
+the retention supply was drawn. The cases of its first part, the retention supply, and the runs
+that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - W1
+     - vdd left floating by an open switch while vddr falls to V_ret: vdd holds its level for
+       milliseconds, ret at V_ret leaves the cut PMOS on and the clamp near its threshold, and an
+       active driver raises its wordline while the write drivers still hold the bitlines.
+     - serious
+     - Supply order: vddr leaves vdd's level only once vdd is below 0.2 V and is back at it before
+       vdd passes 0.2 V on exit, and vdd is never left floating above vddr (doc/datasheet.rst,
+       Retention).
+     - wordline_strip with ``violate=1`` (vdd held at 1.32 V while vddr and ret fall to 0.45 V,
+       row 15's driver active), run once at ff (``sim wordline_strip ff --at violate=1``): the
+       highest wordline reached 1,162 mV and all 16 bits of row 15 were overwritten, which is
+       what the supply order prevents
+   * - W3
+     - A whole-macro retention run preloads the cells and presets the sequencer, and ngspice
+       resolves a supply ramp into one state, so every wordline stays near 0 V with the clamps
+       removed and the check cannot fail.
+     - serious
+     - The wordline row runs on the row strip with row 15's driver held active through vdd's fall
+       and rise, and a planted fault in the ret gating must fail it.
+     - wordline_strip and wordline_strip_cells at every corner (CI); the fault wordline_cut_on
+       (both cut gates on vss) fails wordline_strip
+   * - W4
+     - CI was 208 to 253 CPU minutes before the retention supply, and the new devices and rows on
+       whole-macro decks at five corners would take it near 300, about 150 minutes on a 2-core
+       machine.
+     - serious
+     - The new rows run on small decks (the row strip, the hold bench at V_ret, the retention
+       current at five corners, the whole-macro sequence at tt only), each costed before it was
+       built, and the slice lumps the load cells of the rows that its decks never raise.
+     - the clean-clone CI run of commit 5730cc6 (doc/cpu_time.rst): 210.8 CPU minutes and 29.9
+       minutes of wall time, against 223.5 and 32.8 before the retention supply; the new rows and
+       fault took 13.4 CPU minutes and the lumped slice saved about 25
+
+W2 (the mask without the assist, and an assist pin changed during an access) and W5 (the mask's
+energy and leakage) belong to the bit-write mask and the wordline underdrive, which are not built
+yet and stand in signoff/pending.

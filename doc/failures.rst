@@ -246,3 +246,28 @@ at 1.02 V and 26 bits of far_cell_slow wrong. Either change alone converged by s
 fragile convergence rather than a fault of the circuit. The slice decks now keep ngspice's gmin
 stepping, which converged at ss, 1.08 V in 142.8 CPU seconds for the whole far_cell_fast run
 against 170.1 with the failed source stepping and its fallback, with the same bits and crossings.
+
+Failure probability of the hold square understated by a normal fit
+------------------------------------------------------------------
+
+The model first took P_bit as the normal tail of the hold square's mean and sigma. The square is
+the smaller of two anticorrelated lobes, and over the 360 hold populations of the margin sweep its
+skew lay between -0.23 and -1.11, with its worst instance up to 4.6 sigma out where 500 normal
+draws reach about 3. At 0.2 V, sf, 0 C the normal fit gave 1.5e-4 to 1.8e-4 against 5.1e-4 to
+7.7e-4 from the lobes (``sim model_margins sf --samples 2 --at vdd=0.2 --at temp=0``). The model
+now adds the normal tails of the two lobes, and of the two write directions, each close to
+normal, and gives a bound past 5.93 sigma.
+
+Heavy write tail at sf, 0.8 V, 0 C
+----------------------------------
+
+One write direction at sf, 0.8 V, 0 C has a skew of -0.85 to -1.03 and its worst instance 4.9 to
+5.7 sigma below its mean (seeds 2 and 1, ``make datasheet``). A normal tail there would be a guess,
+so the model prints heavy_tail = 1 and neither a figure nor a bound at that point.
+
+Periphery leakage deck without the retention pin
+------------------------------------------------
+
+When ret was added to the periphery, the model's periphery leakage deck (model_power) still called
+the subcircuit with the old port list, so its ports no longer matched. This was found by reading
+before any run, and the deck now holds ret low as the locked benches do.

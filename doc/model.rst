@@ -24,12 +24,18 @@ bitline, the extracted array. No parameter comes from another bench's output.
      - mean and sigma of each square over a 500-instance mismatch population
      - veescaledsram/model_margins.py: the hold, read and write populations of the margin benches
    * - bit-failure probability
-     - P_bit = Phi(-mean / sigma), P_array = 1 - (1 - P_bit)^256, both kept in logarithms
+     - P_bit = Phi(-mean_1 / sigma_1) + Phi(-mean_2 / sigma_2) over the two lobes of a square or
+       the two directions of a write, P_array = 1 - (1 - P_bit)^256, both kept in logarithms and
+       given as a bound beyond 5.93 sigma
      - the same populations
    * - leakage
      - I_standby = 256 I_cell(data) + I_periphery, each I0 exp((T - T0) / T_s)
      - veescaledsram/model_power.py: one cell storing 0 and 1 and the idle periphery at 0 and
        70 C
+   * - retention current
+     - I_retention = 256 I_cell,ret(data), each I0 exp((T - T0) / T_s)
+     - veescaledsram/model_power.py: one cell storing 0 and 1 on vddr = V_ret with every
+       wordline and bitline at 0 V, at 0 and 70 C
    * - energy
      - E_access = E_clock N_cycles + E_step N_steps + E_write or E_read
      - veescaledsram/model_power.py: the energy deck's gated slow cycle (E_clock), its idle cycle
@@ -63,11 +69,49 @@ access, because that is the mode the macro runs there.
 Failure probability
 -------------------
 
-With a mean of 30 sigma the cell's failure probability is near 1e-198, and 1 - (1 - P_bit)^256
-rounds to exactly 0 in double precision for any P_bit under about 1e-16. The model keeps both
-figures in logarithms: the log of the normal tail from erfc while it stays in range (to 37 sigma)
-and from the asymptotic series of Mills' ratio beyond, and the array's figure as
--expm1(256 log1p(-P_bit)). tests/test_model_probability.py checks P_bit = 1e-20 against 2.56e-18.
+A hold or read square fails when either lobe of its butterfly closes, and a write fails when
+either direction does. The model takes each of these two parts as normal at its own mean and
+sigma over the population and adds their tails, P_bit = Phi(-mean_1 / sigma_1) +
+Phi(-mean_2 / sigma_2). The sum is an upper bound on the chance that either part fails, and it is
+close, because the two lobes of a cell are anticorrelated and rarely close together. The square
+itself, the smaller lobe as the rows take it, is not normal, so a normal fit of it understates its
+tail. Over the 360 hold populations of the margin sweep (0.2 to 1.32 V, five corners, 0 and
+70 C, two seeds) the square's skew lies between -0.23 and -1.11 and its worst instance 2.9 to 4.6
+sigma below its mean, where 500 normal draws reach about 3 sigma. Each lobe has a skew between
+-0.21 and 0.15 and its worst instance at 2.8 to 3.9 sigma. At 0.2 V, sf, 0 C, the lobes give a
+P_bit of 5.1e-4 to 7.7e-4 (seeds 2 and 1), while a normal fit of the square, the model's earlier
+form, gave 1.5e-4 to 1.8e-4 (``sim model_margins sf --samples 2 --at vdd=0.2 --at temp=0``). The
+two write directions are close to normal too (skew -0.41 to 0.52, worst instance 2.5 to 3.9
+sigma), except at sf, 0.8 V and 0 C.
+
+A figure of P_bit rests on the mean and sigma of 500 instances. Their sampling error gives
+z = mean / sigma a standard error of sqrt(1/n + z^2 / (2 (n - 1))), and log10 P_bit moves by
+phi(z) / (Phi(-z) ln 10) for each unit of z, so its 95% interval widens with z: 0.3 decades either
+side at 3 sigma, 0.7 at 5 and 1.4 at 7. The model gives P_bit as a number only while that interval
+stays within one decade either side, which for 500 instances holds up to z = 5.93, a P_bit of
+1.5e-9 for one part. A part beyond the limit adds the tail at 5.93 sigma in place of its own,
+which at most doubles the figure of a part within it. Where both parts lie beyond, model_margins
+prints the sum as a bound under the names NAME_log10_p_bit_below and NAME_log10_p_array_below:
+P_bit below 3.0e-9 and P_array below 7.8e-7. The limit has no lower end, because the interval
+narrows as z falls below zero. The population itself reaches only about 3 sigma, so between 3
+and 5.93 sigma the figure rests on the lobes staying normal, which their skew and worst instances
+support but cannot prove.
+
+Both figures are kept in logarithms: the tail from erfc, or from the asymptotic series of Mills'
+ratio beyond 37 sigma, and the array's figure as -expm1(256 log1p(-P_bit)), since
+1 - (1 - P_bit)^256 rounds to 0 for any P_bit under about 1e-16. tests/test_model_probability.py
+checks the limit, a number just inside it and a bound just beyond, and P_bit = 1e-20 against a
+P_array of 2.56e-18.
+
+A part whose worst instance lies more than 4.5 sigma below its mean has a heavier tail than
+normal, since 500 normal draws reach that far in 0.2% of populations. There the model gives
+neither a figure nor a bound, and model_margins prints NAME_heavy_tail = 1 in place of both. The
+sweep meets this once, for the write at sf, 0.8 V and 0 C, where a write direction has a skew of
+-0.85 to -1.03 and its worst instance 4.9 to 5.7 sigma below its mean (seeds 2 and 1).
+
+In the margin sweep the hold P_bit is a number only at 0.2 V (sf and fs at 0 and 70 C, ss at
+0 C) and at 0.25 V at sf. Everywhere else, V_ret included, every lobe and every write direction
+lies beyond 5.93 sigma and only the bound is given.
 
 Leakage
 -------
@@ -84,3 +128,135 @@ Agreement
 The bench ``model`` prints the model's read delay beside the read of the extracted array at the same
 corner, and the row model_read_delay holds their difference to 15% at every corner at 1.08 V. In
 CI the difference was 0.14% (tt), 0.53% (ss), 1.09% (ff), 0.55% (sf) and 0.40% (fs).
+
+Retention supply
+----------------
+
+In retention vdd is off and vddr holds the cells alone. V_ret, the level to which vddr falls, is
+the lowest supply at which the hold margin (mean minus four sigma of a 500-instance population,
+as the row hold_snm takes it) is at least 100 mV at every corner at 0 and 70 C, rounded up to
+50 mV. It was found with the hold bench alone (``sim hold_margin CORNER --samples 2 --at
+vdd=V --at temp=0,70 --at read_square=0``, schematic bitcell8t, seeds 1 and 2) at 0.35, 0.4 and
+0.45 V, and the margin sweep of the model (model_margins on the same populations) covers every
+50 mV step from 0.75 V down to 0.2 V. The margin falls with the supply at every corner and falls
+below 100 mV first at sf, with 98.5 mV at 0 C and 99.8 mV at 70 C at 0.4 V. At 0.35 V it
+is also short at fs (79.2 mV, 70 C) and only just met at ff (100.3 mV, 70 C). V_ret is therefore
+0.45 V.
+
+.. list-table:: Hold margin at 0.45 V, seed 1 / seed 2
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 4 sigma (mV)
+   * - tt
+     - 0 C
+     - 180.06 / 180.16
+     - 5.322 / 5.320
+     - 158.77 / 158.88
+   * - tt
+     - 70 C
+     - 172.77 / 172.91
+     - 5.348 / 5.334
+     - 151.37 / 151.57
+   * - ss
+     - 0 C
+     - 181.06 / 181.44
+     - 5.465 / 5.473
+     - 159.20 / 159.55
+   * - ss
+     - 70 C
+     - 175.48 / 175.77
+     - 5.363 / 5.349
+     - 154.02 / 154.38
+   * - ff
+     - 0 C
+     - 177.83 / 178.12
+     - 5.531 / 5.541
+     - 155.70 / 155.96
+   * - ff
+     - 70 C
+     - 169.59 / 169.79
+     - 5.423 / 5.444
+     - 147.90 / 148.02
+   * - sf
+     - 0 C
+     - 158.35 / 159.46
+     - 8.435 / 8.666
+     - 124.61 / 124.79
+   * - sf
+     - 70 C
+     - 156.60 / 157.57
+     - 7.752 / 7.926
+     - 125.59 / 125.86
+   * - fs
+     - 0 C
+     - 163.07 / 162.53
+     - 7.998 / 8.035
+     - 131.08 / 130.39
+   * - fs
+     - 70 C
+     - 157.71 / 157.13
+     - 7.540 / 7.570
+     - 127.56 / 126.85
+
+The worst point is sf at 0 C, 24.6 mV above the limit. The margin at 0.4 V misses by less than
+the error of the bench's 10 mV sweep step. A hand run of the sf, 0 C, seed 1 deck at 0.45 V with a
+2.5 mV step raised the margin by 1.6 mV (single instances by up to 2.5 mV), so the bench's step
+reads low. The same deck with the write and read bitlines at 0 V, as they are in retention, in
+place of the idle levels of the hold bench (wblb and rbl at vdd) moved no instance by more than
+0.16 mV. The row retention_hold_snm holds the margin at 0.45 V to 100 mV at the five corners, 0
+and 70 C, with two seeds. Its 20 runs skip the read squares, which retention does not need, and
+take 0.26 CPU minutes each (16 s, against 25 s with the read squares).
+
+The failure probability at V_ret follows from the same populations (``sim model_margins CORNER
+--samples 2 --at vdd=0.45 --at temp=0,70 --at read_square=0 --at write_square=0``, part of the
+sweep). Every lobe there lies 14.7 to 21.8 sigma from zero, far beyond the limit of 5.93 sigma,
+so the model gives P_bit below 3.0e-9 and P_array below 7.8e-7 at every corner at 0 and 70 C, and
+no closer figure.
+
+Retention current
+-----------------
+
+In retention every wordline and bitline is at 0 V, because the write drivers, the precharge row
+and the wordline drivers sit on vdd and ret holds the wordlines at vss. The current from vddr is
+then the leakage of the 256 cells through the off pull-up, the off pull-down and the off access
+device of each, since both ends of the read buffer are at 0 V:
+
+    I_retention = 256 I_cell,ret(data), I_cell,ret = I0 exp((T - T0) / T_s)
+
+model_power takes one cell storing 0 and one storing 1 with vdd = V_ret on the cell and every
+other port at 0 V, at 0, 27 and 70 C, fits the exponential at 0 and 70 C, and prints 256 times
+the leakier cell (retention_worst_*) and 128 of each (retention_checkerboard_*). The model counts
+the cells only, so devices of the wordline drivers on vddr or ret are not part of it.
+
+.. list-table:: Retention current at V_ret = 0.45 V, 256 cells storing the leakier value (model)
+   :header-rows: 1
+
+   * - Corner
+     - 0 C
+     - 27 C
+     - 70 C
+     - T_s (storing 0 / 1)
+     - Fit error at 27 C
+   * - tt
+     - 0.937 nA
+     - 2.86 nA
+     - 16.9 nA
+     - 23.2 / 24.2 K
+     - +8.3 / +12.5%
+   * - ff
+     - 6.86 nA
+     - 21.6 nA
+     - 134.4 nA
+     - 23.4 / 23.5 K
+     - -7.7 / -7.1%
+
+The figures come from ``sim model_power tt`` and ``sim model_power ff`` (schematic bitcell8t).
+The stored value hardly matters: a cell storing 1 leaks 15% more than one storing 0 at tt, 0 C,
+and 0.1% more at ff, 70 C. The configuration's 1 Tohm shunt adds 0.45 pA through the high storage
+node of each cell, as it does in every deck of the macro, which is 12% of the tt figure at 0 C and
+under 0.1% of the ff figure at 70 C. At ff and 70 C the 256 cells draw 0.134 uA, inside the
+retention budget of 0.15 uA.

@@ -4,7 +4,8 @@ veescaledsram is a 256-bit static RAM macro (16 words of 16 bits) for the always
 power-management chip on IHP SG13G2, built from sg13_lv MOS only for 0 to 70 C. It runs 50 MHz
 accesses on 1.08 to 1.32 V and 5 MHz accesses on a scaled 0.9 to 1.0 V rail. Each word is one row
 of read-decoupled 8T cells. A cell's two-NMOS read buffer has its own read wordline and bitline, so
-a read never disturbs the storage nodes and read stability equals hold stability.
+a read never disturbs the storage nodes and read stability equals hold stability. The cells sit on
+a rail of their own, vddr, which alone holds the data at 0.45 V in retention while vdd is off.
 
 Every analog block is a SPICE subcircuit on the kit's devices, and the sequencer is SystemVerilog
 synthesised onto the kit's standard cells, so every bench runs the whole circuit as transistors.
@@ -16,10 +17,11 @@ DRC and LVS, and every bench that holds the whole array simulates its extraction
 ```
             clk ──► clock buffer ──► sequencer ──► a0-3 ──► decoder ──► sel0-15
   mode we re addr din ──────────────►  (rtl)   ──► wwl_en rwl_en ──► 16 wordline drivers ──► wwl0-15 rwl0-15
+                                                              ret ──► (cut and clamp)
                                                ──► pch_b ─────────────────────┐
                                                ──► d0-15 ──► 16 write drivers ──► wbl/wblb0-15
                                                ──► lat ──┐                    ▼
-                                                         │        sram_array: 16 x 16 bitcell8t,
+                                                         │        sram_array: 16 x 16 bitcell8t on vddr,
   dout0-15 ◄── 16 output latches ◄── sout0-15 ◄── 16 sense ◄── rbl0-15 ◄── precharge and half keeper
 ```
 
@@ -27,10 +29,10 @@ DRC and LVS, and every bench that holds the whole array simulates its extraction
 |---|---|---|
 | bitcell8t | spice/bitcell8t.sp | 6T core, write access to wbl and wblb, two-NMOS read buffer to rbl |
 | sram_array | spice/sram_array.sp, layout/sram_array.py | 16 by 16 cells, a precharge block in each column (netlist written by spice/make_array.py, layout drawn by the script) |
-| sram_slice | spice/sram_slice.sp | row 15 and column 15 whole, every other cell as the devices that load its lines, storing 1, and wire loads from the extracted array (written by spice/make_array.py) |
+| sram_slice | spice/sram_slice.sp | row 15 and column 15 whole, every other cell as the devices that load its lines, storing 1, those of rows 0 to 12 lumped into one device a column, and wire loads from the extracted array (written by spice/make_array.py) |
 | precharge | spice/precharge.sp | read bitline precharge PMOS and half keeper |
 | decoder | spice/decoder.sp | static 4-to-16 decoder with two 2-to-4 predecoders |
-| wordline_driver | spice/wordline_driver.sp | write wordline = sel and wwl_en, read wordline = sel and rwl_en and pch_b |
+| wordline_driver | spice/wordline_driver.sp | write wordline = sel and wwl_en, read wordline = sel and rwl_en and pch_b; ret cuts both pull-ups and clamps both wordlines to vss |
 | write_driver | spice/write_driver.sp | inverter drivers of one column's write bitlines |
 | sense | spice/sense.sp | skewed inverter with a high trip point |
 | output_latch | spice/output_latch.sp | non-inverting transparent latch with output buffer |
@@ -52,7 +54,10 @@ doc/read_path.rst the read path.
 | addr0-3 | input | word address |
 | din0-15 | input | write data |
 | dout0-15 | output | latched read data, held until the next read |
-| vdd, vss | supply | 0.9 to 1.32 V |
+| ret | input | retention, on vddr's level: 1 holds every wordline at vss; low in normal operation |
+| vdd | supply | periphery, precharge row and clock buffer, 0.9 to 1.32 V |
+| vddr | supply | the cells; at vdd's level whenever vdd is above 0.2 V, and V_ret in retention |
+| vss | supply | ground |
 
 ## Operation
 
@@ -71,14 +76,21 @@ rising edge ending the last access. That is five clock pulses after the start ed
 and nine after that of a slow one. Precharge turns on at that falling edge. A clock stopped earlier
 leaves the read bitlines floating, and the skewed sense stages then draw current.
 
+In retention only vddr stays up, at V_ret = 0.45 V. After the clock-stop rule, ret rises, vdd is
+switched off and pulled below 0.2 V, and only then does vddr fall to V_ret. On exit vddr returns
+to vdd's level before vdd passes 0.2 V, vdd comes up, the macro idles eight clock cycles with we
+and re low, and ret falls. vdd may never be left floating above vddr. ret holds every wordline at
+vss through a cut PMOS and a clamp NMOS in each wordline driver, so no row is written while the
+periphery powers up in a random state. doc/datasheet.rst gives the sequence with its figures.
+
 ## Results
 
 Each figure names the run that made it and the netlist it comes from: the extracted array (the
 Magic extraction of the drawn sram_array, with the periphery as transistors from its schematic),
 the slice (row 15 and column 15 as transistors with the extracted line loads), or a schematic
 block, or the model (veescaledsram/model.py, doc/model.rst), whose parameters come from block
-simulations at the same corner. CI is the clean-clone `.ci/run` of 25 December 2026 named in
-doc/cpu_time.rst, and `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --corner
+simulations at the same corner. CI is the clean-clone `.ci/run` of 26 December 2026 (commit 5730cc6) named
+in doc/cpu_time.rst, and `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --corner
 CORNER`. The datasheet, doc/datasheet.rst, gives both modes' timing, energy, standby current,
 margins and failure probability, with the source of each figure.
 
@@ -87,18 +99,22 @@ margins and failure probability, with the source of each figure.
 | Checkerboard and inverse, 50 MHz, 1.2 V | 0 bit errors | 0 of 320 checked bits in each of 8 runs | extracted array | CI |
 | Far cell, fast mode, 1.08 and 1.32 V | 0 bit errors | 0 of 95 at every corner | slice | CI |
 | Far cell, slow mode, 0.9 and 1.0 V | 0 bit errors | 0 of 95 at every corner | slice | CI |
-| Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 1.93 ns worst (ss, 0 C); 1.52 ns at tt, 0 C | extracted array | CI |
-| Read delay from the model against the extracted array, 1.08 V | within 15% at every corner | 1.09% worst (ff: 1.184 against 1.171 ns); 0.53% at ss (1.945 against 1.935 ns) | model and extracted array | CI |
-| Read delay, slow mode, 0.9 V | (datasheet) | 3.52 ns worst (ss, 0 C) | slice | CI |
-| Clock to dout, from the edge opening the latch | (datasheet) | 1.15 ns worst fast (ss, 1.08 V), 2.13 ns worst slow (ss, 0.9 V) | slice | CI |
+| Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 2.02 ns worst (ss, 0 C); 1.58 ns at tt, 0 C | extracted array | CI |
+| Read delay from the model against the extracted array, 1.08 V | within 15% at every corner | 0.84% worst (fs: 1.587 against 1.574 ns); 0.12% at ss (2.020 against 2.018 ns) | model and extracted array | CI |
+| Read delay, slow mode, 0.9 V | (datasheet) | 3.66 ns worst (ss, 0 C) | slice | CI |
+| Clock to dout, from the edge opening the latch | (datasheet) | 1.13 ns worst fast (ss, 1.08 V), 2.13 ns worst slow (ss, 0.9 V) | slice | CI |
 | Hold margin, 0.9 V, mean minus 4 sigma | at least 100 mV | 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
 | Read margin (a read in progress), 0.9 V, mean minus 4 sigma | (datasheet) | equal to the hold margin in every instance, 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
 | Write margin, 0.9 V, 0 C, mean minus 4 sigma | at least 100 mV | 339 mV worst (ff) | bitcell8t | CI, seeds 1 and 2 |
-| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.43 uA, every cell but the read row storing 1; the model gives 1.44 uA | extracted array; model | CI; `sim model_power ff` |
+| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.45 uA, every cell but the read row storing 1; the model gives 1.46 uA | extracted array; model | CI; `sim model_power ff` |
 | Standby current of the array alone, ff, 1.32 V, 70 C | at most 2 uA | 0.380 uA, every cell written with 1 through the ports | extracted array | CI, signoff/sram_array.toml |
-| Energy per access, 1.2 V, tt | at most 4 pJ | 3.51 pJ (write 3.28, read 3.74); the model gives 3.36 pJ (-4.3%) | extracted array; model | CI; `sim model_power tt` |
-| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.3 uA; the model gives 12.85 uA (-3.4%) | extracted array; model | CI; `sim model_power tt --at vdd=0.95` |
+| Energy per access, 1.2 V, tt | at most 4 pJ | 3.37 pJ (write 3.29, read 3.45, the read's extra cycle counted apart); the model, built from the same deck's parts, gives 3.37 pJ | extracted array; model | CI; `sim model_power tt` |
+| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.3 uA; the model gave 12.85 uA (-3.5%) before the retention devices, not run again | extracted array; model | CI; `sim model_power tt --at vdd=0.95` |
 | Row 15 both ways, 0.8 V, 1 MHz, ss, 0 C (stretch) | 0 bit errors | 0 of 63 checked bits | slice | CI |
+| Highest wordline through vdd down and up with ret high and a driver active (project row) | at most 100 mV | 7.8 mV worst (ff); row 15 unchanged at every corner | row strip | CI |
+| Retention current, vddr at 0.45 V, vdd at 0 V, 70 C (project row) | at most 0.15 uA | 0.115 uA worst (ff); 14.3 nA at tt | extracted array | CI |
+| Hold margin at V_ret = 0.45 V, 0 and 70 C, mean minus 4 sigma (project row) | at least 100 mV | 124.6 mV worst (sf, 0 C); 147.9 mV at ff, 70 C | bitcell8t | CI, seeds 1 and 2 |
+| Retention sequence of the whole macro at tt, checkerboard (project row) | 0 bit errors | 0 of 544 checked bits | extracted array | CI |
 | Keeper against read current (project row) | at most 0.2 | 0.054 worst (sf, 0 C, 0.9 V); 0.063 worst of 25 mismatch samples | read column | CI |
 | Keeper against leakage of 15 cells (project row) | at least 10 | 87 worst (ff, 70 C, 0.9 V); 62.4 worst of 25 mismatch samples | read column | CI |
 | Read then held read under mismatch (project row) | 0 bit errors | 0 in 50 samples (sf and ff, 0.9 V) | read column | CI |
@@ -110,7 +126,7 @@ in the same deck is a schematic; the sram_array in those runs is the extraction,
 cells.spice shows.
 
 The drawn array is 96.9 um by 59.6 um (5,772 um^2) with its precharge row. DRC finds no error, LVS
-matches 2,080 devices and 99 ports, and the planted layout fault fails LVS (CI,
+matches 2,080 devices and 100 ports, and the planted layout fault fails LVS (CI,
 signoff/sram_array.toml). doc/layout.rst describes the floorplan, the ties and the extracted line
 loads.
 
@@ -122,23 +138,28 @@ The second plot shows the read of the far cell (row 15, column 15, storing 1) in
 deck at tt, 1.08 V and 0 C with the array as a schematic with estimated wire loads, before it was
 drawn, drawn by doc/figures/plot_read.py from a hand run of that deck with the waveforms written
 out. pch_b rises on the clock edge that opens evaluation, the read wordline follows 221 ps later,
-and sout15 crossed half the supply 1.37 ns after the clock pin; the extracted array reads in
-1.52 ns at that point.
+and sout15 crossed half the supply 1.37 ns after the clock pin. The extracted array read in
+1.52 ns at that point before the retention devices went into the wordline drivers, and reads in
+1.58 ns with them (CI).
 
 The energy bench splits one write and one read by supply (CI, extracted array): per access the
-sequencer and clock buffer take 2.55 pJ, the array 0.20 pJ and the rest of the periphery 0.76 pJ.
+sequencer and clock buffer take 2.40 pJ, the array 0.21 pJ and the rest of the periphery 0.76 pJ.
+The read's window runs one cycle past the access to take in the bitline's recharge, and the
+clock of that cycle, one idle cycle's energy, is counted apart, so both accesses cost four cycles.
 The logic share is above the 2.0 pJ that the architecture budgeted. An idle cycle takes 299 fJ
 from the logic supply and a slow cycle with the phase chain held 190 fJ (doc/sequencer.rst).
 
 doc/corners.rst gives each block at the corner crossings that no row runs.
 
-Four planted faults are caught in CI, each a patch under tests/faults that signoff applies to a
+Five planted faults are caught in CI, each a patch under tests/faults that signoff applies to a
 copy: the bitcell's pull-ups at the read buffer's width (write_margin fails), a sequencer that
 takes requests only while idle (sequencer_bench fails), a missing via from the precharge drains to
-rbl in the drawn array (LVS fails), and the half keeper typed 0.20u long in place of 2.00u
-(keeper_read_ratio fails). The last one also moves the model: at sf, 1.08 V the model's net read
-current falls from 56.2 to 39.0 uA and its read delay rises from 1.510 to 1.583 ns
-(doc/design_review.rst, M3).
+rbl in the drawn array (LVS fails), the half keeper typed 0.20u long in place of 2.00u
+(keeper_read_ratio fails), and the gates of the wordline drivers' retention cuts tied to vss in
+place of ret (wordline_strip fails: the active driver fights its clamp and the wordline reaches 117
+to 179 mV at four corners, 87 mV at ss). The keeper fault also moves the model: at sf, 1.08 V the
+model's net read current falls from 56.2 to 39.0 uA and its read delay rises from 1.510 to
+1.583 ns (doc/design_review.rst, M3).
 
 ![read delay against supply](doc/figures/read_delay_supply.png)
 
