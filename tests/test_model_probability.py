@@ -197,14 +197,19 @@ def fake_ngspice(replace=None, code=0, log=""):
     return run
 
 
-@pytest.fixture
-def bench(tmp_path, monkeypatch):
+def bench_environment(tmp_path, monkeypatch):
+    """The signoff variables of a margin bench at VDD, with a stand-in header and netlist."""
     (tmp_path / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
     (tmp_path / "cells.spice").write_text("* stand-in\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    bench_environment(tmp_path, monkeypatch)
 
     def run(**fake):
         monkeypatch.setattr("veescaledsram.margins.subprocess.run", fake_ngspice(**fake))

@@ -7,7 +7,7 @@ from veescaledsram import hold_margin, model, model_power
 from veescaledsram.model import Leakage, ModelError, retention_current
 from veescaledsram.margins import Setting
 from veescaledsram.model_power import PowerError
-from test_model_probability import fake_ngspice
+from test_model_probability import bench_environment, fake_ngspice
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.9
@@ -112,12 +112,7 @@ def test_garbled_retention_supply_fails(monkeypatch, word):
 
 @pytest.fixture
 def hold_bench(tmp_path, monkeypatch):
-    (tmp_path / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
-    (tmp_path / "cells.spice").write_text("* stand-in\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    bench_environment(tmp_path, monkeypatch)
     monkeypatch.setattr("veescaledsram.margins.subprocess.run", fake_ngspice())
 
     def run():
