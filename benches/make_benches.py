@@ -24,7 +24,6 @@ FLUSH_IDLE = 8
 CYCLES = {"fast": 4, "slow": 8}
 FAST_PERIOD = 5.0
 RAMP_NS = 1.0
-V_RET = RETENTION_SUPPLY
 IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
 
 FUNCS = """.func cb(r,c) {(r+c+pattern) - 2*floor((r+c+pattern)/2)}
@@ -597,7 +596,7 @@ class RetentionBench(Bench):
 def retention_current():
     bench = RetentionBench("retention_current", "retention current: vdd at 0 V, the cells on vddr at vret, ret high", "fast", 5.0,
                            max_step="10n")
-    bench.params = [f".param vret={V_RET} stored=1"]
+    bench.params = [f".param vret={RETENTION_SUPPLY} stored=1"]
     bench.rails = {"vdd": [(0, "0")], "vddr": [(0, "vret")]}
     bench.ret = [(0, 1)]
 
@@ -634,7 +633,7 @@ def retention_current():
 def retention():
     bench = RetentionBench("retention", "retention: entry, hold at vret, exit, flush and rows 0 and 15 read back", "fast", 5.0,
                            idle=FLUSH_IDLE, max_step="1n")
-    bench.params = [f".param pattern=0 quarter=0 vret={V_RET}", ".csparam vret_cs = {vret}"]
+    bench.params = [f".param pattern=0 quarter=0 vret={RETENTION_SUPPLY}", ".csparam vret_cs = {vret}"]
 
     # supply sequence, each ramp as slow as a supply switch and its pull-down give it
     ramp, hold, gap = 500.0, 500.0, 20.0
