@@ -10,10 +10,12 @@ cells, and the result is written as the SPICE subcircuit ``sequencer``, which
 every ngspice bench of the macro runs as transistors.
 
 A request (we or re high) is taken on a rising clock edge at which the sequencer
-is idle or in the last cycle of an access. That edge captures addr, din, we and
-mode, and the access then runs for four cycles in the fast mode (mode = 0) and
-eight in the slow mode (mode = 1) whatever the pins do. A request on any other
-edge is ignored. When we and re are both high the access is a write.
+is idle or in the last cycle of an access. That edge captures addr, din, bm, we
+and mode, and the access then runs for four cycles in the fast mode (mode = 0)
+and eight in the slow mode (mode = 1) whatever the pins do. A request on any
+other edge is ignored. When we and re are both high the access is a write. A write
+whose bm is not all ones is a masked write: it writes only the columns whose bm
+bit is 1 and runs with the wordline underdrive.
 
 Ports
 -----
@@ -48,6 +50,10 @@ subcircuit ends with vdd and vss.
      - input
      - 16
      - write data
+   * - bm
+     - input
+     - 16
+     - bit write enables, 1 writes the bit and 0 keeps the stored bit
    * - a
      - output
      - 4
@@ -56,6 +62,10 @@ subcircuit ends with vdd and vss.
      - output
      - 16
      - captured write data while a write runs, else 0
+   * - en
+     - output
+     - 16
+     - column write enables, the captured bm during a masked write, else all ones
    * - pch_b
      - output
      - 1
@@ -64,14 +74,19 @@ subcircuit ends with vdd and vss.
      - output
      - 1 each
      - write and read wordline enable
+   * - underdrive
+     - output
+     - 1
+     - high for the whole of a masked write, lowers the write wordline's high level
    * - lat
      - output
      - 1
      - output latch transparent while high, reads only
 
-The periphery buffers pch_b, wwl_en, rwl_en and lat with sg13g2_buf_4 cells and
-drives clk from its own clock buffer, so each output of the sequencer sees one
-buffer input, the decoder inputs (a) or one write driver input (d).
+The periphery buffers pch_b, wwl_en, rwl_en, underdrive and lat with sg13g2_buf_4
+cells and drives clk from its own clock buffer, so each output of the sequencer
+sees one buffer input, the decoder inputs (a) or one write driver input (d and
+en).
 
 Access timing
 -------------
@@ -89,6 +104,9 @@ edge.
    * - a, d (d on writes only)
      - E0 to E4
      - E0 to E8
+   * - en, underdrive (masked writes only)
+     - E0 to E4
+     - E0 to E8
    * - wwl_en (write), rwl_en (read)
      - E1 to E3
      - E2 to E6
@@ -101,8 +119,10 @@ edge.
 
 This gives the phases of the access sequence: precharge and address settling
 before E1 (E2), evaluation for two (four) cycles, and a latch cycle (two) with
-the wordlines low. Write data is stable one cycle (two) before its wordline
-enable rises and after it falls. lat closes half a cycle before the precharge
+the wordlines low. Write data, en and underdrive are stable one cycle (two)
+before the write wordline enable rises and after it falls, so the wordline
+driver has settled on its underdriven level before the row is selected. lat
+closes half a cycle before the precharge
 turns on again, and the precharge stays on through every idle cycle.
 
 Registers
@@ -138,6 +158,12 @@ Registers
    * - data
      - data gate
      - captured on the start edge of a write
+   * - masked
+     - data gate
+     - high when the write's bm was not all ones, selects underdrive
+   * - mask
+     - mask gate
+     - bm, captured on the start edge of a masked write only
 
 An access has four stages. A stage lasts one cycle in the fast mode, and in the
 slow mode the phase gate (sg13g2_lgcp_1) passes every second clock, so each stage
@@ -145,6 +171,21 @@ lasts two. While idle, the phase gate passes every clock, so a request can start
 an access on any edge. start loads ones into all three stage bits, and zeros
 then enter from stage_0 at each step. The capture gate opens on start alone and
 the data gate on start with we, so reads leave the 16 data registers unclocked.
+
+The mask gate hangs off the data clock and opens when bm is not all ones, so the
+16 mask registers are clocked only on the start edge of a masked write. The
+masked flag sits on the data clock and is written on every write. Reads and
+unmasked writes therefore clock no mask register, and an unmasked write adds
+only the masked flag and the mask gate's clock input to the data clock. The mask
+registers keep the last masked write's bits through every later read and
+unmasked write, and the outputs ignore them there: underdrive is write, busy and
+masked together, and each en bit is its mask bit ORed with the inverse of
+underdrive. Between accesses every en bit is therefore high, and every write
+driver rests with wbl low and wblb high.
+
+The mask is held in flip-flops rather than latches. A latch on the mask clock
+would stay transparent until the falling edge, where the host may already be
+changing bm.
 
 Every output that must not pulse is taken straight from a register, or combines
 register bits that never change on the same edge. The address and data words
@@ -154,7 +195,9 @@ move only on the start and end edges, where both wordline enables are low.
 The capture and data registers sample their pins one clock-gate delay after the
 clock edge (0.19 ns in the kit's slow Liberty, more below 1.08 V), so addr, din,
 we and mode must hold that long past the start edge. Inputs that change on the
-falling edge meet this with half a cycle to spare. The tightest hold path inside runs from second_cycle, on the ungated
+falling edge meet this with half a cycle to spare. The mask registers sit behind
+the mask gate as well, so bm must hold one gate delay longer than din. The
+tightest hold path inside runs from second_cycle, on the ungated
 clock, through start into stage_0, which the phase gate clocks one gate delay
 later. Clock tree synthesis must keep that skew below the path delay.
 
@@ -163,12 +206,14 @@ Start-up
 
 The sequencer has no reset. With we and re low, no start occurs, the stage
 bits empty within four steps, and every output is idle within eight clock cycles
-from any state. The cocotb test binary_states sets each of the 1,024 binary
-states of the ten control registers and finds the last output idle after at
-most eight cycles.
+from any state. Idle means en all ones and every other output low. The cocotb
+test binary_states sets each of the 2,048 binary states of the eleven control
+registers, with random address, data and mask registers, and finds the last
+output idle after at most eight cycles.
 
 In Icarus every register starts unknown. The reset test holds we and re low for
-eight cycles and then requires every output known and idle. It passes on the
+eight cycles, with bm moving, and then requires every output known and idle.
+It passes on the
 RTL because the phase gate, with an unknown enable, sends unknown pulses that
 Icarus takes as clock edges. The kit's gate-level models do not take such pulses
 as edges, so the synthesised netlist stays unknown from an unknown start and the
@@ -196,8 +241,11 @@ example xstage_012), and the other cells are numbered.
 veescaledsram.sequencer_netlist writes the SPICE subcircuit from the JSON
 netlist. It takes the pin order of each cell from the kit's own SPICE library,
 appends vdd and vss, and stops on a cell the kit lacks, an unconnected pin, a
-constant net or two port bits on one net. The netlist holds 30 flip-flops,
-3 clock gates, 37 logic cells and the tie cell.
+constant net or two port bits on one net. The netlist holds 47 flip-flops,
+4 clock gates, 61 logic cells and the tie cell (113 cells, 2,959 um2), against
+71 cells and 1,878 um2 before the mask. The mask adds the 17 flip-flops, the
+mask gate, the 16 en gates (sg13g2_nand2b_1), the 16-input test of bm (four
+sg13g2_nand4_1 and one sg13g2_or4_1) and the underdrive gate.
 
 Verification
 ------------
@@ -209,8 +257,11 @@ veescaledsram.sequencer_model just before both clock edges. The model is written
 from the access sequence, as a cycle count and a phase table, not from the RTL.
 On the same samples the tests check the ordering rules: no wordline enable while
 the address or data moves, both enables never high together, rwl_en only with
-pch_b high, pch_b high for the half cycle after lat, and write data steady a
-cycle around the write wordline enable.
+pch_b high, pch_b high for the half cycle after lat, write data, en and
+underdrive steady a cycle around the write wordline enable, underdrive never
+with rwl_en, and no en bit low without underdrive. Tests that start from a
+cleared sequencer also count the rising edges of the data and mask clocks, which
+must equal the model's writes and masked writes.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +283,15 @@ cycle around the write wordline enable.
    * - write_wins
      - we and re high together
    * - random_traffic
-     - 3,000 cycles of random pins, seed 9
+     - 3,000 cycles of random pins, seed 9, with bm all ones on half the cycles
+       and all zeros on a quarter (seed 11)
+   * - masked_writes
+     - twelve masks, all ones and all zeros among them, each in masked,
+       unmasked, read and masked accesses back to back, then held requests with
+       a held mask, in both modes, bm moving on every edge that starts nothing
+   * - mask_rests
+     - a masked write, then reads and unmasked writes in both modes, after
+       which the mask registers must still hold the masked write's bits
 
 The bench prints failures (failed tests, 0 required) with the counts of tests,
 accesses, output checks, mismatches, unknown outputs, rule checks, states and
@@ -247,11 +306,36 @@ nothing that those rows do not.
 Results
 -------
 
-The cocotb bench passes all nine tests on the RTL: 554 accesses, 50,694 output
-checks and 17,230 rule checks with no mismatch, 1,024 binary states, and a
-longest flush of eight cycles. The planted fault
-tests/faults/sequencer_start_when_idle.patch, which takes requests only while
-idle, fails seven of the nine tests.
+The cocotb bench passes all eleven tests on the RTL in
+``signoff sim signoff/veescaledsram.toml sequencer_bench``: 718 accesses of which
+171 are masked writes, 92,573 output checks and 41,376 rule checks with no
+mismatch, 2,048 binary states, and a longest flush of eight cycles. Each planted
+fault, applied to a copy and run through the same bench, fails nine of the
+eleven tests (binary_states and ignored_requests start no write):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Failed tests
+     - Mismatches
+   * - tests/faults/sequencer_start_when_idle.patch
+     - requests taken only while idle
+     - 9 of 11
+     - 19,775
+   * - tests/faults/sequencer_underdrive_inverted.patch
+     - underdrive selected by the inverse of the masked flag
+     - 9 of 11
+     - 9,200
+
+The flow (``signoff sim signoff/veescaledsram.toml sequencer_flow``) routes the
+sequencer with the mask with no violation, a setup slack of 0.164 ns (slow
+corner) and a hold slack of 0.090 ns (fast corner), against 0.401 and 0.137 ns
+before the mask. doc/sequencer_flow.rst describes that flow. Its clock tree
+synthesis balances the mask registers, three gates deep, against the rest, so
+the routed block holds 27 delay buffers in place of 12, five more of them on the
+ungated clock.
 
 The energy bench splits one fast write and one fast read by supply at tt, 1.2 V.
 In the CI run named in the README, on the extracted array, the sequencer and the
@@ -285,6 +369,12 @@ sequencer's 30 flip-flops, 3 clock gates and 37 logic cells.
    * - capture and data flip-flops (6 and 16), through their gates
      - no
      - no
+   * - masked flag and the mask gate's clock input, on the data clock
+     - no
+     - no
+   * - mask flip-flops (16), through the mask gate
+     - no
+     - no
 
 The 109 fJ between the two cycles is the chain with its gate output, about 18 fJ
 a flip-flop. The 190 fJ of the gated cycle is the clock that runs on every cycle
@@ -292,6 +382,17 @@ a flip-flop. The 190 fJ of the gated cycle is the clock that runs on every cycle
 split cannot divide further. A four-cycle fast access therefore spends about
 1.2 pJ on the clock and the chain alone, before its capture registers and logic
 switch.
+
+The mask's own cost was taken from a hand run of ngspice on the synthesised
+netlist alone at tt, 1.2 V, 27 C, fast mode: the kit's clock buffer in front of
+it, 5 fF on every output, bm all ones except on one masked write (bm = 0x5555),
+and the same stimulus on the netlist before the mask. Each access is integrated
+over its four cycles from the supply. An unmasked write took 55 to 60 fJ more
+(the masked flag, the mask gate's clock input and the heavier data clock), a read
+3 to 4 fJ more and an idle cycle 0.1 fJ more, so the mean of a write and a read
+grows by about 30 fJ. The masked write took 858 fJ more than the same write
+unmasked, and 1.21 pJ with the change of bm before it and the return of en and
+bm after it.
 
 Not run: mismatch, and the fast mode below 1.08 V, which the specification does
 not ask for. The kit's OpenROAD flow on the sequencer is described in

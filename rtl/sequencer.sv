@@ -7,11 +7,14 @@ module sequencer (
     input  logic        re,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
+    input  logic [15:0] bm,
     output logic [3:0]  a,
     output logic [15:0] d,
+    output logic [15:0] en,
     output logic        pch_b,
     output logic        wwl_en,
     output logic        rwl_en,
+    output logic        underdrive,
     output logic        lat
 );
 
@@ -24,11 +27,11 @@ module sequencer (
 
   // captured access
   logic [3:0]  address;
-  logic [15:0] data;
-  logic        write, slow;
+  logic [15:0] data, mask;
+  logic        write, slow, masked;
 
-  logic busy, step, start;
-  logic phase_clock, capture_clock, data_clock;
+  logic busy, step, start, mask_request;
+  logic phase_clock, capture_clock, data_clock, mask_clock;
 
   assign busy  = stage_012 | precharge_off;
   assign step  = !slow | second_cycle | !busy;
@@ -38,9 +41,11 @@ module sequencer (
   // In the slow mode the phase chain steps on every second clock, so each stage lasts two cycles.
   // step is high whenever the sequencer is idle, so a request is taken on any edge then.
   // The data gate hangs off the capture clock so that it switches only on start edges, not every cycle.
+  // The mask gate hangs off the data clock in turn, so reads and unmasked writes leave the mask registers unclocked.
   sg13g2_lgcp_1 phase_gate   (.GCLK(phase_clock),   .CLK(clk),           .GATE(step));
   sg13g2_lgcp_1 capture_gate (.GCLK(capture_clock), .CLK(clk),           .GATE(start));
   sg13g2_lgcp_1 data_gate    (.GCLK(data_clock),    .CLK(capture_clock), .GATE(we));
+  sg13g2_lgcp_1 mask_gate    (.GCLK(mask_clock),    .CLK(data_clock),    .GATE(mask_request));
 
   // stages 0 pre, 1 and 2 evaluate, 3 latch
   always_ff @(posedge phase_clock) begin
@@ -65,16 +70,26 @@ module sequencer (
     slow    <= mode;
   end
 
-  always_ff @(posedge data_clock)
-    data <= din;
+  assign mask_request = !(&bm);
+
+  always_ff @(posedge data_clock) begin
+    data   <= din;
+    masked <= mask_request;
+  end
+
+  // the mask registers keep the last masked write's bits through unmasked writes, which ignore them
+  always_ff @(posedge mask_clock)
+    mask <= bm;
 
   // array side
   // Gating by busy and write keeps the decoder and write bitlines at rest between accesses.
-  assign a      = address & {4{busy}};
-  assign d      = data & {16{write & busy}};
-  assign wwl_en = write & evaluate;
-  assign rwl_en = !write & evaluate;
-  assign lat    = latch_open;
-  assign pch_b  = precharge_off | precharge_hold;
+  assign a          = address & {4{busy}};
+  assign d          = data & {16{write & busy}};
+  assign en         = mask | {16{!underdrive}};
+  assign underdrive = write & busy & masked;
+  assign wwl_en     = write & evaluate;
+  assign rwl_en     = !write & evaluate;
+  assign lat        = latch_open;
+  assign pch_b      = precharge_off | precharge_hold;
 
 endmodule

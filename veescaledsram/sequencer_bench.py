@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TESTS = "veescaledsram.sequencer_cocotb"
 RTL = ROOT / "rtl" / "sequencer.sv"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-COUNTS = ("accesses", "checks", "mismatches", "unknown", "rule_checks", "rule_violations", "states", "flush_cycles")
+COUNTS = ("accesses", "masked_writes", "checks", "mismatches", "unknown", "rule_checks", "rule_violations", "states", "flush_cycles")
 
 
 class BenchFailure(Exception):

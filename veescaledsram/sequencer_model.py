@@ -10,9 +10,11 @@ PHASES = {
     1: (PRE, PRE, EVAL, EVAL, EVAL, EVAL, LATCH, LATCH),
 }
 
-OUTPUTS = ("a", "d", "pch_b", "wwl_en", "rwl_en", "lat")
+ALL_BITS = 0xFFFF
 
-IDLE_OUTPUTS = {"a": 0, "d": 0, "pch_b": 0, "wwl_en": 0, "rwl_en": 0, "lat": 0}
+OUTPUTS = ("a", "d", "en", "pch_b", "wwl_en", "rwl_en", "underdrive", "lat")
+
+IDLE_OUTPUTS = {"a": 0, "d": 0, "en": ALL_BITS, "pch_b": 0, "wwl_en": 0, "rwl_en": 0, "underdrive": 0, "lat": 0}
 
 
 @dataclass
@@ -21,7 +23,12 @@ class Access:
     write: bool
     addr: int
     din: int
+    bm: int = ALL_BITS
     cycle: int = 0
+
+    @property
+    def masked(self):
+        return self.write and self.bm != ALL_BITS
 
     @property
     def length(self):
@@ -44,9 +51,11 @@ class SequencerModel:
         self.access = None
         self.just_ended = False
         self.started = 0
+        self.writes = 0
+        self.masked_writes = 0
 
-    def rising_edge(self, we, re, mode, addr, din):
-        for name, value, limit in (("mode", mode, 1), ("addr", addr, 15), ("din", din, 0xFFFF)):
+    def rising_edge(self, we, re, mode, addr, din, bm=ALL_BITS):
+        for name, value, limit in (("mode", mode, 1), ("addr", addr, 15), ("din", din, ALL_BITS), ("bm", bm, ALL_BITS)):
             if not 0 <= value <= limit:
                 raise ValueError(f"{name} = {value} is out of range")
 
@@ -55,8 +64,10 @@ class SequencerModel:
         self.just_ended = current is not None and current.last
 
         if sampling and (we or re):
-            self.access = Access(mode=int(mode), write=bool(we), addr=addr, din=din)
+            self.access = Access(mode=int(mode), write=bool(we), addr=addr, din=din, bm=bm)
             self.started += 1
+            self.writes += self.access.write
+            self.masked_writes += self.access.masked
         elif current is not None and not current.last:
             current.cycle += 1
         else:
@@ -72,6 +83,9 @@ class SequencerModel:
         if access is not None:
             result["a"] = access.addr
             result["d"] = access.din if access.write else 0
+            if access.masked:
+                result["en"] = access.bm
+                result["underdrive"] = 1
             if access.phase == EVAL:
                 result["wwl_en" if access.write else "rwl_en"] = 1
             if access.phase == LATCH and not access.write:
