@@ -31,25 +31,28 @@ ven_n en_n 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 3300n 0 3300.1n {vdd})
 xdrv_wwl_en wwl_en en_n vbench 0 sg13g2_inv_1
 xdrv_rwl_en rwl_en en_n vbench 0 sg13g2_inv_1
 xdrv_pch_b pch_b en_n vbench 0 sg13g2_inv_1
+* underdrive low keeps the strong pull-up leg in every driver, the harder case for the clamp, because
+* underdrive high cuts that leg and adds a pull-down of its own
+xdrv_underdrive underdrive vbench vbench 0 sg13g2_inv_1
 
 * decoder and drivers
 xdec a0 a1 a2 a3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 decoder
-xwl0 sel0 wwl_en rwl_en pch_b ret wwl0 rwl0 vdd 0 wordline_driver
-xwl1 sel1 wwl_en rwl_en pch_b ret wwl1 rwl1 vdd 0 wordline_driver
-xwl2 sel2 wwl_en rwl_en pch_b ret wwl2 rwl2 vdd 0 wordline_driver
-xwl3 sel3 wwl_en rwl_en pch_b ret wwl3 rwl3 vdd 0 wordline_driver
-xwl4 sel4 wwl_en rwl_en pch_b ret wwl4 rwl4 vdd 0 wordline_driver
-xwl5 sel5 wwl_en rwl_en pch_b ret wwl5 rwl5 vdd 0 wordline_driver
-xwl6 sel6 wwl_en rwl_en pch_b ret wwl6 rwl6 vdd 0 wordline_driver
-xwl7 sel7 wwl_en rwl_en pch_b ret wwl7 rwl7 vdd 0 wordline_driver
-xwl8 sel8 wwl_en rwl_en pch_b ret wwl8 rwl8 vdd 0 wordline_driver
-xwl9 sel9 wwl_en rwl_en pch_b ret wwl9 rwl9 vdd 0 wordline_driver
-xwl10 sel10 wwl_en rwl_en pch_b ret wwl10 rwl10 vdd 0 wordline_driver
-xwl11 sel11 wwl_en rwl_en pch_b ret wwl11 rwl11 vdd 0 wordline_driver
-xwl12 sel12 wwl_en rwl_en pch_b ret wwl12 rwl12 vdd 0 wordline_driver
-xwl13 sel13 wwl_en rwl_en pch_b ret wwl13 rwl13 vdd 0 wordline_driver
-xwl14 sel14 wwl_en rwl_en pch_b ret wwl14 rwl14 vdd 0 wordline_driver
-xwl15 sel15 wwl_en rwl_en pch_b ret wwl15 rwl15 vdd 0 wordline_driver
+xwl0 sel0 wwl_en rwl_en pch_b ret underdrive wwl0 rwl0 vdd 0 wordline_driver
+xwl1 sel1 wwl_en rwl_en pch_b ret underdrive wwl1 rwl1 vdd 0 wordline_driver
+xwl2 sel2 wwl_en rwl_en pch_b ret underdrive wwl2 rwl2 vdd 0 wordline_driver
+xwl3 sel3 wwl_en rwl_en pch_b ret underdrive wwl3 rwl3 vdd 0 wordline_driver
+xwl4 sel4 wwl_en rwl_en pch_b ret underdrive wwl4 rwl4 vdd 0 wordline_driver
+xwl5 sel5 wwl_en rwl_en pch_b ret underdrive wwl5 rwl5 vdd 0 wordline_driver
+xwl6 sel6 wwl_en rwl_en pch_b ret underdrive wwl6 rwl6 vdd 0 wordline_driver
+xwl7 sel7 wwl_en rwl_en pch_b ret underdrive wwl7 rwl7 vdd 0 wordline_driver
+xwl8 sel8 wwl_en rwl_en pch_b ret underdrive wwl8 rwl8 vdd 0 wordline_driver
+xwl9 sel9 wwl_en rwl_en pch_b ret underdrive wwl9 rwl9 vdd 0 wordline_driver
+xwl10 sel10 wwl_en rwl_en pch_b ret underdrive wwl10 rwl10 vdd 0 wordline_driver
+xwl11 sel11 wwl_en rwl_en pch_b ret underdrive wwl11 rwl11 vdd 0 wordline_driver
+xwl12 sel12 wwl_en rwl_en pch_b ret underdrive wwl12 rwl12 vdd 0 wordline_driver
+xwl13 sel13 wwl_en rwl_en pch_b ret underdrive wwl13 rwl13 vdd 0 wordline_driver
+xwl14 sel14 wwl_en rwl_en pch_b ret underdrive wwl14 rwl14 vdd 0 wordline_driver
+xwl15 sel15 wwl_en rwl_en pch_b ret underdrive wwl15 rwl15 vdd 0 wordline_driver
 
 * wire load of each line in the extracted array (WORDLINE_FF and READ_WORDLINE_FF of the array netlist)
 cwwl0 wwl0 0 22.3f
