@@ -24,6 +24,8 @@ FLUSH_IDLE = 8
 CYCLES = {"fast": 4, "slow": 8}
 FAST_PERIOD = 5.0
 RAMP_NS = 1.0
+# bm of a write of the even bits alone, bit 0 first
+ALTERNATE = [1 - bit % 2 for bit in range(16)]
 IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
 
 FUNCS = """.func cb(r,c) {(r+c+pattern) - 2*floor((r+c+pattern)/2)}
@@ -54,6 +56,7 @@ class Bench:
         self.grid = []
         self.power_up = False
         self.accesses = []
+        self.masks = []
         self.starts = []
         self.lines = []
         self.params = []
@@ -77,11 +80,12 @@ class Bench:
     def start(self, number):
         return self.starts[number]
 
-    def access(self, kind, row, data=None, mode=None, gap=0):
+    def access(self, kind, row, data=None, mode=None, gap=0, mask=None):
         """kind 'w' or 'r'; row and data bits are numbers or brace-free expressions; gap idle
-        cycles go before the access."""
+        cycles go before the access; mask holds the write's bm bits, all ones if None."""
         begin = self.end_edge(len(self.accesses) - 1) if self.accesses else self.idle
         self.accesses.append((kind, row, data, mode or self.mode))
+        self.masks.append(mask)
         self.starts.append(begin + gap)
 
     def end_edge(self, number):
@@ -100,6 +104,8 @@ class Bench:
             wave[f"addr{bit}"] = [(0, "0")]
         for bit in range(BITS):
             wave[f"din{bit}"] = [(0, "0")]
+        for bit in range(BITS):
+            wave[f"bm{bit}"] = [(0, "1")]
         for number, (kind, row, data, mode) in enumerate(self.accesses):
             set_at = self.falling(self.start(number) - 1)
             clear_at = self.falling(self.start(number))
@@ -112,6 +118,10 @@ class Bench:
             if kind == "w":
                 for bit in range(BITS):
                     wave[f"din{bit}"].append((set_at, str(data[bit])))
+            mask = self.masks[number]
+            if mask is not None:
+                for bit in range(BITS):
+                    wave[f"bm{bit}"] += [(set_at, str(mask[bit])), (clear_at, "1")]
         return wave
 
     def clock(self):
@@ -145,9 +155,10 @@ class Bench:
 
     def dut(self, supply="vdd"):
         pins = ("clk mode we re " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(BITS)) + " "
-                + " ".join(f"dout{i}" for i in range(BITS)))
+                + " ".join(f"bm{i}" for i in range(BITS)) + " " + " ".join(f"dout{i}" for i in range(BITS)))
         ports = " ".join(" ".join(f"{group}{i}" for i in range(BITS)) for group in ("wwl", "rwl", "wbl", "wblb", "rbl", "sout")) + " pch_b"
-        # the locked rows hold the cells' rail at vdd and ret low, so no retention device acts
+        # the locked rows hold the cells' rail at vdd, ret low and every bm high, so no retention or
+        # assist device acts
         if self.target == "macro":
             return [".include ../spice/veescaledsram.sp", "", "* macro", f"xsram {pins.replace(' re ', ' re ret ')} {supply} {supply} 0 veescaledsram"]
         if self.target == "split":
@@ -337,6 +348,42 @@ def far_cell(name, mode, period):
     bench.write("the sequence covers both written values and both read orders on column 15")
 
 
+def masked_write(name, mode, period):
+    """Row 15 written twice with alternate bits masked, each write driving the inverse of the stored
+    word, then read back; the cells are checked after each write."""
+    bench = Bench(name, f"masked writes of row 15, alternate bits masked, {mode} mode", mode, period, "slice",
+                  max_step="1n" if mode == "slow" else "100p")
+    stored = [1 if bit % 4 < 2 else 0 for bit in range(BITS)]
+    odd = [1 - bit for bit in ALTERNATE]
+    after_first = [stored[bit] if bit % 2 else 1 - stored[bit] for bit in range(BITS)]
+    after_second = [after_first[bit] if bit % 2 == 0 else 1 - after_first[bit] for bit in range(BITS)]
+    bench.access("w", "15", [1 - bit for bit in stored], mask=ALTERNATE)
+    bench.access("w", "15", [1 - bit for bit in after_first], mask=odd)
+    bench.access("r", "15")
+
+    # column 15 stores 1 in the lumped rows, as in the far-cell decks
+    column = [(row, 15, "1") for row in range(15)]
+    bench.preload([(15, bit, str(stored[bit])) for bit in range(BITS)] + column)
+
+    # the cells once the first wordline has fallen, the read, and every cell at the end
+    first = bench.edge(bench.start(1)) + bench.period / 2
+    checks = [(f"w0_q{bit}", f"v({bench.cell(15, bit)}_q)", first, str(after_first[bit])) for bit in range(BITS)]
+    checks += bench.check_reads(expected=lambda row, bit: str(after_second[bit]))
+    checks += bench.check_cells([(15, bit, str(after_second[bit])) for bit in range(BITS)] + column)
+
+    # the far cell is half selected holding 0 in the first write and written to 1 in the second
+    opening, closing = bench.edge(bench.evaluate_edge(0)), bench.edge(bench.end_edge(0))
+    bench.control += [f"meas tran far_half_select_q_max_v max v({bench.cell(15, 15)}_q) from={opening:.3f}n to={closing:.3f}n",
+                      'echo "far_half_select_q_max_v = $&far_half_select_q_max_v"',
+                      f"meas tran wwl15_max_v max v(wwl15) from={opening:.3f}n to={closing:.3f}n",
+                      'echo "wwl15_max_v = $&wwl15_max_v"']
+    if mode == "slow":
+        bench.grid.append((bench.edge(bench.evaluate_edge(2)) - 0.5, bench.edge(bench.evaluate_edge(2)) + 5.0))
+    bench.quiet_wordlines()
+    bench.counting(checks)
+    bench.write("both writes are masked writes, so both run with the wordline underdrive")
+
+
 def read_delay():
     bench = Bench("read_delay", "read delay of the far cell, clock pin to sense output", "fast", 5.0)
     bench.access("r", "15")
@@ -401,6 +448,8 @@ def energy():
     inverse = [f"(1-cb(5,{bit}))" for bit in range(BITS)]
     bench.access("w", "5", inverse)
     bench.access("r", "5")
+    # a masked write of the even bits, after the idle cycle that is measured
+    bench.access("w", "5", [f"cb(5,{bit})" for bit in range(BITS)], gap=4, mask=ALTERNATE)
     bench.access("r", "5", mode="slow", gap=4)
 
     # The periphery and logic supplies ramp up from 0 V, so the sequencer starts from its power-up
@@ -426,7 +475,7 @@ def energy():
     # one idle cycle, two edges after the read, when the recharged bitlines have settled, and the
     # second cycle of a slow read, whose edge the phase gate holds back
     idle = bench.end_edge(1) + 2
-    gated = bench.start(2) + 1
+    gated = bench.start(3) + 1
     for cycle, edge in (("idle", idle), ("gated", gated)):
         begin, end = bench.edge(edge) - bench.period / 4, bench.edge(edge + 1) - bench.period / 4
         for supply in ("vdd", "vdd_logic", "vdd_array"):
@@ -435,8 +484,9 @@ def energy():
 
     # The read window runs one clock past the access to hold the bitline recharge, so the clock
     # of that cycle, one idle cycle's energy, is counted apart and both accesses cost four cycles.
+    masked = (bench.edge(bench.start(2)) - bench.period / 4, bench.edge(bench.end_edge(2)) - bench.period / 4)
     for supply in ("vdd", "vdd_logic", "vdd_array"):
-        for part, (begin, end) in {"write": (first, middle), "read": (middle, last)}.items():
+        for part, (begin, end) in {"write": (first, middle), "read": (middle, last), "masked": masked}.items():
             lines.append(f"meas tran q_{supply}_{part} integ i({supply}) from={begin:.3f}n to={end:.3f}n")
     for bit in range(BITS):
         lines.append(f"meas tran q_out{bit} integ i(vload{bit}) from={middle:.3f}n to={last:.3f}n")
@@ -445,6 +495,7 @@ def energy():
         "let idle_pj = (idle_vdd_fj + idle_vdd_logic_fj + idle_vdd_array_fj)*1e-3",
         "let e_read = -(q_vdd_read + q_vdd_logic_read + q_vdd_array_read)*vdd_cs*1e12 - idle_pj",
         "let access_pj = (e_write + e_read)/2",
+        "let e_masked = -(q_vdd_masked + q_vdd_logic_masked + q_vdd_array_masked)*vdd_cs*1e12",
         "let logic_pj = -(q_vdd_logic_write + q_vdd_logic_read - q_idle_vdd_logic)*vdd_cs*1e12/2",
         "let array_pj = -(q_vdd_array_write + q_vdd_array_read - q_idle_vdd_array)*vdd_cs*1e12/2",
         "let charged = 0",
@@ -453,7 +504,7 @@ def energy():
         "let periphery_pj = access_pj - logic_pj - array_pj - output_pj",
         'echo "access_pj = $&access_pj"', 'echo "write_pj = $&e_write"', 'echo "read_pj = $&e_read"',
         'echo "logic_pj = $&logic_pj"', 'echo "array_pj = $&array_pj"', 'echo "output_pj = $&output_pj"',
-        'echo "periphery_pj = $&periphery_pj"',
+        'echo "periphery_pj = $&periphery_pj"', 'echo "masked_write_pj = $&e_masked"',
     ]
 
     bench.control += lines
@@ -689,6 +740,8 @@ if __name__ == "__main__":
     checkerboard()
     far_cell("far_cell_fast", "fast", 5.0)
     far_cell("far_cell_slow", "slow", 25.0)
+    masked_write("masked_write_fast", "fast", 5.0)
+    masked_write("masked_write_slow", "slow", 25.0)
     read_delay()
     standby()
     energy()

@@ -1,18 +1,29 @@
-* one column: d = 1 drives wbl high and wblb low
-.subckt write_driver d wbl wblb vdd vss
+* one column: d = 1 drives wbl high and wblb low; en = 0 drives both high, so a masked cell is
+* only half selected
+.subckt write_driver d en wbl wblb vdd vss
 
-* input inverter, small load on the sequencer output
+* input inverters, small loads on the sequencer outputs
 xpi db d vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xni db d vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpe enb en vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xne enb en vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* second stage for wblb
-xpm dm db vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnm dm db vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* predrivers, wbl input = nor(d, enb) and wblb input = nor(db, enb)
+* the gating sits here rather than in the bitline drivers, whose wide devices would leak twice
+* as much in a stack; the series pmos are doubled to keep the inverters' drive
+xpa1 wa1 enb vdd vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpa2 wa d wa1 vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xna1 wa d vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xna2 wa enb vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpb1 wb1 enb vdd vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpb2 wb db wb1 vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnb1 wb db vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnb2 wb enb vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bitline drivers
 * nmos holds the low bitline near ground against the cell pull-up through the access device
-xpbl wbl db vdd vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnbl wbl db vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpblb wblb dm vdd vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnblb wblb dm vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpbl wbl wa vdd vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnbl wbl wa vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpblb wblb wb vdd vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnblb wblb wb vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends write_driver

@@ -346,8 +346,11 @@ def periphery_deck(setting, netlist_text):
 
     lines = ["* periphery leakage with the read bitline precharge, clock stopped low, sequencer idle",
              f'.include "{setting.header}"', f'.include "{setting.netlist}"', kit_cells(netlist_text, body), body,
-             ".csparam vdd_cs = {vdd}", "", "* supplies and pins", "vdd vdd 0 {vdd}", "vdd_logic vdd_logic 0 {vdd}", "vlow low 0 0",
-             f"xperiph vdd vdd_logic 0 {' '.join('low' for _ in pins)} {outputs} {ports} pch_b periphery", "",
+             ".csparam vdd_cs = {vdd}", "", "* supplies and pins, every bm high as in the standby bench", "vdd vdd 0 {vdd}", "vdd_logic vdd_logic 0 {vdd}",
+             "vlow low 0 0",
+             "vhigh high 0 {vdd}",
+             f"xperiph vdd vdd_logic 0 {' '.join('low' for _ in pins)} {' '.join('high' for _ in range(COLUMNS))} {outputs} {ports} pch_b periphery",
+             "",
              "* precharge and half keeper of each column, which the array holds",
              *(f"xpre{column} pch_b rbl{column} sout{column} vdd 0 precharge" for column in range(COLUMNS)),
              "", "* thermometer", "vtherm therm 0 1", f"rtherm therm 0 1k tc1={THERMOMETER_TC1:g}", "",
