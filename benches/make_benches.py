@@ -376,7 +376,9 @@ def masked_write(name, mode, period):
     bench.control += [f"meas tran far_half_select_q_max_v max v({bench.cell(15, 15)}_q) from={opening:.3f}n to={closing:.3f}n",
                       'echo "far_half_select_q_max_v = $&far_half_select_q_max_v"',
                       f"meas tran wwl15_max_v max v(wwl15) from={opening:.3f}n to={closing:.3f}n",
-                      'echo "wwl15_max_v = $&wwl15_max_v"']
+                      'echo "wwl15_max_v = $&wwl15_max_v"',
+                      f"meas tran wwl15_level_v find v(wwl15) at={(opening + closing) / 2:.3f}n",
+                      'echo "wwl15_level_v = $&wwl15_level_v"']
     if mode == "slow":
         bench.grid.append((bench.edge(bench.evaluate_edge(2)) - 0.5, bench.edge(bench.evaluate_edge(2)) + 5.0))
     bench.quiet_wordlines()

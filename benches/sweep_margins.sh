@@ -16,5 +16,8 @@ signoff sim $config model_margins --corner tt,ss,ff,sf,fs --samples 2 -j 2 --at 
 # hold alone at 70 C
 signoff sim $config model_margins --corner tt,ss,ff,sf,fs --samples 2 -j 2 --at vdd=$supplies --at temp=70 $hold_only --out $out/hot
 
+# a masked column's square with and without the wordline assist, at both temperatures
+signoff sim $config model_margins --corner tt,ss,ff,sf,fs --samples 2 -j 2 --at vdd=$supplies --at temp=0,70 $hold_only --at half_select=1 --out $out/half_select
+
 # the hold_snm, write_margin and retention_hold_snm rows
 signoff sim $config hold_margin write_margin -j 2 --out $out/rows

@@ -187,6 +187,61 @@ What each lever gave, measured against the runs before it (details in the sectio
      - 6.4 to 7.6 minutes a run, 70.2 in all
      - 5.4 to 6.8 minutes a run, 60.5 in all
 
+Bit-write mask: runs costed before they were built
+--------------------------------------------------
+
+The mask adds two rows of margins, two masked-write rows on the slice and one planted fault, and
+it adds devices to every system deck: 16 mask registers with their clock gate and the enable gates
+in the sequencer (about 550 transistors if built of the sequencer's flip-flops, 32 transistors
+each), 8 devices in each write driver, the underdrive devices of the 16 wordline drivers and 16
+more pin drivers, about 750 transistors on the 4,300 of the whole macro (17%). Each new run was
+costed here before it was built, from the measured cost of the decks it resembles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs
+     - Expected minutes a run
+     - Expected in all
+     - Basis
+   * - masked_write_slow: slice, two masked writes and a read at 5 MHz
+     - 5
+     - 3.0
+     - 15
+     - far_cell_slow takes 4.2 to 5.1 minutes for six slow accesses at the same step
+   * - masked_write_fast: slice, the same at 50 MHz
+     - 2
+     - 1.5
+     - 3
+     - far_cell_fast takes 2.1 to 2.8 minutes for six fast accesses
+   * - assist_margin: wordline driver population and one cell population of 500 with the
+       half-selected and write sweeps, two seeds, five corners, two rows
+     - 20
+     - 0.6
+     - 12
+     - a hold_margin run with its read square (four sweeps) takes 0.57 to 0.65 minutes
+   * - the fault sequencer_underdrive_inverted, sequencer_bench once
+     - 1
+     - 0.05
+     - 0.05
+     - sequencer_bench took 0.03 minutes
+   * - the new devices in every system deck
+     -
+     -
+     - 25 to 32
+     - 17% of the about 170 minutes of system decks, whose cost follows their devices
+   * - total added
+     -
+     -
+     - 55 to 62
+     -
+
+CI measured 210.8 CPU minutes before the mask, so the mask as costed brings it to about 270, over
+the ceiling of 220 CPU minutes that a two-core machine holds within CI's 120 minutes. The system
+decks' share is the part to cut: storage smaller than a flip-flop for the mask, and the runs that
+the project's own rows add, are the levers, each measured below before it is kept.
+
 Retention supply: runs costed before they were built
 ------------------------------------------------------
 

@@ -22,7 +22,8 @@ bitline, the extracted array. No parameter comes from another bench's output.
        precharge block at rbl = V_trip; t_sense from the sense stage driven at the bitline's slope
    * - margins
      - mean and sigma of each square over a 500-instance mismatch population
-     - veescaledsram/model_margins.py: the hold, read and write populations of the margin benches
+     - veescaledsram/model_margins.py: the hold, read and write populations of the margin benches,
+       and with half_select=1 the half-selected populations of assist_margin
    * - bit-failure probability
      - P_bit = Phi(-mean_1 / sigma_1) + Phi(-mean_2 / sigma_2) over the two lobes of a square or
        the two directions of a write, P_array = 1 - (1 - P_bit)^256, both kept in logarithms and
@@ -260,3 +261,149 @@ and 0.1% more at ff, 70 C. The configuration's 1 Tohm shunt adds 0.45 pA through
 node of each cell, as it does in every deck of the macro, which is 12% of the tt figure at 0 C and
 under 0.1% of the ff figure at 70 C. At ff and 70 C the 256 cells draw 0.134 uA, inside the
 retention budget of 0.15 uA.
+
+Half-selected cell
+------------------
+
+A masked write leaves every masked cell of the row half selected. Its write wordline is high and
+its write driver holds both write bitlines at vdd, so the access device on the low storage node
+pulls that node up, as a read does in a 6T cell. The half-selected margin is the static square of
+this bias (write wordline high, read wordline at 0 V, wbl, wblb and rbl at vdd), the smaller lobe
+as for the hold margin. The wordline underdrive lowers the write wordline's high level on every
+masked write. This weakens the access devices, which widens the half-selected square and narrows
+the written cells' write margin.
+
+The bench assist_margin takes the assisted level from a mismatch population of 200 wordline
+drivers at the same corner (veescaledsram/wordline_level.py). The half-selected square is taken at
+the level's mean plus four sigma, the smallest step, and the assisted write margin at the mean
+minus four sigma, the largest step. Both levels are applied by alter to one population of 500
+cells, which also gives the half-selected square at the full wordline (half_select_full_*) for
+comparison. ``--at wwl_level=VOLTS`` replaces both levels with one wordline voltage and skips the
+driver population, for design sweeps.
+
+Without the assist the half-selected square at 0.9 V is at least 100 mV (mean minus four sigma)
+except at the fast NMOS corners at 70 C, with 94.2 mV at fs and 96.8 mV at ff. It grows by about
+21 mV for each 50 mV that the wordline drops. The assisted write margin falls slowly down to a
+knee and then by 200 mV or more within the next 100 mV, and sf at 0 C has the highest knee. With
+one level for both margins (``sim assist_margin CORNER --samples 2 --at vdd=0.9 --at temp=T --at
+wwl_level=0.85,0.8,0.75,0.7,0.65,0.6,0.55``, at each corner's own temperature and at 0 C for tt,
+ff and fs), both are at least 100 mV at the levels below.
+
+.. list-table:: Wordline levels at which both margins are at least 100 mV, 0.9 V, 50 mV steps
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Levels
+     - Assisted write margin at the next level down
+   * - tt
+     - 27 C
+     - 0.80 to 0.85 V
+     - 81.4 mV at 0.75 V
+   * - tt
+     - 0 C
+     - 0.80 to 0.85 V
+     - 6.6 mV at 0.75 V
+   * - ss
+     - 0 C
+     - 0.80 to 0.85 V
+     - -110.2 mV at 0.75 V
+   * - ff
+     - 70 C
+     - 0.75 to 0.85 V
+     - 99.4 mV at 0.70 V
+   * - ff
+     - 0 C
+     - 0.75 to 0.85 V
+     - -33.6 mV at 0.70 V
+   * - sf
+     - 0 C
+     - 0.85 V
+     - 11.1 mV at 0.80 V
+   * - fs
+     - 70 C
+     - 0.70 to 0.85 V
+     - -47.1 mV at 0.65 V
+   * - fs
+     - 0 C
+     - 0.75 to 0.85 V
+     - 7.2 mV at 0.70 V
+
+The half-selected square is at least 115.6 mV at 0.85 V at every corner, so the level's upper
+bound lies between 0.85 and 0.9 V at fs and ff at 70 C. The write at sf and 0 C sets the lower
+bound near 0.82 V.
+
+.. list-table:: Margins at 0.9 V with the wordline driver's own level, seed 1 / seed 2 (mV, mean - 4 sigma)
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Level mean (V)
+     - Half-selected, assisted
+     - Half-selected, full wordline
+     - Assisted write
+   * - tt
+     - 27 C
+     - 0.848
+     - 150.66 / 150.54
+     - 130.33 / 129.88
+     - 324.26 / 322.57
+   * - tt
+     - 0 C
+     - 0.845
+     - 158.38 / 158.37
+     - 136.94 / 136.58
+     - 313.95 / 312.54
+   * - ss
+     - 0 C
+     - 0.850
+     - 170.37 / 170.43
+     - 150.82 / 150.52
+     - 297.66 / 297.78
+   * - ff
+     - 70 C
+     - 0.850
+     - 116.50 / 116.15
+     - 97.39 / 96.78
+     - 320.04 / 317.99
+   * - ff
+     - 0 C
+     - 0.842
+     - 142.77 / 142.65
+     - 120.26 / 119.81
+     - 321.38 / 319.37
+   * - sf
+     - 0 C
+     - 0.856
+     - 177.39 / 177.45
+     - 159.89 / 159.66
+     - 247.99 / 246.54
+   * - fs
+     - 70 C
+     - 0.843
+     - 116.78 / 116.55
+     - 94.80 / 94.24
+     - 321.00 / 317.78
+   * - fs
+     - 0 C
+     - 0.833
+     - 140.90 / 140.86
+     - 115.11 / 114.66
+     - 316.70 / 313.97
+
+These come from ``sim assist_margin tt,ss,ff,sf,fs --samples 2 --at vdd=0.9``, which runs the
+rows half_select_margin at each corner's temperature and assisted_write_margin at 0 C (schematic
+bitcell8t and wordline_driver). The driver's level has a sigma of 1.1 to 1.8 mV, so the two
+levels of a corner lie 8.6 to 14.4 mV apart.
+
+model_margins with ``--at half_select=1`` adds both half-selected populations (half_select and
+half_select_full) with the levels that assist_margin uses. A half-selected cell fails when either
+lobe closes, so P_bit is the sum of both lobes' tails as for the hold square, and P_array counts
+all 256 cells, since any cell is half selected when a write to its row masks its column. At fs,
+70 C and 0.9 V every lobe lies beyond the limit, 11.0 to 11.3 sigma from zero with the assist and
+9.6 to 9.8 sigma without, so only the bound is given, P_bit below 3.0e-9 and P_array below 7.8e-7
+(``sim model_margins fs --samples 2 --at vdd=0.9 --at temp=70 --at read_square=0 --at
+write_square=0 --at half_select=1 --at wwl_level=0.8484``, the assisted level of seed 1). The row's
+100 mV at mean minus four sigma is therefore the binding figure. The square itself is skewed
+(-0.40 to -0.58), and its worst instance lies 5.1 sigma below its mean in seed 1, while the worst
+instance of either lobe lies within 4.4 sigma.

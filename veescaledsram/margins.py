@@ -40,9 +40,16 @@ class Setting:
     vdd: float
 
 
+@dataclass(frozen=True)
+class Volts:
+    """A port level in volts, for a port that sits between the rails."""
+
+    value: float
+
+
 @dataclass
 class Sweep:
-    """One dc sweep of the whole population."""
+    """One dc sweep of the whole population; a port's level is 0 or 1 times the supply, or Volts."""
 
     name: str
     forced: str
@@ -90,8 +97,18 @@ def _force(sweep, node):
     return FORCE if sweep.forced == node else RELEASE
 
 
-def _level(sweep, port):
-    return "$&supply" if sweep.levels[port] else "0"
+def _level(sweep, port, supply="$&supply"):
+    level = sweep.levels[port]
+    if isinstance(level, Volts):
+        return f"{level.value:.6g}"
+    return supply if level else "0"
+
+
+def check_levels(setting, sweeps):
+    for sweep in sweeps:
+        for port, level in sweep.levels.items():
+            if isinstance(level, Volts) and not 0 <= level.value <= setting.vdd:
+                raise MarginError(f"{sweep.name} puts {port} at {level.value:.4g} V, outside 0 to {setting.vdd:.4g} V")
 
 
 def population_deck(title, setting, sweeps, count=INSTANCES):
@@ -101,6 +118,7 @@ def population_deck(title, setting, sweeps, count=INSTANCES):
     alter, which keeps every instance's mismatch draw and avoids a reset
     that would parse the whole population again.
     """
+    check_levels(setting, sweeps)
     first = sweeps[0]
     lines = [
         f"* {title}",
@@ -109,7 +127,7 @@ def population_deck(title, setting, sweeps, count=INSTANCES):
         ".csparam supply={vdd}",
         "",
         "vdd vdd 0 {vdd}",
-        *(f"v{port} {port} 0 {'{vdd}' if first.levels[port] else 0}" for port in PORTS),
+        *(f"v{port} {port} 0 {_level(first, port, '{vdd}')}" for port in PORTS),
         "vsweep sweep 0 0",
         "",
     ]

@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+from veescaledsram.assist_margin import assist_populations, print_levels, wordline_levels
 from veescaledsram.hold_margin import hold_lobes
 from veescaledsram.margins import MarginError, setting, statistics, switch
 from veescaledsram.model import ModelError, bounded_failure, heavy_tail, sigma_limit
@@ -60,6 +61,10 @@ def model_margins(setting):
     # read_square=0 and write_square=0 leave those sweeps out, for supplies that only hold data
     read, write = switch("read_square"), switch("write_square")
 
+    # half_select=1 adds a masked column's square, with the assist and at the full wordline
+    half_select = switch("half_select", default=False)
+    levels = wordline_levels(setting) if half_select else None
+
     # a hold or read square fails when either lobe closes, a write when either direction fails
     hold, squares = hold_lobes(setting, read)
     parts = {"hold": hold}
@@ -67,8 +72,12 @@ def model_margins(setting):
         parts["read"] = squares
     if write:
         parts["write"] = np.column_stack(write_populations(setting))
+    if half_select:
+        parts["half_select"], parts["half_select_full"], _ = assist_populations(setting, levels, write=False)
 
     print(f"sigma_limit = {sigma_limit(hold.shape[0]):.3f}")
+    if half_select:
+        print_levels(levels)
     for name, values in parts.items():
         for key, value in failure_figures(name, values).items():
             print(f"{key} = {value:.4f}")
