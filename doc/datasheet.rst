@@ -75,6 +75,10 @@ Pins
    * - din0 to din15
      - input
      - write data
+   * - bm0 to bm15
+     - input
+     - bit write enables, captured with din: 1 writes the bit, 0 keeps the stored bit; a write with
+       any bm low is a masked write
    * - dout0 to dout15
      - output
      - read data, latched, held until the next read
@@ -97,7 +101,7 @@ Access sequence
 ---------------
 
 A request is taken on a rising clock edge (E0) at which the macro is idle or in the last cycle of
-an access. That edge captures addr, din, we, re and mode, so these pins need setup and hold around
+an access. That edge captures addr, din, bm, we, re and mode, so these pins need setup and hold around
 E0 only, and a mode change takes effect at the next access. Requests on any other edge are
 ignored, so a host that raises we or re for one cycle in every four (fast) or eight (slow) gets
 back-to-back accesses at the full rate.
@@ -130,6 +134,63 @@ on E4 (E8).
 
 .. image:: figures/timing_slow.png
 
+
+Masked writes
+-------------
+
+A write with any bm low writes only the bits whose bm is 1. Each column's write driver takes an
+enable from the sequencer: on a masked write the enable of a masked column is low and the driver
+holds both of its write bitlines at vdd, while the other columns are written as usual. Outside
+masked writes every enable is high, so the write drivers rest with wbl low and wblb high. A
+masked column's cell in the written row is half selected: its write wordline is high and both
+bitlines are high, so the cell sees the read disturb of a 6T cell through its access devices.
+
+Every masked write therefore runs with the wordline underdrive. The sequencer records on E0
+whether a write is masked and raises underdrive for that access, and the selected write
+wordline's driver then lifts the wordline only to a level a step below vdd, set by the ratio of
+a weak pull-up leg and a long NMOS divider (doc/wordline_underdrive.rst). The step is largest
+where NMOS is fast and PMOS slow, which is where the half-selected cell needs it, and smallest at
+sf, where the written cells need the highest wordline. No pin selects the assist, and an
+unmasked write drives the full wordline as before. The mask's sixteen registers are clocked only
+on masked writes, behind a clock gate of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Write wordline on a masked write, 0.9 V
+     - tt, 27 C
+     - ss, 0 C
+     - ff, 70 C
+     - sf, 0 C
+     - fs, 70 C
+   * - mean level
+     - 0.848 V
+     - 0.850 V
+     - 0.850 V
+     - 0.856 V
+     - 0.843 V
+   * - step below vdd
+     - 52 mV
+     - 50 mV
+     - 50 mV
+     - 44 mV
+     - 58 mV
+   * - sigma of the level, 200 drivers
+     - 1.4 mV
+     - 1.5 mV
+     - 1.2 mV
+     - 1.2 mV
+     - 1.5 mV
+
+The levels are from ``sim wordline_level`` at each corner with two mismatch samples (schematic
+wordline_driver); the worse sample's sigma is given. At 1.08 V and 0 C the mean level is
+1.022 V at ss and 1.026 V at sf. The divider draws 3.4 to 4.2 uA while the selected wordline is
+high on a masked write, and nothing otherwise. The wordline reaches its level in 1.74 ns at ss,
+1.08 V, 0 C (10% to 90% into 30 fF), against 0.26 ns on an unmasked write.
+
+MARGINS_TABLE
+
+MASKED_FIGURES
 
 Timing
 ------

@@ -271,3 +271,42 @@ Periphery leakage deck without the retention pin
 When ret was added to the periphery, the model's periphery leakage deck (model_power) still called
 the subcircuit with the old port list, so its ports no longer matched. This was found by reading
 before any run, and the deck now holds ret low as the locked benches do.
+
+Mask storage in latches failed the flow's clock-gating checks
+--------------------------------------------------------------
+
+The mask's sixteen registers were first to be kit latches, and the address, data and masked flag
+with them, each transparent while the clock is low before a start edge and closed from that edge
+on. That cut the sequencer from 1,936 to 1,404 transistors and passed the sequencer's testbench,
+but the flow's timing failed: OpenSTA infers a clock-gating check on each latch enable (a nor of
+clk and the request), which requires the request to settle before clk falls, and the constraints
+let we, re and bm arrive at the falling edge. The slow corner gave -1.90 ns on the mask's enable
+and -0.84 to -0.88 ns on the others, and a variant with the masked flag as a flip-flop still gave
+-1.62 ns. Passing would have meant removing those checks, so the registers stay flip-flops. The
+cost is the standby figure below its budget and the CPU time of every system deck (doc/cpu_time.rst).
+
+Underdrive cut below the retention cut
+--------------------------------------
+
+The first underdrive cut of the write wordline driver sat between the retention cut and the output
+PMOS. Under ret the node between the two cuts kept its charge, and when the driver turned on it
+lifted the row strip's wwl15 to 28 mV at tt and 41 mV at ff. With the underdrive cut on the vdd
+side of the retention cut, and a retention cut of its own for the weak leg, the peak is 5.5 and
+7.7 mV (``sim wordline_strip tt,ff``).
+
+Energy deck past its time limit
+-------------------------------
+
+With the masked write and the idle cycles before it, the energy deck, which runs the sparse solver,
+ran past its 10-minute limit at tt, and signoff stopped it (``sim energy tt``). With the limit at
+25 minutes the same run took 10.5 CPU minutes.
+
+Unmasked access over its energy budget
+--------------------------------------
+
+The write driver's first enable gating used predrivers with 1.20 um series PMOS, which tripled the
+gate load on each column's d and doubled it on db. An unmasked access then cost 3.4275 pJ at tt,
+1.2 V against 3.3683 pJ before the mask, 59 fJ more against a budget of 50 fJ (``sim energy tt``,
+extracted array). With the series PMOS at 0.60 um, the width of the inverters they replaced, the
+access costs 3.4081 pJ, 40 fJ more, of which the sequencer's masked flag and mask gate take about
+half.

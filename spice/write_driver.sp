@@ -10,13 +10,15 @@ xne enb en vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 
 * predrivers, wbl input = nor(d, enb) and wblb input = nor(db, enb)
 * the gating sits here rather than in the bitline drivers, whose wide devices would leak twice
-* as much in a stack; the series pmos are doubled to keep the inverters' drive
-xpa1 wa1 enb vdd vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpa2 wa d wa1 vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* as much in a stack
+* series pmos at the old inverters' 0.60u, half their drive: the bitlines still settle within the
+* precharge cycle, and at 1.20u the access energy was 19 fJ higher (energy, tt, 1.2 V)
+xpa1 wa1 enb vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpa2 wa d wa1 vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xna1 wa d vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xna2 wa enb vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpb1 wb1 enb vdd vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpb2 wb db wb1 vdd sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpb1 wb1 enb vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpb2 wb db wb1 vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnb1 wb db vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnb2 wb enb vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
