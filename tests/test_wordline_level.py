@@ -44,7 +44,7 @@ def bench(tmp_path, monkeypatch, capsys):
     def run(cases=None, **fake):
         """Exit code and printed text of the bench."""
         fake_run = fake_ngspice({**KNOWN, **(cases or {})}, **fake)
-        monkeypatch.setattr("veescaledsram.wordline_level.subprocess.run", fake_run)
+        monkeypatch.setattr("veescaledsram.margins.subprocess.run", fake_run)
         try:
             wordline_level.main(wordline_level.wordline_level)
         except SystemExit as stop:

@@ -6,12 +6,11 @@ import numpy as np
 
 from veescaledsram.butterfly import lobe_sides, write_margin
 from veescaledsram.margins import INSTANCES, MarginError, Sweep, Volts, main, margins, report, run_deck, switch
-from veescaledsram.wordline_level import population
+from veescaledsram.wordline_level import LEVEL_INSTANCES, LEVEL_SIGMAS, population
 
-# each margin takes the end of the level's spread that is worse for it
-LEVEL_SIGMAS = 4
-# as many drivers as the wordline_level bench, so that both print the same levels
-DRIVER_INSTANCES = 200
+# each margin takes the end of the level's spread that is worse for it, from as many drivers as
+# the wordline_level bench, so that both print the same levels
+DRIVER_INSTANCES = LEVEL_INSTANCES
 
 
 def half_select(wwl):

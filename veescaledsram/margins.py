@@ -153,21 +153,26 @@ def population_deck(title, setting, sweeps, count=INSTANCES):
     return "\n".join(lines)
 
 
+def run_ngspice(deck, log, failures=(LOG_FAILURES,)):
+    """ngspice on a deck in its own folder; a non-zero exit or any of the failures in the log raises."""
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise MarginError(f"ngspice exited with {done.returncode}, see {log}")
+    for pattern in failures:
+        if found := pattern.search(text):
+            raise MarginError(f"ngspice reported '{found.group(0).strip()}', see {log}")
+
+
 def run_deck(title, setting, sweeps, count=INSTANCES):
     deck = setting.folder / f"{title}.sp"
     log = setting.folder / f"{title}.log"
     deck.write_text(population_deck(title.replace("_", " "), setting, sweeps, count))
     for sweep in sweeps:
         (setting.folder / f"{sweep.name}.txt").unlink(missing_ok=True)
-
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MarginError(f"ngspice exited with {done.returncode}, see {log}")
-    if found := LOG_FAILURES.search(text):
-        raise MarginError(f"ngspice reported '{found.group(0).strip()}', see {log}")
+    run_ngspice(deck, log)
 
     return {sweep.name: read_curves(setting.folder / f"{sweep.name}.txt", read_node(sweep), count)
             for sweep in sweeps}

@@ -1,9 +1,8 @@
 import re
-import subprocess
 
 import numpy as np
 
-from veescaledsram.margins import LOG_FAILURES, MarginError, main
+from veescaledsram.margins import LOG_FAILURES, MarginError, main, run_ngspice
 from veescaledsram.spice_table import read_table
 
 # the level's sigma is under 2 mV, so the 5% sampling error of sigma from 200 drivers moves the
@@ -77,15 +76,7 @@ def run_population(setting, count):
     for name in ("wordline_level.txt", "wordline_idle.txt"):
         (setting.folder / name).unlink(missing_ok=True)
 
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MarginError(f"ngspice exited with {done.returncode}, see {log}")
-    for pattern in (LOG_FAILURES, FALLBACK):
-        if found := pattern.search(text):
-            raise MarginError(f"ngspice reported '{found.group(0).strip()}', see {log}")
+    run_ngspice(deck, log, (LOG_FAILURES, FALLBACK))
 
     levels = [f"v(wwl{index})" for index in range(count)]
     active = read_point(setting.folder / "wordline_level.txt", levels + ["vdd#branch"])

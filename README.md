@@ -16,10 +16,11 @@ DRC and LVS, and every bench that holds the whole array simulates its extraction
 
 ```
             clk ──► clock buffer ──► sequencer ──► a0-3 ──► decoder ──► sel0-15
-  mode we re addr din ──────────────►  (rtl)   ──► wwl_en rwl_en ──► 16 wordline drivers ──► wwl0-15 rwl0-15
+  mode we re addr din bm ───────────►  (rtl)   ──► wwl_en rwl_en ──► 16 wordline drivers ──► wwl0-15 rwl0-15
+                                               ──► underdrive ─────────►  (underdrive step)
                                                               ret ──► (cut and clamp)
                                                ──► pch_b ─────────────────────┐
-                                               ──► d0-15 ──► 16 write drivers ──► wbl/wblb0-15
+                                               ──► d0-15 en0-15 ──► 16 write drivers ──► wbl/wblb0-15
                                                ──► lat ──┐                    ▼
                                                          │        sram_array: 16 x 16 bitcell8t on vddr,
   dout0-15 ◄── 16 output latches ◄── sout0-15 ◄── 16 sense ◄── rbl0-15 ◄── precharge and half keeper
@@ -32,11 +33,11 @@ DRC and LVS, and every bench that holds the whole array simulates its extraction
 | sram_slice | spice/sram_slice.sp | row 15 and column 15 whole, every other cell as the devices that load its lines, storing 1, those of rows 0 to 12 lumped into one device a column, and wire loads from the extracted array (written by spice/make_array.py) |
 | precharge | spice/precharge.sp | read bitline precharge PMOS and half keeper |
 | decoder | spice/decoder.sp | static 4-to-16 decoder with two 2-to-4 predecoders |
-| wordline_driver | spice/wordline_driver.sp | write wordline = sel and wwl_en, read wordline = sel and rwl_en and pch_b; ret cuts both pull-ups and clamps both wordlines to vss |
-| write_driver | spice/write_driver.sp | inverter drivers of one column's write bitlines |
+| wordline_driver | spice/wordline_driver.sp | write wordline = sel and wwl_en, read wordline = sel and rwl_en and pch_b; ret cuts both pull-ups and clamps both wordlines to vss; underdrive drops the write wordline's high level by a ratioed step |
+| write_driver | spice/write_driver.sp | inverter drivers of one column's write bitlines; the column's enable low drives both high |
 | sense | spice/sense.sp | skewed inverter with a high trip point |
 | output_latch | spice/output_latch.sp | non-inverting transparent latch with output buffer |
-| sequencer | rtl/sequencer.sv | phase chain, capture flip-flops behind the kit's clock gate, output gating |
+| sequencer | rtl/sequencer.sv | phase chain, capture flip-flops behind the kit's clock gate, the mask's registers behind a gate of their own, output gating |
 | periphery | spice/periphery.sp | clock buffer, sequencer, phase buffers, decoder and the row and column circuits |
 | veescaledsram | spice/veescaledsram.sp | periphery and sram_array |
 
@@ -53,6 +54,7 @@ doc/read_path.rst the read path.
 | we, re | input | write and read request, we wins when both are high |
 | addr0-3 | input | word address |
 | din0-15 | input | write data |
+| bm0-15 | input | bit write enables, captured with din: 1 writes the bit, 0 keeps the stored bit |
 | dout0-15 | output | latched read data, held until the next read |
 | ret | input | retention, on vddr's level: 1 holds every wordline at vss; low in normal operation |
 | vdd | supply | periphery, precharge row and clock buffer, 0.9 to 1.32 V |
@@ -62,11 +64,18 @@ doc/read_path.rst the read path.
 ## Operation
 
 A request is sampled on every rising clock edge at which the macro is idle or in the last cycle of
-an access. The starting edge captures addr, din, we, re and mode, so these need setup and hold
+an access. The starting edge captures addr, din, bm, we, re and mode, so these need setup and hold
 around that edge only. The access then runs precharge, evaluation and latch phases of 1, 2 and 1
 cycles in the fast mode, and 2, 4 and 2 cycles in the slow mode. A host that raises we or re for one
 cycle every 4 (or 8) cycles gets back-to-back accesses. dout changes during the last cycle of a read
 and holds until the next read.
+
+A write with any bm low is a masked write and writes only the bits whose bm is 1. The enable of
+each masked column is then low, and its write driver holds both write bitlines high, so the
+column's cell in the written row is half selected. Every masked write runs with the wordline
+underdrive: the selected write wordline rises only to a level about 50 mV below vdd at 0.9 V,
+which keeps the half-selected cells and still writes the others (doc/wordline_underdrive.rst).
+No pin selects the assist, and an unmasked write runs as before.
 
 After power-up, we and re must be held low for eight clock cycles. Every output toward the array is
 then inactive and the read bitlines are precharged.
