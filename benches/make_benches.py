@@ -64,6 +64,7 @@ class Bench:
         self.ic = []
         self.stop_after = None
         self.preloaded = 0
+        self.options = []
 
     def cycle(self, index):
         """Clock period of cycle index in ns. The idle cycles run at the fast period, which only
@@ -260,6 +261,7 @@ class Bench:
         # because with the retention devices its source stepping failed at ss (doc/failures.rst).
         if self.target != "slice" and self.preloaded == 256:
             text += ["", ".option gminsteps=0"]
+        text += self.options
         if self.grid:
             text += ["", f"* time points every {GRID_PS} ps over each read's evaluation, on a node of their own",
                      "vgrid grid 0 pwl(" + " ".join(self.grid_points()) + ")", "rgrid grid 0 1k"]
@@ -291,6 +293,11 @@ def far_cell(name, mode, period):
     # read holds its timing, which a 100 ps maximum step alone left 3.5% off at ss, 0.9 V
     bench = Bench(name, f"far cell of row 15 and column 15, {mode} mode, back-to-back one-cycle requests", mode, period, "slice",
                   max_step="1n" if mode == "slow" else "100p")
+    # with the mask's devices, KLU lost the time step at a falling clock edge at ss, 0.9 V (in the
+    # clock buffer, 721 ns in), and at a 500 ps step it did so earlier; the sparse solver takes
+    # the same time points through
+    if mode == "slow":
+        bench.options = ["", "* the sparse solver in place of KLU", ".option sparse"]
     bench.access("w", "15", ones("0"))
     bench.access("r", "14")
     bench.access("r", "15")

@@ -201,3 +201,35 @@ sequence:
 Every crossing stays under 8 mV against the row's 100 mV, close to the 4.7 to 7.8 mV of the rows'
 own points. The other blocks' crossing runs above were made before the retention devices went
 into the wordline drivers and were not made again.
+
+Wordline underdrive and masked writes
+-------------------------------------
+
+The rows of the mask run the half-selected cell at 0.9 V at each corner's temperature, the
+assisted write at 0.9 V and 0 C, and the masked writes at 0.9 V (slow mode, every corner) and
+1.08 V (fast mode, ss and sf at 0 C). The crossings below were run once outside CI: the driver's
+level in the cold at the fast NMOS corners, where its divider is strongest, and the fast mode's
+highest supply at the hot fast NMOS corners, where a half-selected cell is disturbed hardest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Point
+     - Figure
+   * - ``sim wordline_level`` (two samples)
+     - tt, ff and fs at 0.9 V and 0 C
+     - mean levels 0.845, 0.842 and 0.833 V, low levels (mean minus four sigma) 0.839, 0.836 and
+       0.826 V, inside the write's floor of about 0.82 V at sf (doc/wordline_underdrive.rst)
+   * - ``sim assist_margin`` (two samples, half-selected cell only)
+     - ff and fs at 1.32 V and 70 C
+     - 123.7 and 134.5 mV with the assist (wordline at 1.256 and 1.251 V), 97.4 and 105.9 mV at
+       the full wordline
+   * - ``sim masked_write_fast``
+     - ff and fs at 1.32 V and 70 C
+     - 0 bits wrong of 63 at both; the wordline at 1.244 V at fs, and the far half-selected cell's
+       low node rising to 0.204 V
+
+The half-selected cell at 1.32 V keeps more margin than at 0.9 V, and the assist adds about 26 mV
+there as it does at 0.9 V. Note that at ff, 1.32 V the full wordline would leave the half-selected
+cell under 100 mV, so the assist is needed in the fast mode too.

@@ -305,6 +305,44 @@ that cover them:
        minutes of wall time, against 223.5 and 32.8 before the retention supply; the new rows and
        fault took 13.4 CPU minutes and the lumped slice saved about 25
 
-W2 (the mask without the assist, and an assist pin changed during an access) and W5 (the mask's
-energy and leakage) belong to the bit-write mask and the wordline underdrive, which are not built
-yet and stand in signoff/pending.
+Cases of the review of the bit-write mask
+-----------------------------------------
+
+The second part of the later release, the bit-write mask with the wordline underdrive, was
+reviewed with the retention supply. Its cases and the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - W2
+     - A masked write without the assist: at 0.9 V, fs or ff and 70 C, the half-selected cell's
+       square, mean minus four sigma, was expected near zero; a separate assist pin changed
+       during an access would move the wordline within a write.
+     - serious
+     - No assist pin. Every write with any bm low runs with the underdrive, selected by a masked
+       flag that the sequencer captures on E0 and holds for the access.
+     - half_select_margin at every corner, with the full wordline printed beside it (W2_FIGURES);
+       assisted_write_margin at every corner, 0 C; masked_write_slow at every corner and
+       masked_write_fast at ss and sf (CI); the fault sequencer_underdrive_inverted (the
+       underdrive on unmasked writes and off on masked ones) fails sequencer_bench
+   * - W5
+     - 16 capture flip-flops clocked on every write add 0.29 to 0.50 pJ a write, and with their
+       gates leak about 0.3 uA at ff, 1.32 V, 70 C, taking standby from 1.43 to about 1.75 uA.
+     - serious
+     - The mask's registers are clocked only on masked writes behind their own clock gate, and
+       one masked flag is captured on every write. Storage smaller than a flip-flop was tried and
+       failed the flow's timing (doc/failures.rst).
+     - energy and standby (CI): W5_FIGURES
+
+Lesser cases: the captured enables rest high between accesses, so the write drivers rest with
+wbl low and wblb high (sequencer_bench's rest test); the masked writes run in decks of their own,
+not in the decks of locked rows; the step tracks NMOS strength, 58 mV at fs, 70 C against 44 mV
+at sf, 0 C at 0.9 V (``sim wordline_level``); the margins take the level's mean plus or minus four
+sigma from a 200-driver mismatch run at their own corner, the end of the spread that is worse for
+each.
