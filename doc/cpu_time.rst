@@ -12,10 +12,11 @@ Runs of a CI run
 ----------------
 
 CI stops at 120 minutes, and a machine may have two cores in place of eight, so the whole of
-``.ci/run`` is held to 240 CPU minutes and under 30 minutes of wall time on eight cores, with
-200 CPU minutes as the aim (under 120 minutes on two cores). The table lists every run that CI
+``.ci/run`` is held to 220 CPU minutes, which a two-core machine finishes within its 120 minutes,
+and to 30 minutes of wall time on eight cores, with 200 CPU minutes as the aim. The table lists every run that CI
 makes, the planted faults included. The measured minutes come from the clean-clone CI run with an
-empty HOME of commit 5730cc6, named CI in the README, as the time from each run's first file to the
+empty HOME of commit 5730cc6, the last before the bit-write mask (the runs with the mask are
+measured in the sections below), as the time from each run's first file to the
 last file it wrote (one thread each, eight at a time, so close to its CPU time). The last column
 gives the same for the run before the retention supply (the run of 223.5 CPU minutes below).
 
@@ -241,6 +242,107 @@ CI measured 210.8 CPU minutes before the mask, so the mask as costed brings it t
 the ceiling of 220 CPU minutes that a two-core machine holds within CI's 120 minutes. The system
 decks' share is the part to cut: storage smaller than a flip-flop for the mask, and the runs that
 the project's own rows add, are the levers, each measured below before it is kept.
+
+Bit-write mask: runs measured
+-----------------------------
+
+CI with the mask is far over its ceiling. Two clean-clone runs of ``.ci/run`` with an empty HOME
+were made on this eight-core machine. CI1, of commit 62eae7f, took 376.4 CPU minutes (375.2 user
+and 1.2 system) and 56.8 minutes of wall time, and failed far_cell_slow at ss, 0.9 V
+(doc/failures.rst). About 20 CPU minutes of other runs shared the machine in its first 25
+minutes. CI2, of commit f3cfc63, with the sparse solver in far_cell_slow and the write driver's
+smaller predrivers, is given below, with the machine to itself. The minutes of each bench are
+the time from each run's first file to its last, eight runs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before the mask (CI of 5730cc6)
+     - CI1
+     - CI2
+   * - checkerboard
+     - 8
+     - 48.6
+     - 84.1
+     - 75.5
+   * - far_cell_slow
+     - 10
+     - 46.7
+     - 75.1 (one run stopped)
+     - 92.0 (sparse solver)
+   * - far_cell_fast
+     - 10
+     - 24.3
+     - 46.1
+     - 38.8
+   * - read_delay
+     - 10
+     - 18.9
+     - 41.6
+     - 39.4
+   * - model
+     - 5
+     - 9.9
+     - 17.1
+     - 17.4
+   * - standby, energy and slow_current
+     - 3
+     - 14.0
+     - 21.6
+     - 20.8
+   * - low_voltage and retention
+     - 2
+     - 10.2
+     - 15.7
+     - 14.9
+   * - masked_write_slow and masked_write_fast (new)
+     - 7
+     - not built
+     - 24.5
+     - 23.4
+   * - assist_margin (new)
+     - 20
+     - not built
+     - 16.8
+     - 15.9
+   * - hold_margin, write_margin, read_path, wordline_strip, retention_current, sequencer
+     - 169
+     - 34.6
+     - 41.6
+     - 40.9
+
+CI2 was green: SIGNOFF PASS for both configurations, every row met and every planted fault caught
+(five on the macro's configuration, one on the array's). It took 388.7 CPU minutes (387.6 user and
+1.1 system, as ``.ci/run`` prints them) and 54.6 minutes of wall time (.ci/run prints 54), against
+210.8 and 29.9 before the mask: 169 CPU minutes over the ceiling of 220 and 25 minutes over the
+wall-time aim. The faults took 6.1 minutes of the sign-off's wall time, and the build and tests
+about 3 minutes.
+
+Every system deck costs 45 to 110% more in CI2 than before the mask, where its devices grew by
+35% or less. The same far_cell_fast run.sp at tt, 1.08 V took 158 s in ngspice alone against 118 s
+before the mask (matrix load 132 against 99 s, 12,048 against 8,732 equations, the same 9,600
+Newton iterations), and 255 s in CI1 with seven other runs beside it. So the growth in CI is
+the devices' own cost times a contention between the eight runs that has grown with them, and
+a machine with two cores, running two at a time, is expected to see less of the second. The
+mask's own rows cost 39 CPU minutes against 30 costed, and the system decks about 125 more
+(far_cell_slow's sparse solver included) against the 25 to 32 costed.
+
+Levers tried:
+
+- the mask's registers, address, data and masked flag as kit latches (1,404 transistors in the
+  sequencer against 1,936): the flow's timing failed (doc/failures.rst), so not kept;
+- the write driver's predrivers at 0.60 um in place of 1.20 um: kept for energy, and they shrink
+  the decks' devices only slightly;
+- each assist_margin row skips the other row's sweeps: kept, 16 against about 25 minutes;
+- the read path's mismatch samples as populations in one deck: not built, because a read_path run
+  spends 5.6 of its 6.7 s in analysis, so joining runs would save little.
+
+The remaining levers are the ones that the architecture gives the first part of release 3 (the
+read path's samples, the checkerboard's operating points, idle cycles and the flow's cells),
+and none of them would win the 170 CPU minutes that separate CI2 from the ceiling. CI stays
+listed in signoff/pending until it fits.
 
 Retention supply: runs costed before they were built
 ------------------------------------------------------

@@ -18,8 +18,8 @@ Every figure below says where it comes from:
   lines, with line loads taken from the extraction;
 - **model**: veescaledsram/model.py, with its parameters from block simulations at the same corner.
 
-The runs are named in each table. CI is the clean-clone ``.ci/run`` of commit 5730cc6 named in the
-README and doc/cpu_time.rst, and
+The runs are named in each table. CI is the clean-clone ``.ci/run`` of commit f3cfc63 named in the
+README and doc/cpu_time.rst, the first with the bit-write mask, and
 ``sim BENCH CORNER`` is ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`` with the
 points given. ``make datasheet`` runs the sweeps and draws the plots.
 
@@ -188,9 +188,76 @@ wordline_driver); the worse sample's sigma is given. At 1.08 V and 0 C the mean 
 high on a masked write, and nothing otherwise. The wordline reaches its level in 1.74 ns at ss,
 1.08 V, 0 C (10% to 90% into 30 fF), against 0.26 ns on an unmasked write.
 
-MARGINS_TABLE
+.. list-table::
+   :header-rows: 1
 
-MASKED_FIGURES
+   * - 0.9 V, mean minus four sigma
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - half-selected cell with the underdrive (own temperature)
+     - 150.5 mV
+     - 170.4 mV
+     - 116.2 mV
+     - 177.4 mV
+     - 116.6 mV
+   * - half-selected cell at the full wordline (own temperature)
+     - 129.9 mV
+     - 150.5 mV
+     - 96.8 mV
+     - 159.7 mV
+     - 94.2 mV
+   * - write with the underdrive, 0 C
+     - 312.5 mV
+     - 297.7 mV
+     - 319.4 mV
+     - 246.5 mV
+     - 314.0 mV
+
+The table gives the lower of two seeds (schematic bitcell8t and wordline_driver, assist_margin in
+CI; the limit of the half-selected and assisted write rows is 100 mV). The half-selected cell is
+taken at the wordline level's mean plus four sigma and the write at its mean minus four sigma,
+from a 200-driver mismatch run at the same corner, so each margin sees the end of the driver's
+spread that is worse for it. At the full wordline the half-selected cell misses 100 mV at ff and
+fs, 70 C, which is why every masked write runs with the assist. The model gives the half-selected
+cell's failure probability only as a bound at 0.9 V: every lobe lies 9.6 to 11.3 sigma out, so
+P_bit is below 3.0e-9 with or without the assist (``sim model_margins fs --samples 2 --at
+vdd=0.9 --at temp=70 --at read_square=0 --at write_square=0 --at half_select=1 --at
+wwl_level=0.8484``, doc/model.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source and run
+   * - masked writes of row 15, alternate bits masked, both data values, read back
+     - 0 of 63 bits wrong at every corner, 0.9 V, slow mode, and at ss and sf, 1.08 V, 0 C, fast
+       mode
+     - schematic slice, masked_write_slow and masked_write_fast, CI
+   * - write wordline level in those runs, middle of the first write
+     - 0.842 V (fs) to 0.856 V (sf) at 0.9 V, 1.022 V (ss) and 1.026 V (sf) at 1.08 V
+     - the same runs
+   * - highest low node of the far cell while half selected (holding 0)
+     - 0.123 V (ff, 0.9 V), 0.129 V (sf, 1.08 V)
+     - the same runs
+   * - energy of a masked write, even bits written, tt, 1.2 V
+     - 9.10 pJ, against 3.36 pJ for an unmasked write
+     - extracted, energy, CI
+   * - energy of an unmasked access (mean of a write and a read), tt, 1.2 V
+     - 3.408 pJ, 0.040 pJ more than before the mask
+     - extracted, energy, CI
+
+A masked write draws 5.5 pJ from the periphery supply against 0.6 pJ for an unmasked write, and
+3.6 pJ from the logic supply against 2.7 pJ. The periphery supply holds the half-selected
+columns' bitlines high against their cells while the wordline is high, which a write never does,
+and the logic clocks the mask's registers. In each run the wordline's highest point lies 25 to 40 mV above its level in
+the middle of the pulse and falls at the end of the write, so the table gives the middle. The setup and hold of bm were not measured: the
+setup_hold bench drives only the pins it had before the mask. bm reaches its registers through
+one more clock gate than din, so its hold can be expected to exceed din's by about one gate
+delay.
 
 Timing
 ------
@@ -209,11 +276,11 @@ limits: ss at 1.08 V and 0 C in the fast mode, ss at 0.9 V and 0 C in the slow m
      - 5 ns
      - 25 ns
      - the mode's clock, as specified
-   * - input setup to E0 (we, re, mode, addr, din)
+   * - input setup to E0 (we, re, mode, addr, din; bm not measured)
      - 0.36 ns (we, ss, 1.08 V)
      - 0.63 ns (we, ss, 0.9 V)
      - schematic, ``make datasheet`` (setup_hold)
-   * - input hold after E0 (we, re, mode, addr, din)
+   * - input hold after E0 (we, re, mode, addr, din; bm not measured)
      - 0.79 ns (din rising, ss, 1.08 V)
      - 1.46 ns (din rising, ss, 0.9 V)
      - schematic, ``make datasheet`` (setup_hold)
@@ -448,28 +515,29 @@ less E_clock), and the write and read less their clocks and steps.
      - Model
      - Difference
    * - energy per access, mean of a write and a read, 1.2 V
-     - 3.37 pJ (extracted, CI)
-     - 3.37 pJ
-     - 0.0%, the model's parts come from this deck
+     - 3.41 pJ (extracted, CI); 3.37 pJ before the mask
+     - 3.37 pJ, before the mask
+     - 0.0% before the mask, whose deck gave the model's parts
    * - energy per write, 1.2 V
-     - 3.29 pJ (extracted, CI)
+     - 3.36 pJ (extracted, CI)
      - 
      - 
    * - energy per read, 1.2 V
-     - 3.45 pJ (extracted, CI)
+     - 3.46 pJ (extracted, CI)
      - 
      - 
    * - idle clock cycle (phase chain stepping), 1.2 V
-     - 299.4 fJ (extracted, CI)
-     - 299.4 fJ (E_clock 190.4 + E_step 109.1)
+     - 299.6 fJ (extracted, CI)
+     - 299.4 fJ (E_clock 190.4 + E_step 109.1), before the mask
      - the model's parts come from this cycle
    * - supply current, slow mode, 5 MHz accesses, 0.95 V
-     - 13.31 uA (extracted, slow_current, CI)
+     - 13.51 uA (extracted, slow_current, CI)
      - 12.85 uA, before the retention devices
      - -3.5%
 
-The model's figures come from ``sim model_power tt`` at 1.2 V, and at 0.95 V from the run before
-the retention devices went into the wordline drivers, which was not made again. The deck's read
+The model's figures come from ``sim model_power tt`` at 1.2 V before the bit-write mask, and at
+0.95 V from the run before the retention devices went into the wordline drivers; neither was made
+again with the mask. The deck's read
 window runs one clock cycle past the access to take in the bitline's recharge, and the clock of
 that cycle, the idle cycle's energy, is taken off the read, so the write and the read each cost
 four cycles as they do back to back. With the two windows of four cycles the model, built from
@@ -478,14 +546,20 @@ E_clock 116.5 fJ, E_step 72.8 fJ, E_write 1,217 fJ and E_read 1,208 fJ, and a sl
 eight clock cycles and four steps draws 12.85 uA. Counting a clock and a chain step on all eight
 cycles would give 14.38 uA, 8% above the bench.
 
-At 1.2 V the logic takes 2.40 pJ of an access, the array 0.21 pJ and the rest of the periphery
-0.76 pJ (extracted, CI). The clock and the phase chain spend about 1.2 pJ of a fast access. A slow
+At 1.2 V the logic takes 2.42 pJ of an access, the array 0.21 pJ and the rest of the periphery
+0.78 pJ (extracted, CI). The clock and the phase chain spend about 1.2 pJ of a fast access. A slow
 access runs eight clock cycles, so the clock takes a larger share of it, and the slow mode saves
 its energy through the lower supply: 2.44 pJ an access at 0.95 V in the model (12.85 uA over
 200 ns at 0.95 V, leakage included).
 
 Standby current
 ---------------
+
+With the bit-write mask the standby deck gives 1.918 uA at ff, 1.32 V, 70 C (extracted, CI),
+against 1.453 uA before it and the row's 2 uA. The mask's 17 flip-flops with their gates and the
+write drivers' enable gating take the difference, and the architecture's budget of 1.8 uA is
+missed (signoff/pending). The model, the tt points and the plot below were made before the mask
+and were not made again.
 
 Standby is the clock stopped low after an access, we and re low, with vddr at vdd. The transistor
 figure is the standby deck (whole macro, extracted array). In CI it averages the supply current
@@ -548,7 +622,7 @@ at tt and ff, 0.9, 1.2 and 1.32 V).
      - 233 nA
      - 234 nA
      - 1,457 nA
-     - 1,453 nA (CI, the row's point, limit 2 uA)
+     - 1,453 nA before the mask, 1,918 nA with it (CI, the row's point, limit 2 uA)
 
 The settled tt points come from ``sim standby tt --at settle_ns=20000 --at max_step=5n`` at 0 C
 and ``--at settle_ns=10000`` at 27 and 70 C, each at 0.9, 1.2 and 1.32 V; the ff point at

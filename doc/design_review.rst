@@ -327,7 +327,9 @@ reviewed with the retention supply. Its cases and the runs that cover them:
      - serious
      - No assist pin. Every write with any bm low runs with the underdrive, selected by a masked
        flag that the sequencer captures on E0 and holds for the access.
-     - half_select_margin at every corner, with the full wordline printed beside it (W2_FIGURES);
+     - half_select_margin at every corner, with the full wordline printed beside it: 116.2 mV
+       worst with the assist, 94.2 and 96.8 mV at the full wordline at fs and ff, 70 C, so the
+       case held in part (under the limit, though not near zero);
        assisted_write_margin at every corner, 0 C; masked_write_slow at every corner and
        masked_write_fast at ss and sf (CI); the fault sequencer_underdrive_inverted (the
        underdrive on unmasked writes and off on masked ones) fails sequencer_bench
@@ -338,10 +340,12 @@ reviewed with the retention supply. Its cases and the runs that cover them:
      - The mask's registers are clocked only on masked writes behind their own clock gate, and
        one masked flag is captured on every write. Storage smaller than a flip-flop was tried and
        failed the flow's timing (doc/failures.rst).
-     - energy and standby (CI): W5_FIGURES
+     - energy and standby (CI): an unmasked access costs 3.408 pJ, 0.040 pJ more than before the mask
+       (budget 0.05 pJ), a masked write 9.10 pJ; standby is 1.918 uA against the budget of 1.8 uA,
+       missed and listed in signoff/pending (row 2 uA met)
 
 Lesser cases: the captured enables rest high between accesses, so the write drivers rest with
-wbl low and wblb high (sequencer_bench's rest test); the masked writes run in decks of their own,
+wbl low and wblb high (sequencer_bench's reset test and its rest test of the mask); the masked writes run in decks of their own,
 not in the decks of locked rows; the step tracks NMOS strength, 58 mV at fs, 70 C against 44 mV
 at sf, 0 C at 0.9 V (``sim wordline_level``); the margins take the level's mean plus or minus four
 sigma from a 200-driver mismatch run at their own corner, the end of the spread that is worse for

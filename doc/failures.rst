@@ -310,3 +310,15 @@ gate load on each column's d and doubled it on db. An unmasked access then cost 
 extracted array). With the series PMOS at 0.60 um, the width of the inverters they replaced, the
 access costs 3.4081 pJ, 40 fJ more, of which the sequencer's masked flag and mask gate take about
 half.
+
+far_cell_slow lost its time step at ss, 0.9 V with the mask's devices
+-----------------------------------------------------------------------
+
+In the first clean-clone CI run with the mask (commit 62eae7f), far_cell_slow at ss, 0.9 V stopped
+with "Timestep too small" 721 ns into the run, 1.2 ns after a falling clock edge, at a node inside
+the clock buffer, and gave no figure. The other nine points passed. The same run.sp failed the
+same way in ngspice alone, at a 500 ps maximum step it failed earlier (196 ns, also after a
+falling edge), and ``maxord=3`` did not help. ``reltol=5e-4`` and the sparse solver in place of
+KLU both finished it with every bit right, in 5,823 and 4,707 time points. The deck now runs
+the sparse solver, as the energy deck does for a loss of the time step under KLU, and keeps the
+specification's tolerances.

@@ -11,9 +11,9 @@ Nothing of the flow is copied into the repository.
 
 Note that the flow synthesises the RTL with its own Yosys script, so its
 netlist is not the one that rtl/synth.sh writes for the transistor benches.
-The flow's synthesis gives 72 cells with the same 30 flip-flops and 3 clock
-gates. Input and output buffers, tie cells and the clock tree bring the routed
-block to 183 cells.
+With the bit-write mask the flow's synthesis holds the same 47 flip-flops and 4
+clock gates as rtl/synth.sh's netlist. Input and output buffers, tie cells and
+the clock tree bring the routed block to 304 cells, against 183 before the mask.
 
 Constraints
 -----------
@@ -130,8 +130,10 @@ the script exit non-zero, and no figure is then printed.
 Results
 -------
 
-One run of ``sh flow/run.sh`` from the project root, on two cores, took 62 s
-of wall time and 63 s of CPU time.
+Before the mask, one run of ``sh flow/run.sh`` from the project root, on two
+cores, took 62 s of wall time and 63 s of CPU time. The figures below are those
+of the sequencer_flow bench in the clean-clone CI run of commit 62eae7f
+(doc/cpu_time.rst), with the figures before the mask beside them.
 
 .. list-table::
    :header-rows: 1
@@ -139,20 +141,24 @@ of wall time and 63 s of CPU time.
    * - Figure
      - Slow corner
      - Fast corner
-     - Worst path
+     - Before the mask, slow and fast
    * - setup slack
-     - 0.401 ns
-     - 1.336 ns
-     - we to the gating check of capture_gate (slow)
+     - 0.164 ns
+     - 1.233 ns
+     - 0.401 and 1.336 ns
    * - hold slack
-     - 0.329 ns
-     - 0.137 ns
-     - stage_01 to evaluate (fast)
+     - 0.233 ns
+     - 0.090 ns
+     - 0.329 and 0.137 ns
    * - route violations
      - 0
      -
-     -
+     - 0
 
-The run timed 58 endpoints at each corner with no negative slack. The GDS, the
+The run timed 96 endpoints at each corner (58 before the mask) with no negative
+slack. The mask's registers sit behind three clock gates (the capture, data and
+mask gates), and the tree builder balances the other branches against them,
+which brings the delay buffers of the tree from 12 to 27 and takes setup and
+hold slack down as above. The GDS, the
 PDK's DRC and LVS on the flow's layout, the finishing stage of the flow and the
 typical corner were not run.

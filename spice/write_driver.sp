@@ -11,8 +11,8 @@ xne enb en vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 * predrivers, wbl input = nor(d, enb) and wblb input = nor(db, enb)
 * the gating sits here rather than in the bitline drivers, whose wide devices would leak twice
 * as much in a stack
-* series pmos at the old inverters' 0.60u, half their drive: the bitlines still settle within the
-* precharge cycle, and at 1.20u the access energy was 19 fJ higher (energy, tt, 1.2 V)
+* series pmos at 0.60u, the width of the inverters they replace, since at 1.20u the access
+* energy was 19 fJ higher (energy, tt, 1.2 V)
 xpa1 wa1 enb vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpa2 wa d wa1 vdd sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xna1 wa d vss vss sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

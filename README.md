@@ -98,7 +98,7 @@ Each figure names the run that made it and the netlist it comes from: the extrac
 Magic extraction of the drawn sram_array, with the periphery as transistors from its schematic),
 the slice (row 15 and column 15 as transistors with the extracted line loads), or a schematic
 block, or the model (veescaledsram/model.py, doc/model.rst), whose parameters come from block
-simulations at the same corner. CI is the clean-clone `.ci/run` of 26 December 2026 (commit 5730cc6) named
+simulations at the same corner. CI is the clean-clone `.ci/run` of 26 December 2026 (commit f3cfc63) named
 in doc/cpu_time.rst, and `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --corner
 CORNER`. The datasheet, doc/datasheet.rst, gives both modes' timing, energy, standby current,
 margins and failure probability, with the source of each figure.
@@ -115,20 +115,24 @@ margins and failure probability, with the source of each figure.
 | Hold margin, 0.9 V, mean minus 4 sigma | at least 100 mV | 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
 | Read margin (a read in progress), 0.9 V, mean minus 4 sigma | (datasheet) | equal to the hold margin in every instance, 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
 | Write margin, 0.9 V, 0 C, mean minus 4 sigma | at least 100 mV | 339 mV worst (ff) | bitcell8t | CI, seeds 1 and 2 |
-| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.45 uA, every cell but the read row storing 1; the model gives 1.46 uA | extracted array; model | CI; `sim model_power ff` |
+| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.92 uA, every cell but the read row storing 1 (1.45 uA before the mask, when the model gave 1.46 uA; the budget of 1.8 uA is missed, signoff/pending) | extracted array; model | CI; `sim model_power ff` before the mask |
 | Standby current of the array alone, ff, 1.32 V, 70 C | at most 2 uA | 0.380 uA, every cell written with 1 through the ports | extracted array | CI, signoff/sram_array.toml |
-| Energy per access, 1.2 V, tt | at most 4 pJ | 3.37 pJ (write 3.29, read 3.45, the read's extra cycle counted apart); the model, built from the same deck's parts, gives 3.37 pJ | extracted array; model | CI; `sim model_power tt` |
-| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.3 uA; the model gave 12.85 uA (-3.5%) before the retention devices, not run again | extracted array; model | CI; `sim model_power tt --at vdd=0.95` |
+| Energy per access, 1.2 V, tt | at most 4 pJ | 3.41 pJ (write 3.36, read 3.46, the read's extra cycle counted apart), 0.040 pJ more than before the mask; before the mask the model, built from the same deck's parts, gave the deck's 3.37 pJ | extracted array; model | CI; `sim model_power tt` before the mask |
+| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.5 uA; the model gave 12.85 uA before the retention devices, not run again | extracted array; model | CI; `sim model_power tt --at vdd=0.95` |
 | Row 15 both ways, 0.8 V, 1 MHz, ss, 0 C (stretch) | 0 bit errors | 0 of 63 checked bits | slice | CI |
-| Highest wordline through vdd down and up with ret high and a driver active (project row) | at most 100 mV | 7.8 mV worst (ff); row 15 unchanged at every corner | row strip | CI |
+| Highest wordline through vdd down and up with ret high and a driver active (project row) | at most 100 mV | 7.7 mV worst (ff); row 15 unchanged at every corner | row strip | CI |
 | Retention current, vddr at 0.45 V, vdd at 0 V, 70 C (project row) | at most 0.15 uA | 0.115 uA worst (ff); 14.3 nA at tt | extracted array | CI |
 | Hold margin at V_ret = 0.45 V, 0 and 70 C, mean minus 4 sigma (project row) | at least 100 mV | 124.6 mV worst (sf, 0 C); 147.9 mV at ff, 70 C | bitcell8t | CI, seeds 1 and 2 |
 | Retention sequence of the whole macro at tt, checkerboard (project row) | 0 bit errors | 0 of 544 checked bits | extracted array | CI |
 | Keeper against read current (project row) | at most 0.2 | 0.054 worst (sf, 0 C, 0.9 V); 0.063 worst of 25 mismatch samples | read column | CI |
 | Keeper against leakage of 15 cells (project row) | at least 10 | 87 worst (ff, 70 C, 0.9 V); 62.4 worst of 25 mismatch samples | read column | CI |
 | Read then held read under mismatch (project row) | 0 bit errors | 0 in 50 samples (sf and ff, 0.9 V) | read column | CI |
-| Sequencer testbench | 0 failures | 0 failures in 9 tests | RTL in Icarus | CI |
-| Sequencer flow, slow and fast Liberty, 5% derate | slack at least 0, no route violation | setup 0.40 ns, hold 0.14 ns, 0 violations | routed sequencer | CI |
+| Half-selected cell of a masked write with the underdrive, 0.9 V, mean minus 4 sigma (project row) | at least 100 mV | 116.2 mV worst (ff, 70 C); 94.2 mV worst at the full wordline (fs, 70 C) | bitcell8t and wordline_driver | CI, seeds 1 and 2 |
+| Write margin with the underdrive, 0.9 V, 0 C, mean minus 4 sigma (project row) | at least 100 mV | 246.5 mV worst (sf) | bitcell8t and wordline_driver | CI, seeds 1 and 2 |
+| Masked writes of row 15, alternate bits masked, 0.9 V slow mode at every corner, 1.08 V fast mode at ss and sf, 0 C (project rows) | 0 bit errors | 0 of 63 checked bits in each of 7 runs | slice | CI |
+| Energy of a masked write, 1.2 V, tt | (datasheet) | 9.10 pJ | extracted array | CI |
+| Sequencer testbench | 0 failures | 0 failures in 11 tests, whose 718 accesses hold 171 masked writes | RTL in Icarus | CI |
+| Sequencer flow, slow and fast Liberty, 5% derate | slack at least 0, no route violation | setup 0.16 ns, hold 0.09 ns, 0 violations | routed sequencer | CI |
 
 signoff's table prints the rows of the whole macro as met on the schematic, because the periphery
 in the same deck is a schematic; the sram_array in those runs is the extraction, as each run's
@@ -152,17 +156,21 @@ and sout15 crossed half the supply 1.37 ns after the clock pin. The extracted ar
 1.58 ns with them (CI).
 
 The energy bench splits one write and one read by supply (CI, extracted array): per access the
-sequencer and clock buffer take 2.40 pJ, the array 0.21 pJ and the rest of the periphery 0.76 pJ.
+sequencer and clock buffer take 2.42 pJ, the array 0.21 pJ and the rest of the periphery 0.78 pJ.
 The read's window runs one cycle past the access to take in the bitline's recharge, and the
 clock of that cycle, one idle cycle's energy, is counted apart, so both accesses cost four cycles.
 The logic share is above the 2.0 pJ that the architecture budgeted. An idle cycle takes 299 fJ
-from the logic supply and a slow cycle with the phase chain held 190 fJ (doc/sequencer.rst).
+from the logic supply and a slow cycle with the phase chain held 189 fJ (doc/sequencer.rst). The
+same deck runs a masked write of the even bits, which takes 9.10 pJ. Most of the difference comes
+from the periphery supply, which holds the half-selected columns' bitlines high against their
+cells while the wordline is high (doc/datasheet.rst).
 
 doc/corners.rst gives each block at the corner crossings that no row runs.
 
-Five planted faults are caught in CI, each a patch under tests/faults that signoff applies to a
+Six planted faults are caught in CI, each a patch under tests/faults that signoff applies to a
 copy: the bitcell's pull-ups at the read buffer's width (write_margin fails), a sequencer that
-takes requests only while idle (sequencer_bench fails), a missing via from the precharge drains to
+takes requests only while idle (sequencer_bench fails), a sequencer that selects the underdrive
+on unmasked writes and drops it on masked ones (sequencer_bench fails), a missing via from the precharge drains to
 rbl in the drawn array (LVS fails), the half keeper typed 0.20u long in place of 2.00u
 (keeper_read_ratio fails), and the gates of the wordline drivers' retention cuts tied to vss in
 place of ret (wordline_strip fails: the active driver fights its clamp and the wordline reaches 117
