@@ -322,3 +322,15 @@ falling edge), and ``maxord=3`` did not help. ``reltol=5e-4`` and the sparse sol
 KLU both finished it with every bit right, in 5,823 and 4,707 time points. The deck now runs
 the sparse solver, as the energy deck does for a loss of the time step under KLU, and keeps the
 specification's tolerances.
+
+Periphery leakage deck of the model unsettled with the mask
+-----------------------------------------------------------
+
+The model's periphery leakage deck (model_power) releases its .ic states and requires the supply
+current to hold within 0.5% over the second half of a 20 ns transient. With the mask the current at
+0 C moved from 53.3 to 41.1 nA over that half at tt, and from 206.5 to 196.4 nA at ff, so the bench
+stops with an error (``sim model_power tt,ff``). A 400 ns run of the same deck at tt, 0 C gave
+33.1 nA at 50 ns, 30.3 nA at 100 ns and 28.2 nA at 400 ns, still falling: a node of the new
+circuits settles by leakage, as the standby deck's do at tt. The node was not traced, and the
+model's standby and energy figures in the README and the datasheet are those from before the
+mask. This is not mended yet.
