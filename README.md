@@ -98,8 +98,8 @@ Each figure names the run that made it and the netlist it comes from: the extrac
 Magic extraction of the drawn sram_array, with the periphery as transistors from its schematic),
 the slice (row 15 and column 15 as transistors with the extracted line loads), or a schematic
 block, or the model (veescaledsram/model.py, doc/model.rst), whose parameters come from block
-simulations at the same corner. CI is the clean-clone `.ci/run` of 26 December 2026 (commit f3cfc63) named
-in doc/cpu_time.rst, and `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --corner
+simulations at the same corner. CI is the clean-clone `.ci/run` of 26 December 2026 (commit f3cfc63; the commits after it change
+documents, signoff/pending and one comment) named in doc/cpu_time.rst, and `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --corner
 CORNER`. The datasheet, doc/datasheet.rst, gives both modes' timing, energy, standby current,
 margins and failure probability, with the source of each figure.
 
