@@ -10,9 +10,9 @@ import pytest
 from veescaledsram import assist_margin
 from veescaledsram.assist_margin import Levels, assist_populations, population_levels
 from veescaledsram.margins import INSTANCES, MarginError, Setting, Sweep, Volts, population_deck, setting
+from test_model_probability import VDD, bench_environment
 
 CASES = Path(__file__).parent / "cases"
-VDD = 0.9
 
 # one threshold shift an instance, so that the squares have a known mean and sigma
 SHIFTS = np.linspace(-0.02, 0.02, INSTANCES)
@@ -66,12 +66,7 @@ def fake_ngspice(replace=None, count=INSTANCES, curves=None, code=0, log="", poi
 
 @pytest.fixture
 def environment(tmp_path, monkeypatch):
-    (tmp_path / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
-    (tmp_path / "cells.spice").write_text("* stand-in\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    bench_environment(tmp_path, monkeypatch)
     monkeypatch.delenv("SIGNOFF_WWL_LEVEL", raising=False)
     return tmp_path
 

@@ -6,6 +6,7 @@ import pytest
 from veescaledsram import assist_margin, model_margins
 from veescaledsram.margins import INSTANCES
 from veescaledsram.model import sigma_limit
+from test_model_probability import population_names as names
 from test_assist_margin import driver, environment, fake_ngspice, figures, no_driver, two_levels, wordline  # noqa: F401
 
 
@@ -19,13 +20,6 @@ def bench(environment, monkeypatch):
         model_margins.main()
 
     return run
-
-
-def names(population, bound):
-    suffix = "_below" if bound else ""
-    return {f"{population}_{figure}" for figure in ("mean_mv", "sigma_mv", "skew", "worst_sigmas", "part_mean_over_sigma",
-                                                    "part_skew", "part_worst_sigmas", "heavy_tail")} | {
-        f"{population}_log10_p_bit{suffix}", f"{population}_log10_p_array{suffix}"}
 
 
 def test_off_by_default(bench, capsys, monkeypatch, environment):

@@ -8,9 +8,10 @@ import pytest
 
 from veescaledsram import wordline_level
 from veescaledsram.margins import MarginError, Setting
+from test_assist_margin import figures
+from test_model_probability import VDD, bench_environment
 
 CASES = Path(__file__).parent / "cases"
-VDD = 0.9
 
 # the known case: four drivers at 0.84 and 0.86 V drawing 16 uA, and 2 nA idle
 KNOWN = {"wordline_level": "wordline_level_known.txt", "wordline_idle": "wordline_idle_known.txt"}
@@ -33,12 +34,7 @@ def fake_ngspice(cases, code=0, log=""):
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch, capsys):
-    (tmp_path / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
-    (tmp_path / "cells.spice").write_text("* stand-in\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    bench_environment(tmp_path, monkeypatch)
     monkeypatch.setattr(wordline_level, "LEVEL_INSTANCES", KNOWN_COUNT)
 
     def run(cases=None, **fake):
@@ -52,15 +48,6 @@ def bench(tmp_path, monkeypatch, capsys):
         return 0, capsys.readouterr().out
 
     return run
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            found[name] = float(number)
-    return found
 
 
 def failure(run, **fake):
