@@ -5,6 +5,7 @@ module sequencer (
     input  logic        mode,
     input  logic        we,
     input  logic        re,
+    input  logic        ret,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
     input  logic [15:0] bm,
@@ -35,7 +36,8 @@ module sequencer (
 
   assign busy  = stage_012 | precharge_off;
   assign step  = !slow | second_cycle | !busy;
-  assign start = (we | re) & !stage_012 & step;
+  // ret holds every request off, so nothing starts in retention while vdd is still up
+  assign start = (we | re) & !ret & !stage_012 & step;
 
   // clock gates
   // In the slow mode the phase chain steps on every second clock, so each stage lasts two cycles.

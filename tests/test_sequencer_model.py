@@ -112,3 +112,14 @@ def test_idle_outputs_and_range_checks():
         model.rising_edge(we=1, re=0, mode=0, addr=0, din=0, bm=0x10000)
     with pytest.raises(ValueError):
         model.rising_edge(we=1, re=0, mode=0, addr=0, din=0, bm=-1)
+
+
+def test_requests_with_ret_high_start_nothing():
+    held = {"we": 1, "re": 1, "mode": 0, "addr": 3, "din": 0x00FF, "ret": 1}
+    model, halves = trace({edge: held for edge in range(6)}, 8)
+    assert model.started == 0
+    assert all(high == IDLE_OUTPUTS and low == IDLE_OUTPUTS for high, low in halves)
+
+    model, halves = trace({0: held, 1: {**held, "ret": 0}}, 6)
+    assert model.started == 1 and model.writes == 1
+    assert column(halves, "a") == [(0, 0)] + [(3, 3)] * 4 + [(0, 0)]

@@ -28,8 +28,8 @@ def read(handle):
     return int(value)
 
 
-def pins(we=0, re=0, mode=0, addr=0, din=0, bm=ALL_BITS):
-    return {"we": we, "re": re, "mode": mode, "addr": addr, "din": din, "bm": bm}
+def pins(we=0, re=0, mode=0, addr=0, din=0, bm=ALL_BITS, ret=0):
+    return {"we": we, "re": re, "mode": mode, "addr": addr, "din": din, "bm": bm, "ret": ret}
 
 
 class Harness:
@@ -409,4 +409,36 @@ async def mask_rests(dut):
         if kept != bm:
             harness.mismatches += 1
             harness.fail(f"mask registers hold {kept}, not {bm:#06x} of the last masked write")
+    harness.finish()
+
+
+@cocotb.test()
+async def retention_requests(dut):
+    """With ret high no request starts an access, held or for one cycle, in either mode; once ret
+    falls, with the sequencer idle, accesses start again from the next edge."""
+    harness = Harness(dut, "retention_requests")
+    await clear(harness)
+    rng = random.Random(18)
+    masks = random.Random(19)
+    stimulus = []
+    for mode in (0, 1):
+        stimulus += one_cycle_requests(["write", "read"], mode, rng) + idle(2, rng)
+
+        # ret rises while idle, then requests of every kind, held and for one cycle
+        held = [pins(we, re, mode, rng.getrandbits(4), rng.getrandbits(16), masks.getrandbits(16), ret=1)
+                for we, re in ((1, 0), (0, 1), (1, 1)) for _ in range(2 * len(PHASES[mode]))]
+        single = [pins(we, re, 1 - mode, rng.getrandbits(4), rng.getrandbits(16), any_mask(masks), ret=1)
+                  for we, re in ((1, 0), (0, 0), (0, 1), (0, 0), (1, 1), (0, 0))]
+        stimulus += [pins(ret=1)] + held + single + [pins(ret=1)]
+
+        # ret falls; a request on the first edge without it starts at once
+        accesses = one_cycle_requests([("write", 0x5A5A), "read", "both", "write"], mode, rng, masks)
+        stimulus += accesses + idle(2, rng)
+    await harness.run(stimulus + idle(10))
+
+    # two accesses before each retention span and four after it, none inside
+    harness.checks += 1
+    if harness.model.started != 12:
+        harness.mismatches += 1
+        harness.fail(f"the model started {harness.model.started} accesses, not 12")
     harness.finish()

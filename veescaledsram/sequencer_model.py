@@ -54,8 +54,9 @@ class SequencerModel:
         self.writes = 0
         self.masked_writes = 0
 
-    def rising_edge(self, we, re, mode, addr, din, bm=ALL_BITS):
-        for name, value, limit in (("mode", mode, 1), ("addr", addr, 15), ("din", din, ALL_BITS), ("bm", bm, ALL_BITS)):
+    def rising_edge(self, we, re, mode, addr, din, bm=ALL_BITS, ret=0):
+        for name, value, limit in (("mode", mode, 1), ("addr", addr, 15), ("din", din, ALL_BITS), ("bm", bm, ALL_BITS),
+                                   ("ret", ret, 1)):
             if not 0 <= value <= limit:
                 raise ValueError(f"{name} = {value} is out of range")
 
@@ -63,7 +64,7 @@ class SequencerModel:
         sampling = current is None or current.last
         self.just_ended = current is not None and current.last
 
-        if sampling and (we or re):
+        if sampling and (we or re) and not ret:
             self.access = Access(mode=int(mode), write=bool(we), addr=addr, din=din, bm=bm)
             self.started += 1
             self.writes += self.access.write
