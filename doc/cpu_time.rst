@@ -344,6 +344,60 @@ read path's samples, the checkerboard's operating points, idle cycles and the fl
 and none of them would win the 170 CPU minutes that separate CI2 from the ceiling. CI stays
 listed in signoff/pending until it fits.
 
+Sequencer block: runs costed before they were built
+---------------------------------------------------
+
+The sequencer drawn by its flow becomes the netlist of every system deck, the flow runs once in
+the serial build, and one planted fault is added. The landing CI run of commit 057039e, the last
+of the bit-write mask, passed in 52.4 minutes of wall time (its CPU time is not on record); CI2
+above, 388.7 CPU minutes and 54.6 minutes, is the base. Each new run was costed here before it
+was built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs
+     - Expected minutes a run
+     - Expected in all
+     - Basis
+   * - the flow to its final stage and GDS, in ``make sequencer``
+     - 1
+     - 2 to 4
+     - 2 to 4
+     - the flow to detailed route took 0.8 minutes as the sequencer_flow bench; the final stage
+       adds fill and the GDS
+   * - sequencer_flow, timing and route violations of the built block
+     - 1
+     - 0.5
+     - 0.5
+     - the two timing sessions of today's bench, without the flow
+   * - the fault sequencer_ret_dropped, sequencer_bench once
+     - 1
+     - 0.05
+     - 0.05
+     - sequencer_bench took 0.03 minutes
+   * - retention_hold_snm with both write bitlines and rbl at 0 V
+     - 10
+     - 0.3
+     - 3
+     - the same sweeps as today's row, with other bias levels
+   * - the flow's clock tree, hold buffers and tie cell in every system deck
+     -
+     -
+     - 5 to 15
+     - with no port buffers and one tie cell, about 10 to 30 cells (100 to 300 transistors) on the
+       1,936 of the sequencer and about 5,000 of the whole macro, 2 to 6% of the 330 minutes of
+       system decks
+   * - total added
+     -
+     -
+     - 11 to 23
+     -
+
+CI must therefore lose about 180 to 190 CPU minutes to reach its ceiling of 220. The levers tried
+and the runs they touched are given in the next section.
+
 Retention supply: runs costed before they were built
 ------------------------------------------------------
 

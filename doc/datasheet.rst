@@ -85,7 +85,7 @@ Pins
    * - ret
      - input
      - retention, on vddr's level: 1 holds every write and read wordline at vss whatever the
-       periphery does; low in normal operation
+       periphery does, and the sequencer starts no access; low in normal operation
    * - vdd
      - supply
      - periphery, precharge row and clock buffer, 0.9 to 1.32 V
@@ -748,6 +748,11 @@ at vss while vdd is down, ramping, or up with the periphery in any state. dout i
      - the macro then takes accesses as after power-up
 
 .. image:: figures/timing_retention.png
+
+ret changes only while the macro is idle, after the clock-stop rule. While ret is high and vdd is
+up, a request is ignored: the sequencer starts no access, so no wordline, precharge or latch
+moves and dout keeps its value. A request on the first rising edge after ret falls starts an
+access as usual (sequencer_bench, test retention_requests, on the RTL in Icarus).
 
 Because vddr is at vdd's level whenever vdd is above 0.2 V, ret is a full-swing input for every
 gate on vdd and no level shifter is needed. ret drives 256 um of gate (the cut and clamp devices
