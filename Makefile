@@ -17,8 +17,24 @@ $(VENV)/.done: requirements.txt
 
 sequencer: $(SEQUENCER)
 
-$(SEQUENCER): rtl/sequencer.sv rtl/synth.sh veescaledsram/sequencer_netlist.py $(VENV)/.done
+# the flow places and routes rtl/synth.sh's netlist, and every bench simulates the routed block
+FLOW_HOME ?= /opt/orfs/flow
+FLOW := build/flow
+FLOW_NETLIST := $(FLOW)/results/ihp-sg13g2/sequencer/base/6_final.v
+FLOW_INPUTS := $(wildcard flow/*.mk flow/*.tcl flow/*.sdc)
+
+build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.sh
 	sh rtl/synth.sh
+
+$(FLOW_NETLIST): build/sequencer/sequencer.v $(FLOW_INPUTS)
+	rm -rf $(FLOW)/logs $(FLOW)/objects $(FLOW)/reports $(FLOW)/results
+	mkdir -p $(FLOW)
+	$(MAKE) -C $(FLOW) -j1 -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW) NUM_CORES=2 finish \
+	  > $(FLOW)/flow.log 2>&1 || { tail -n 20 $(FLOW)/flow.log; exit 1; }
+
+$(SEQUENCER): $(FLOW_NETLIST) veescaledsram/sequencer_netlist.py $(VENV)/.done
+	$(PY) -m veescaledsram.sequencer_netlist $(FLOW_NETLIST) $@ --ports-from build/sequencer/sequencer.v
 
 # the typed-out array, slice and system benches
 netlists: venv

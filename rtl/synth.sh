@@ -1,12 +1,11 @@
 #!/bin/sh
-# writes build/sequencer/sequencer.v, .json and .sp from rtl/sequencer.sv
+# writes build/sequencer/sequencer.v, which the flow places, from rtl/sequencer.sv
 set -e
 cd "$(dirname "$0")/.."
 
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 LIBERTY=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 OUT=build/sequencer
-PYTHON=${PYTHON:-build/venv/bin/python}
 mkdir -p "$OUT"
 
 # abc can hang on a long TMPDIR
@@ -29,7 +28,4 @@ opt_clean -purge
 check -assert
 tee -o $OUT/cells.txt stat -liberty $LIBERTY
 write_verilog -noattr -noexpr $OUT/sequencer.v
-write_json $OUT/sequencer.json
 "
-
-"$PYTHON" -m veescaledsram.sequencer_netlist "$OUT/sequencer.json" "$OUT/sequencer.sp"

@@ -1,8 +1,10 @@
-"""Writes a Yosys JSON netlist mapped onto the kit's standard cells as one SPICE subcircuit.
+"""Writes a gate-level netlist on the kit's standard cells as one SPICE subcircuit.
 
+The netlist is the flow's structural Verilog (the placed and routed block) or a Yosys JSON netlist.
 Each kit cell instance lists its pins in the order of the kit's own SPICE subcircuit, then the
-supplies. Bus ports are split bit by bit (addr0, addr1, ...). Constant nets, cells the kit lacks
-and unconnected pins stop the conversion, since the result would not simulate what was synthesised.
+supplies. Bus ports are split bit by bit (addr0, addr1, ...). Constant nets, cells the kit lacks,
+unconnected pins and continuous assignments stop the conversion, since the result would not
+simulate what was built.
 """
 
 import argparse
@@ -36,6 +38,115 @@ def read_subcircuit_ports(text):
     if not ports:
         raise NetlistError("no .subckt found in the cell library")
     return ports
+
+
+IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
+DECLARATION = re.compile(r"^(input|output|inout|wire)\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.*)$", re.S)
+INSTANCE = re.compile(rf"^({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)$", re.S)
+PIN = re.compile(rf"\.({IDENTIFIER})\s*\(\s*([^()]*?)\s*\)")
+BIT = re.compile(rf"^({IDENTIFIER})\s*(?:\[\s*(\d+)\s*\])?$")
+
+
+def strip_comments(text):
+    return re.sub(r"/\*.*?\*/", " ", re.sub(r"//[^\n]*", " ", text), flags=re.S)
+
+
+def identifier(text):
+    return text[1:] if text.startswith("\\") else text
+
+
+def read_verilog(text, top):
+    """One module of a structural netlist, in the form of a Yosys JSON netlist."""
+    body = re.search(rf"\bmodule\s+{re.escape(top)}\s*\((.*?)\)\s*;(.*?)\bendmodule\b", strip_comments(text), re.S)
+    if not body:
+        raise NetlistError(f"module {top} is not in the netlist")
+    order = [identifier(name.strip()) for name in body.group(1).split(",") if name.strip()]
+
+    bits = {}
+    ports = {}
+    netnames = {}
+    cells = {}
+
+    def lookup(expression, where):
+        expression = expression.strip()
+        if re.match(r"^\d*'[bhdo]", expression) or expression.isdigit():
+            return expression
+        match = BIT.match(expression)
+        if not match:
+            raise NetlistError(f"{where} is connected to {expression!r}, which is not one net")
+        name = identifier(match.group(1))
+        if name not in bits:
+            raise NetlistError(f"{where} is connected to the undeclared net {name}")
+        if match.group(2) is None:
+            if len(bits[name]) != 1:
+                raise NetlistError(f"{where} is connected to the whole bus {name}")
+            return bits[name][0]
+        index = int(match.group(2))
+        if index >= len(bits[name]):
+            raise NetlistError(f"{where} is connected to {name}[{index}], past the end of the bus")
+        return bits[name][index]
+
+    taken = 2
+    for statement in body.group(2).split(";"):
+        statement = " ".join(statement.split())
+        if not statement:
+            continue
+        declaration = DECLARATION.match(statement)
+        if declaration:
+            kind, msb, lsb, names = declaration.groups()
+            for name in names.split(","):
+                name = identifier(name.strip())
+                if not name:
+                    continue
+                if name not in bits:
+                    width = 1 if msb is None else int(msb) + 1
+                    if msb is not None and int(lsb) != 0:
+                        raise NetlistError(f"bus {name} is not declared as [n:0]")
+                    bits[name] = list(range(taken, taken + width))
+                    taken += width
+                if kind == "wire":
+                    netnames[name] = {"hide_name": int(name.startswith("_")), "bits": bits[name]}
+                else:
+                    if kind == "inout":
+                        raise NetlistError(f"port {name} is inout")
+                    ports[name] = {"direction": kind, "bits": bits[name]}
+            continue
+        if statement.startswith("assign "):
+            raise NetlistError(f"the netlist has a continuous assignment ({statement})")
+        instance = INSTANCE.match(statement)
+        if not instance:
+            raise NetlistError(f"statement {statement[:60]!r} is neither a declaration nor a cell instance")
+        kind, name, pins = instance.groups()
+        name = identifier(name)
+        if name in cells:
+            raise NetlistError(f"instance {name} appears twice")
+        connections = {}
+        for pin, expression in PIN.findall(pins):
+            pin = identifier(pin)
+            if expression:
+                connections[pin] = [lookup(expression, f"pin {pin} of cell {name}")]
+        if PIN.sub("", pins).replace(",", "").strip():
+            raise NetlistError(f"cell {name} has a connection by position or an expression")
+        cells[name] = {"type": kind, "connections": connections}
+
+    missing = [name for name in order if name not in ports]
+    if missing or len(order) != len(ports):
+        raise NetlistError(f"the port list and the declarations of {top} differ ({', '.join(missing) or 'extra ports'})")
+    return {"modules": {top: {"ports": {name: ports[name] for name in order}, "cells": cells, "netnames": netnames}}}
+
+
+def reorder_ports(netlist, top, reference):
+    """The ports of the netlist in the order of those of a reference netlist, which must match."""
+    module = netlist["modules"][top]
+    wanted = reference["modules"][top]["ports"]
+    have = module["ports"]
+    if set(wanted) != set(have):
+        raise NetlistError(f"the ports differ from the reference: {', '.join(sorted(set(wanted) ^ set(have)))}")
+    for name, entry in wanted.items():
+        if entry["direction"] != have[name]["direction"] or len(entry["bits"]) != len(have[name]["bits"]):
+            raise NetlistError(f"port {name} differs from the reference in direction or width")
+    module["ports"] = {name: have[name] for name in wanted}
+    return netlist
 
 
 def spice_name(text):
@@ -133,24 +244,34 @@ def convert(netlist, kit_ports, top, source="", supplies=("vdd", "vss")):
         raise NetlistError(f"module {top} has no cells")
 
     header = [
-        f"* generated by veescaledsram.sequencer_netlist from {source or 'a Yosys JSON netlist'}, do not edit",
+        f"* generated by veescaledsram.sequencer_netlist from {source or 'a gate-level netlist'}, do not edit",
         f".subckt {top} {' '.join(port_names)} {' '.join(supplies)}",
     ]
     return "\n".join(header + lines + [f".ends {top}", ""])
 
 
+def read_netlist(path, top):
+    text = Path(path).read_text()
+    if str(path).endswith(".json"):
+        return json.loads(text)
+    return read_verilog(text, top)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("json")
+    parser.add_argument("netlist", help="structural Verilog (.v) or Yosys JSON (.json)")
     parser.add_argument("spice")
     parser.add_argument("--top", default="sequencer")
     parser.add_argument("--library", default=str(KIT_SPICE))
+    parser.add_argument("--ports-from", help="netlist whose port order the subcircuit takes")
     options = parser.parse_args(arguments)
 
     try:
-        netlist = json.loads(Path(options.json).read_text())
+        netlist = read_netlist(options.netlist, options.top)
+        if options.ports_from:
+            reorder_ports(netlist, options.top, read_netlist(options.ports_from, options.top))
         kit_ports = read_subcircuit_ports(Path(options.library).read_text())
-        text = convert(netlist, kit_ports, options.top, source=options.json)
+        text = convert(netlist, kit_ports, options.top, source=options.netlist)
     except (OSError, ValueError, KeyError, TypeError, NetlistError) as failure:
         print(f"sequencer_netlist failed: {failure}", file=sys.stderr)
         return 1
