@@ -232,17 +232,19 @@ Synthesis
 ---------
 
 rtl/synth.sh runs Yosys on rtl/sequencer.sv with the kit's typical Liberty and
-writes build/sequencer/sequencer.v, sequencer.json and sequencer.sp. Scan,
+writes build/sequencer/sequencer.v, which the flow places and routes
+(doc/sequencer_flow.rst). Scan,
 delay-line and antenna cells, sg13g2_dfrbp, and the 8x and 16x drives are kept
 out of the map. Every flip-flop is an sg13g2_dfrbpq_1 whose RESET_B is tied high
 by one sg13g2_tiehi. Registers keep their RTL names as instance names (for
 example xstage_012), and the other cells are numbered.
 
-veescaledsram.sequencer_netlist writes the SPICE subcircuit from the JSON
-netlist. It takes the pin order of each cell from the kit's own SPICE library,
+veescaledsram.sequencer_netlist writes the SPICE subcircuit from the flow's
+final netlist, so the benches simulate the routed block with the cells that the
+flow adds. It takes the pin order of each cell from the kit's own SPICE library,
 appends vdd and vss, and stops on a cell the kit lacks, an unconnected pin, a
-constant net or two port bits on one net. The netlist holds 47 flip-flops,
-4 clock gates, 61 logic cells and the tie cell (113 cells, 2,959 um2), against
+constant net or two port bits on one net. The synthesised netlist holds 47
+flip-flops, 4 clock gates, 59 logic cells and the tie cell (111 cells, 2,957 um2), against
 71 cells and 1,878 um2 before the mask. The mask adds the 17 flip-flops, the
 mask gate, the 16 en gates (sg13g2_nand2b_1), the 16-input test of bm (four
 sg13g2_nand4_1 and one sg13g2_or4_1) and the underdrive gate.
@@ -329,13 +331,11 @@ eleven tests (binary_states and ignored_requests start no write):
      - 9 of 11
      - 9,200
 
-The flow (``signoff sim signoff/veescaledsram.toml sequencer_flow``) routes the
-sequencer with the mask with no violation, a setup slack of 0.164 ns (slow
-corner) and a hold slack of 0.090 ns (fast corner), against 0.401 and 0.137 ns
-before the mask. doc/sequencer_flow.rst describes that flow. Its clock tree
-synthesis balances the mask registers, three gates deep, against the rest, so
-the routed block holds 27 delay buffers in place of 12, five more of them on the
-ungated clock.
+``make sequencer`` routes the sequencer in a block of the macro's width with no
+violation, a setup slack of 0.412 ns (slow corner) and a hold slack of 0.008 ns
+(slow corner), as ``signoff sim signoff/veescaledsram.toml sequencer_flow``
+reports. The routed block holds 145 cells, the synthesised 111 with 5 clock
+buffers, 4 fanout buffers and 25 hold cells (doc/sequencer_flow.rst).
 
 The energy bench splits one fast write and one fast read by supply at tt, 1.2 V.
 In the CI run named in the README, on the extracted array, the sequencer and the

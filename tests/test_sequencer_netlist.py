@@ -4,7 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from veescaledsram.sequencer_netlist import NetlistError, convert, main, read_subcircuit_ports
+from veescaledsram.sequencer_netlist import (
+    NetlistError,
+    convert,
+    main,
+    read_subcircuit_ports,
+    read_verilog,
+    reorder_ports,
+)
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = json.loads((CASES / "sequencer_netlist_small.json").read_text())
@@ -67,3 +74,81 @@ def test_command_fails_on_garbled_or_missing_input(tmp_path):
     good.write_text(json.dumps(NETLIST))
     assert main([str(good), str(tmp_path / "out.sp"), "--top", "toy", "--library", library]) == 0
     assert (tmp_path / "out.sp").read_text().count("\nx") == 4
+
+
+FLOW = (CASES / "sequencer_netlist_flow.v").read_text()
+
+
+def test_flow_netlist_takes_the_reference_port_order():
+    netlist = reorder_ports(read_verilog(FLOW, "toy"), "toy", NETLIST)
+    lines = convert(netlist, CELLS, "toy").splitlines()
+    assert lines[1:] == [
+        ".subckt toy clk in0 in1 out vdd vss",
+        "x07 n6 in1 in0 vdd vss sg13g2_nor2b_1",
+        "xheld held clk n6 n8 vdd vss sg13g2_dfrbpq_1",
+        "x09 out net3 vdd vss sg13g2_inv_1",
+        "x10 n8 vdd vss sg13g2_tiehi",
+        "xhold3 net3 held vdd vss sg13g2_dlygate4sd1_1",
+        ".ends toy",
+    ]
+
+
+def test_flow_netlist_keeps_its_own_port_order_without_a_reference():
+    lines = convert(read_verilog(FLOW, "toy"), CELLS, "toy").splitlines()
+    assert lines[1] == ".subckt toy out clk in0 in1 vdd vss"
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (".A(net3)", ".A(1'b1)", "constant"),
+        (".A(net3)", ".A(ghost)", "undeclared"),
+        (".A(net3)", ".A(in)", "whole bus"),
+        (".A(net3)", ".A(in[2])", "past the end"),
+        (".A(net3)", ".A({in[0], in[1]})", "not one net|position or an expression"),
+        ("sg13g2_inv_1 _09_ (.A(net3),", "sg13g2_inv_1 _09_ (net3,", "position or an expression"),
+        ("endmodule", " assign out = net3;\nendmodule", "continuous assignment"),
+        ("sg13g2_tiehi _10_", "sg13g2_tiehi \\held$_DFF_P_ ", "appears twice"),
+        ("    clk,\n", "", "port list and the declarations"),
+        (" input [1:0] in;", " input [2:1] in;", r"\[n:0\]"),
+        (" input clk;", " inout clk;", "inout"),
+        ("module toy", "module other", "not in the netlist"),
+    ],
+)
+def test_faults_in_the_flow_netlist_stop_the_conversion(old, new, message):
+    assert old in FLOW
+    with pytest.raises(NetlistError, match=message):
+        convert(read_verilog(FLOW.replace(old, new), "toy"), CELLS, "toy")
+
+
+def test_unconnected_pin_of_the_flow_netlist_stops_the_conversion():
+    with pytest.raises(NetlistError, match="not connected"):
+        convert(read_verilog(FLOW.replace(".A(net3)", ".A()"), "toy"), CELLS, "toy")
+
+
+def test_reference_with_other_ports_fails():
+    netlist = read_verilog(FLOW, "toy")
+    other = copy.deepcopy(NETLIST)
+    other["modules"]["toy"]["ports"]["in"]["bits"] = [3, 4, 9]
+    with pytest.raises(NetlistError, match="direction or width"):
+        reorder_ports(netlist, "toy", other)
+    other = copy.deepcopy(NETLIST)
+    other["modules"]["toy"]["ports"]["ret"] = {"direction": "input", "bits": [9]}
+    with pytest.raises(NetlistError, match="ports differ"):
+        reorder_ports(netlist, "toy", other)
+
+
+def test_command_converts_the_flow_netlist(tmp_path):
+    library = str(CASES / "sequencer_netlist_cells.spice")
+    reference = tmp_path / "reference.json"
+    reference.write_text(json.dumps(NETLIST))
+    out = tmp_path / "out.sp"
+    arguments = [str(CASES / "sequencer_netlist_flow.v"), str(out), "--top", "toy", "--library", library]
+    assert main(arguments + ["--ports-from", str(reference)]) == 0
+    assert out.read_text().splitlines()[1] == ".subckt toy clk in0 in1 out vdd vss"
+    assert out.read_text().count("\nx") == 5
+
+    broken = tmp_path / "broken.v"
+    broken.write_text(FLOW.replace("endmodule", "assign out = net3;\nendmodule"))
+    assert main([str(broken), str(tmp_path / "other.sp"), "--top", "toy", "--library", library]) == 1
+    assert not (tmp_path / "other.sp").exists()

@@ -105,7 +105,9 @@ def read_verilog(text, top):
                     bits[name] = list(range(taken, taken + width))
                     taken += width
                 if kind == "wire":
-                    netnames[name] = {"hide_name": int(name.startswith("_")), "bits": bits[name]}
+                    # the flow's numbered nets (_16_) would become bare numbers, and 0 is ground
+                    key = "n" + name.strip("_") if name.startswith("_") else name
+                    netnames[key] = {"hide_name": 0, "bits": bits[name]}
                 else:
                     if kind == "inout":
                         raise NetlistError(f"port {name} is inout")

@@ -1,4 +1,4 @@
-* three cells in the kit's port convention, for the netlist writer's tests
+* cells in the kit's port convention, for the netlist writer's tests
 .subckt sg13g2_inv_1 Y A VDD VSS
 .ends
 .subckt sg13g2_nor2b_1 Y A B_N VDD VSS
@@ -7,4 +7,6 @@
 + VDD VSS
 .ends
 .subckt sg13g2_tiehi L_HI VDD VSS
+.ends
+.subckt sg13g2_dlygate4sd1_1 X A VDD VSS
 .ends

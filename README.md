@@ -132,7 +132,7 @@ margins and failure probability, with the source of each figure.
 | Masked writes of row 15, alternate bits masked, 0.9 V slow mode at every corner, 1.08 V fast mode at ss and sf, 0 C (project rows) | 0 bit errors | 0 of 63 checked bits in each of 7 runs | slice | CI |
 | Energy of a masked write, 1.2 V, tt | (datasheet) | 9.10 pJ | extracted array | CI |
 | Sequencer testbench | 0 failures | 0 failures in 11 tests, whose 718 accesses hold 171 masked writes | RTL in Icarus | CI |
-| Sequencer flow, slow and fast Liberty, 5% derate | slack at least 0, no route violation | setup 0.16 ns, hold 0.09 ns, 0 violations | routed sequencer | CI |
+| Sequencer flow, slow and fast Liberty, 5% derate | slack at least 0, no route violation | setup 0.41 ns, hold 0.008 ns, 0 violations, 145 cells in a block of 129.12 by 40.32 um | routed sequencer | `sim sequencer_flow tt` after `make sequencer` |
 
 signoff's table prints the rows of the whole macro as met on the schematic, because the periphery
 in the same deck is a schematic; the sram_array in those runs is the extraction, as each run's
