@@ -47,9 +47,9 @@ doc/figures/plot_sequencer_block.py draws the picture from the flow's GDS.
    * - core
      - 10 rows of 267 sites (128.16 um by 37.80 um) from x = 0.48 um and y = 1.26 um
    * - cells
-     - 145, 3,395 um\ :sup:`2` (70% of the core)
+     - 121, 3,041 um\ :sup:`2` (63% of the core)
    * - transistors
-     - 2,176
+     - 1,982
    * - routing
      - Metal2 and Metal3, with Metal1 inside the cells and for pin access
    * - supply
@@ -58,7 +58,7 @@ doc/figures/plot_sequencer_block.py draws the picture from the flow's GDS.
 The die is the macro's width, the row strip's 32.22 um and the array's
 96.90 um, so the array's left edge is at x = 32.22 um in the block's
 coordinates. Ten rows hold the synthesised cells at 61% of the core, and the
-cells that the flow adds bring that to 70%. Routing at that density left no
+cells that the flow adds bring that to 63%. Routing at that density left no
 violation.
 
 .. list-table:: Cells of the routed block
@@ -77,8 +77,8 @@ violation.
      - 80
      - the RTL's clock gates
    * - logic gates
-     - 59
-     - 352
+     - 60
+     - 358
      - synthesis
    * - sg13g2_tiehi
      - 1
@@ -92,13 +92,9 @@ violation.
      - 4
      - 16
      - fanout repair on the gated write (to the 16 d gates) and on underdrive (to the 16 en gates)
-   * - sg13g2_dlygate4sd1_1
-     - 25
-     - 200
-     - hold repair: 16 on bm, one after each address register, two in series on lat, one each after write, evaluate and precharge_off
 
-The synthesised netlist holds 111 cells with 1,940 transistors. The flow adds
-34 cells and 236 transistors and no antenna diode. The previous configuration,
+The synthesised netlist holds 112 cells with 1,946 transistors. The flow adds
+9 buffers with 36 transistors, no hold cell and no antenna diode. The previous configuration,
 which synthesised on its own, buffered every port and balanced the clock tree,
 routed 304 cells.
 
@@ -301,24 +297,27 @@ Settings
 Clock nets
 ----------
 
-clk reaches four clock gates and two flip-flops, and the gates' outputs reach 6
-(phase_clock), 7 (capture_clock), 18 (data_clock) and 16 (mask_clock) pins.
+clk reaches two clock gates and two flip-flops, and the gates' outputs reach 6
+(phase_clock) and 8 (capture_clock) pins. capture_clock drives the data and
+mask gates, whose outputs reach 17 (data_clock) and 16 (mask_clock) pins.
 The kit's Liberty limits fanout to 8. The flow's tree builder put two levels of
 buffers on each of these nets, even those under the limit, and 26 delay buffers
-on the ungated branches to balance them against the mask registers, three gates
-deep. flow/clock_tree.tcl replaces it. A net with more than 8 clock pins is
+on the ungated branches to balance them against the data and mask registers.
+flow/clock_tree.tcl replaces it. A net with more than 8 clock pins is
 split into as few groups as the limit allows, taken in order of x, and each
 group is driven by one sg13g2_buf_2 at its centre. data_clock gets three
 buffers of six pins and mask_clock two buffers of eight. The other nets are not
 buffered, so the ungated registers see clk through wire alone.
 
-The registers are not balanced. At the fast corner the stage registers are
-clocked 0.15 ns and the data registers 0.39 ns after clk. The port budgets count
-from the mean arrival (below), so the mask registers, latest of all, miss input
-hold on bm and the earliest outputs miss output hold, and hold repair puts a
-delay cell on each of those paths. That costs 25 sg13g2_dlygate4sd1_1 in the
-data paths, which switch only when their signal changes, in place of delay
-buffers in the clock tree, which would switch on every clock.
+The registers are not balanced: the stage and address registers sit one clock
+gate below clk, and the data and mask registers two gates and a buffer. The
+mask gate hangs off capture_clock beside the data gate, not off data_clock, so
+the mask registers clock with the data registers and bm needs no hold cell.
+With the mask gate a level lower, the flow put a sg13g2_dlygate4sd1_1 on each
+of the 16 bm paths. Output hold counts from the clock pin (below), so the
+registers clocked before the mean arrival need no hold cells either; with the
+output budget counted from the mean the flow added ten, on a, lat, write,
+evaluate and precharge_off, in the read path.
 
 Constraints
 -----------
@@ -331,6 +330,13 @@ The port budgets count from the mean clock arrival at the registers, through
 at_mean_arrival of the sign-off tool's sdc.tcl. Before the clock nets are
 buffered this is the clock itself, and afterwards the register clock pin
 nearest the mean serves as the reference pin at each corner.
+
+Output hold is the exception. No register samples an output on clk: the
+outputs drive the array's drivers and gates, and the logic moves each of them
+a whole cycle away from the enables that it must not overlap, which the
+sequencer testbench's rules and the transistor benches check. Their hold
+budget therefore counts from the clock pin of the block, so that an output may
+change any time after the edge reaches it.
 
 .. list-table::
    :header-rows: 1
@@ -347,9 +353,9 @@ nearest the mean serves as the reference pin at each corner.
    * - outputs, required before the next edge
      - 1.0 ns
      - 20%
-   * - outputs, hold
+   * - outputs, hold, from the clock pin
      - 0 ns
-     -
+     - no register samples an output on clk
 
 Timing and routing report
 -------------------------

@@ -18,7 +18,11 @@ set inputs [all_inputs -no_clocks]
 set_input_delay {*}$outside -max [expr {0.5 * $clk_period}] $inputs
 set_input_delay {*}$outside -min [expr {0.1 * $clk_period}] $inputs
 set_output_delay {*}$outside -max [expr {0.2 * $clk_period}] [all_outputs]
-set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# No register samples an output on clk: the outputs drive the array's gates, and the logic moves
+# them a whole cycle apart. Their hold budget therefore counts from the clock pin, not from the
+# mean arrival, so that registers clocked before the mean need no hold cells.
+set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # on-chip variation
 set_timing_derate -early 0.95

@@ -31,7 +31,7 @@ module sequencer (
   logic [15:0] data, mask;
   logic        write, slow, masked;
 
-  logic busy, step, start, mask_request;
+  logic busy, step, start, mask_request, mask_write;
   logic phase_clock, capture_clock, data_clock, mask_clock;
 
   assign busy  = stage_012 | precharge_off;
@@ -42,12 +42,13 @@ module sequencer (
   // clock gates
   // In the slow mode the phase chain steps on every second clock, so each stage lasts two cycles.
   // step is high whenever the sequencer is idle, so a request is taken on any edge then.
-  // The data gate hangs off the capture clock so that it switches only on start edges, not every cycle.
-  // The mask gate hangs off the data clock in turn, so reads and unmasked writes leave the mask registers unclocked.
+  // The data and mask gates hang off the capture clock so that they switch only on start edges, not
+  // every cycle. Both sit one gate below it, so the data and mask registers clock together and the
+  // flow needs no hold cells on din and bm; reads and unmasked writes leave the mask registers unclocked.
   sg13g2_lgcp_1 phase_gate   (.GCLK(phase_clock),   .CLK(clk),           .GATE(step));
   sg13g2_lgcp_1 capture_gate (.GCLK(capture_clock), .CLK(clk),           .GATE(start));
   sg13g2_lgcp_1 data_gate    (.GCLK(data_clock),    .CLK(capture_clock), .GATE(we));
-  sg13g2_lgcp_1 mask_gate    (.GCLK(mask_clock),    .CLK(data_clock),    .GATE(mask_request));
+  sg13g2_lgcp_1 mask_gate    (.GCLK(mask_clock),    .CLK(capture_clock), .GATE(mask_write));
 
   // stages 0 pre, 1 and 2 evaluate, 3 latch
   always_ff @(posedge phase_clock) begin
@@ -73,6 +74,7 @@ module sequencer (
   end
 
   assign mask_request = !(&bm);
+  assign mask_write   = we & mask_request;
 
   always_ff @(posedge data_clock) begin
     data   <= din;
