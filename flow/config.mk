@@ -36,7 +36,7 @@ export SEQUENCER_SDC = $(SDC_FILE)
 
 # clock nets buffered only past the fanout limit
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/clock_tree.tcl
-export SEQUENCER_CLOCK_BUFFER = sg13g2_buf_2
+export SEQUENCER_CLOCK_BUFFER = sg13g2_buf_1
 
 # routing
 export MIN_ROUTING_LAYER = Metal2
