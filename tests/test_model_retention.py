@@ -149,3 +149,37 @@ def test_hold_bench_with_a_garbled_switch_fails(hold_bench, capsys, monkeypatch)
         hold_bench()
     assert stop.value.code == 1
     assert "SIGNOFF_READ_SQUARE" in capsys.readouterr().out
+
+
+# the hold bench with the cell biased as in retention
+
+def port_sources(deck):
+    return {line.split()[0]: line.split()[3] for line in deck.splitlines()
+            if line.split()[:1] and line.split()[0] in ("vwwl", "vrwl", "vwbl", "vwblb", "vrbl")}
+
+
+def test_hold_bench_keeps_the_operating_bias(hold_bench, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RETENTION_BIAS", raising=False)
+    deck = hold_bench()
+    assert port_sources(deck) == {"vwwl": "0", "vrwl": "0", "vwbl": "0", "vwblb": "{vdd}", "vrbl": "{vdd}"}
+    assert "alter vwblb dc = $&supply" in deck and "alter vrbl dc = 0" in deck
+
+
+def test_hold_bench_with_the_retention_bias(hold_bench, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_READ_SQUARE", "0")
+    monkeypatch.setenv("SIGNOFF_RETENTION_BIAS", "1")
+    deck = hold_bench()
+    found = printed(capsys.readouterr().out)
+    assert port_sources(deck) == {"vwwl": "0", "vrwl": "0", "vwbl": "0", "vwblb": "0", "vrbl": "0"}
+    assert "$&supply" not in "\n".join(line for line in deck.splitlines() if line.startswith("alter v"))
+    assert deck.count("dc vsweep") == 2
+    assert found["retention_bias"] == "1" and found["hold_instances"] == "500"
+
+
+def test_retention_bias_with_read_squares_fails(hold_bench, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_READ_SQUARE", raising=False)
+    monkeypatch.setenv("SIGNOFF_RETENTION_BIAS", "1")
+    with pytest.raises(SystemExit) as stop:
+        hold_bench()
+    assert stop.value.code == 1
+    assert "read_square=0" in capsys.readouterr().out

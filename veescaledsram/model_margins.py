@@ -61,12 +61,15 @@ def model_margins(setting):
     # read_square=0 and write_square=0 leave those sweeps out, for supplies that only hold data
     read, write = switch("read_square"), switch("write_square")
 
+    # retention_bias=1 holds the cells with every line at 0 V, as in retention
+    retention = switch("retention_bias", default=False)
+
     # half_select=1 adds a masked column's square, with the assist and at the full wordline
     half_select = switch("half_select", default=False)
     levels = wordline_levels(setting) if half_select else None
 
     # a hold or read square fails when either lobe closes, a write when either direction fails
-    hold, squares = hold_lobes(setting, read)
+    hold, squares = hold_lobes(setting, read, retention)
     parts = {"hold": hold}
     if read:
         parts["read"] = squares
