@@ -49,21 +49,24 @@ def retention_log():
 
 
 def test_retention_fits_from_the_log():
-    fits, simulated = model_power.retention_fits(retention_log())
+    fits, simulated, levels = model_power.retention_fits(retention_log())
     for data in ("zero", "one"):
-        for temp in (0.0, 70.0):
+        for temp in (0.0, 27.0, 70.0):
             assert fits[data].at(temp) == pytest.approx(simulated[data][temp], rel=1e-9)
-    lines = dict(line.split(" = ") for line in model_power.retention_lines(fits, simulated, 0.45))
+    lines = dict(line.split(" = ") for line in model_power.retention_lines(fits, simulated, levels, 0.45))
     assert lines["vret_v"] == "0.45"
     worst = 256 * max(simulated["zero"][70.0], simulated["one"][70.0])
     assert float(lines["retention_worst_70c_na"]) == pytest.approx(1e9 * worst, rel=1e-3)
-    error = 100 * (fits["one"].at(27.0) - simulated["one"][27.0]) / simulated["one"][27.0]
-    assert float(lines["retention_cell_one_fit_error_27c_percent"]) == pytest.approx(error, abs=0.01)
+    error = 100 * (fits["one"].at(50.0) - simulated["one"][50.0]) / simulated["one"][50.0]
+    assert float(lines["retention_cell_one_fit_error_50c_percent"]) == pytest.approx(error, abs=0.01)
+    assert float(lines["retention_line_one_70c_mv"]) == pytest.approx(1e3 * levels["one"][70.0], abs=1e-3)
+    assert "retention_cell_one_fit_error_27c_percent" not in lines
 
 
 @pytest.mark.parametrize("name, new, message", [
     ("retention_one_70c", "3.1O2e-10", "not a number"),
     ("retention_zero_0c", None, "lacks retention_zero_0c"),
+    ("retention_one_line_50c", None, "lacks retention_one_line_50c"),
     ("retention_zero_27c", "nan", "nan"),
     ("retention_states_wrong_70c", "2.0000000000e+00", "left their data"),
     ("thermometer_0c", "-1.000000000e-03", "ran at 27.000 C"),
@@ -80,16 +83,52 @@ def test_broken_retention_log_fails(name, new, message):
         model_power.retention_fits("\n".join(lines))
 
 
-def test_retention_deck_holds_every_line_at_ground(tmp_path):
+def test_retention_deck_leaves_the_bitlines_to_the_powered_down_column(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".option seed=1 method=gear rshunt=1e12 klu\n")
     setting = Setting(header, tmp_path / "cells.spice", tmp_path, 1.2)
     deck = model_power.retention_deck(setting, 0.45).splitlines()
-    assert "xzero 0 0 0 0 0 zero_q zero_qb zero_vddr 0 bitcell8t" in deck
-    assert "xone 0 0 0 0 0 one_q one_qb one_vddr 0 bitcell8t" in deck
-    assert "vone_vddr one_vddr 0 0.45" in deck
+    for row in (0, 15):
+        assert f"xzero{row} 0 0 zero_wbl zero_wblb zero_rbl zero_q{row} zero_qb{row} zero_vddr 0 bitcell8t" in deck
+        assert f"xone{row} 0 0 one_wbl one_wblb one_rbl one_q{row} one_qb{row} one_vddr 0 bitcell8t" in deck
+    assert sum(line.endswith(" bitcell8t") for line in deck) == 32
+    assert "vone_vddr one_vddr 0 0.45" in deck and "vone_vdd one_vdd 0 0" in deck
+    assert "xone_write 0 0 one_wbl one_wblb one_vdd 0 write_driver" in deck
+    assert "xone_precharge 0 one_rbl one_sout one_vdd 0 precharge" in deck
+    assert "xone_sense one_rbl one_sout one_vdd 0 sense" in deck
     assert not any("{vdd}" in line for line in deck)
-    assert "let retention_one_0c = -i(vone_vddr) - 0.45*1e-12" in deck
+    assert "let retention_one_0c = (-i(vone_vddr) - 0.45*1e-12)/16" in deck
+    assert "let retention_one_line_0c = v(one_wbl)" in deck and "let retention_zero_line_0c = v(zero_wblb)" in deck
+    assert [line for line in deck if line.startswith("option temp=")] == [
+        "option temp=0", "option temp=27", "option temp=50", "option temp=70"]
+
+
+# the log of a current as a quadratic in temperature
+
+def test_curved_leakage_through_three_points():
+    # ln I = ln 1 pA + 0.04 (T - 0) + 1e-4 T^2
+    points = [(temp, 1e-12 * math.exp(0.04 * temp + 1e-4 * temp**2)) for temp in (70.0, 0.0, 27.0)]
+    fit = model.CurvedLeakage.from_three(points)
+    assert fit.slope == pytest.approx(0.04, rel=1e-9) and fit.curve == pytest.approx(1e-4, rel=1e-9)
+    assert fit.at(50.0) == pytest.approx(1e-12 * math.exp(2.25), rel=1e-9)
+    assert fit.t_s(0.0) == pytest.approx(25.0, rel=1e-9)
+    assert fit.t_s(50.0) == pytest.approx(1 / 0.05, rel=1e-9)
+
+
+def test_curved_leakage_keeps_a_plain_exponential():
+    plain = Leakage(2e-12, 0.0, 20.0)
+    fit = model.CurvedLeakage.from_three([(temp, plain.at(temp)) for temp in (0.0, 27.0, 70.0)])
+    assert fit.curve == pytest.approx(0.0, abs=1e-15)
+    assert fit.at(50.0) == pytest.approx(plain.at(50.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 1e-12), (27.0, 0.0), (70.0, 1e-10)],
+    [(0.0, 1e-12), (0.0, 2e-12), (70.0, 1e-10)],
+])
+def test_curved_leakage_without_a_fit_fails(points):
+    with pytest.raises(ModelError, match="no exponential"):
+        model.CurvedLeakage.from_three(points)
 
 
 @pytest.mark.parametrize("word, value", [(None, model.RETENTION_SUPPLY), ("0.5", 0.5)])

@@ -190,6 +190,35 @@ class Leakage:
         return self.i0 * math.exp((temp - self.t0) / self.t_s)
 
 
+@dataclass
+class CurvedLeakage:
+    """A current whose logarithm is a quadratic in temperature,
+    ln I(T) = ln I0 + slope (T - T0) + curve (T - T0)^2, through three temperatures."""
+
+    i0: float
+    t0: float
+    slope: float
+    curve: float
+
+    @classmethod
+    def from_three(cls, points):
+        (t0, i0), (t1, i1), (t2, i2) = sorted(points)
+        if min(i0, i1, i2) <= 0 or not t0 < t1 < t2:
+            raise ModelError(f"leakage {i0:.3g}, {i1:.3g} and {i2:.3g} A at {t0}, {t1} and {t2} C gives no exponential")
+        low = math.log(i1 / i0) / (t1 - t0)
+        high = math.log(i2 / i1) / (t2 - t1)
+        curve = (high - low) / (t2 - t0)
+        return cls(i0, t0, low - curve * (t1 - t0), curve)
+
+    def at(self, temp):
+        offset = temp - self.t0
+        return self.i0 * math.exp(self.slope * offset + self.curve * offset**2)
+
+    def t_s(self, temp):
+        """Temperature rise that multiplies the current by e, at temp."""
+        return 1.0 / (self.slope + 2.0 * self.curve * (temp - self.t0))
+
+
 def standby_current(cell_zero, cell_one, periphery, temp, ones=ARRAY_BITS // 2, bits=ARRAY_BITS):
     """256 I_cell(data) + I_periphery at temp, with ones cells storing 1."""
     if not 0 <= ones <= bits:

@@ -13,11 +13,17 @@ ENERGY_DECK = ROOT / "benches" / "energy.sp"
 PERIPHERY = ROOT / "spice" / "periphery.sp"
 SEQUENCER = "sequencer"
 COLUMNS = 16
+COLUMN_CELLS = 16
 
 # the decks run at every temperature, the fit takes the ends, and 27 C checks the exponential
 FIT_TEMPS = (0.0, 70.0)
 RUN_TEMPS = (0.0, 27.0, 70.0)
 REPORT_TEMPS = (0.0, 27.0, 70.0)
+
+# the log of the retention current bends by up to 15% of a single exponential at 27 C, so its fit
+# takes all three temperatures, and 50 C checks it
+RETENTION_FIT_TEMPS = (0.0, 27.0, 70.0)
+RETENTION_RUN_TEMPS = (0.0, 27.0, 50.0, 70.0)
 
 # the standby bench stores checkerboard row 0 and ones in the other 15 rows
 STANDBY_BENCH_ONES = 8 + 15 * COLUMNS
@@ -157,11 +163,11 @@ def flip_flops(netlist_text):
 
 # leakage decks
 
-def temperature_runs(measure):
-    """Control lines that run an operating point at each fit temperature; measure(tag) gives the
+def temperature_runs(measure, temps=RUN_TEMPS):
+    """Control lines that run an operating point at each temperature; measure(tag) gives the
     lines after each."""
     lines = []
-    for temp in RUN_TEMPS:
+    for temp in temps:
         tag = f"{temp:g}c"
         lines += [f"option temp={temp:g}", "op", *report(f"thermometer_{tag}", "i(vtherm)")]
         lines += measure(tag)
@@ -259,56 +265,70 @@ def retention_supply():
 
 
 def retention_deck(setting, vret):
-    nodes = [("zero_q", 0), ("zero_qb", 1), ("one_q", 1), ("one_qb", 0)]
+    """A column of cells storing 0, and one storing 1, on vddr at vret with the column's write
+    driver, precharge and sense stage on vdd at 0 V."""
+    rows = range(COLUMN_CELLS)
+    nodes = [(f"{data}_{node}{row}", level) for data, stored in (("zero", 0), ("one", 1)) for row in rows
+             for node, level in (("q", stored), ("qb", 1 - stored))]
 
-    # as in cell_deck, the shunt on the shared rail is taken off the cell
+    # as in cell_deck, the shunt on the shared rail is taken off the cells
     shunt = f"{vret:g}*{shunt_conductance(setting.header.read_text()):.6g}"
 
     def measure(tag):
         lines = []
-        for data in ("zero", "one"):
-            lines += report(f"retention_{data}_{tag}", f"-i(v{data}_vddr) - {shunt}")
+        for data, line in (("zero", "wblb"), ("one", "wbl")):
+            lines += report(f"retention_{data}_{tag}", f"(-i(v{data}_vddr) - {shunt})/{COLUMN_CELLS}")
+            lines += report(f"retention_{data}_line_{tag}", f"v({data}_{line})")
         return lines + state_checks(nodes) + report(f"retention_states_wrong_{tag}", "states_wrong")
 
-    # vdd is off, so the write drivers, the precharge row and the wordline clamps hold every line at 0 V
-    lines = ["* retention leakage of a cell storing 0 and 1 on vddr at vret, every wordline and bitline at 0 V",
+    # the wordline clamps hold every wordline at vss. The bitlines are left to the write driver
+    # and precharge devices of the powered-down column, because the cells' leakage lifts the line
+    # on their high side by tens of millivolts, which lowers the leakage of their access devices.
+    lines = ["* retention leakage of a column of cells storing 0 and 1 on vddr at vret, vdd at 0 V",
              f'.include "{setting.header}"', f'.include "{setting.netlist}"', f".csparam vdd_cs = {vret:g}", ""]
     for data in ("zero", "one"):
-        lines += [f"v{data}_vddr {data}_vddr 0 {vret:g}",
-                  f"x{data} 0 0 0 0 0 {data}_q {data}_qb {data}_vddr 0 bitcell8t"]
-    lines += ["", "* thermometer", "vtherm therm 0 1", f"rtherm therm 0 1k tc1={THERMOMETER_TC1:g}", ""]
+        lines += [f"v{data}_vddr {data}_vddr 0 {vret:g}", f"v{data}_vdd {data}_vdd 0 0",
+                  *(f"x{data}{row} 0 0 {data}_wbl {data}_wblb {data}_rbl {data}_q{row} {data}_qb{row} {data}_vddr 0 bitcell8t"
+                    for row in rows),
+                  f"x{data}_write 0 0 {data}_wbl {data}_wblb {data}_vdd 0 write_driver",
+                  f"x{data}_precharge 0 {data}_rbl {data}_sout {data}_vdd 0 precharge",
+                  f"x{data}_sense {data}_rbl {data}_sout {data}_vdd 0 sense", ""]
+    lines += ["* thermometer", "vtherm therm 0 1", f"rtherm therm 0 1k tc1={THERMOMETER_TC1:g}", ""]
     lines.append(".nodeset " + " ".join(f"v({node})={vret * level:g}" for node, level in nodes))
-    lines += ["", ".control", *temperature_runs(measure), ".endc", ".end", ""]
+    lines += ["", ".control", *temperature_runs(measure, RETENTION_RUN_TEMPS), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def retention_fits(output):
-    """Fitted Leakage of a cell storing 0 and 1 in retention, and the simulated currents."""
-    tags = [f"{temp:g}c" for temp in RUN_TEMPS]
+    """Fitted CurvedLeakage of a cell storing 0 and 1 in retention, the simulated currents and the
+    level of the column's high bitline."""
+    tags = [f"{temp:g}c" for temp in RETENTION_RUN_TEMPS]
     values = figures(output, [f"{name}_{tag}" for tag in tags for name in
-                              ("retention_zero", "retention_one", "retention_states_wrong", "thermometer")],
+                              ("retention_zero", "retention_one", "retention_zero_line", "retention_one_line",
+                               "retention_states_wrong", "thermometer")],
                      "the retention deck")
-    for tag, temp in zip(tags, RUN_TEMPS):
+    for tag, temp in zip(tags, RETENTION_RUN_TEMPS):
         read = deck_temperature(values[f"thermometer_{tag}"])
         if abs(read - temp) > TEMP_TOLERANCE:
             raise PowerError(f"the retention deck ran at {read:.3f} C where {temp:g} C was set")
         if values[f"retention_states_wrong_{tag}"] != 0:
             raise PowerError(f"{values[f'retention_states_wrong_{tag}']:g} cell nodes left their data in retention at {temp:g} C")
 
-    low, high = FIT_TEMPS
-    fits, simulated = {}, {}
+    fits, simulated, levels = {}, {}, {}
     for data in ("zero", "one"):
-        simulated[data] = {temp: values[f"retention_{data}_{tag}"] for tag, temp in zip(tags, RUN_TEMPS)}
-        fits[data] = model.Leakage.from_two(low, simulated[data][low], high, simulated[data][high])
-    return fits, simulated
+        simulated[data] = {temp: values[f"retention_{data}_{tag}"] for tag, temp in zip(tags, RETENTION_RUN_TEMPS)}
+        levels[data] = {temp: values[f"retention_{data}_line_{tag}"] for tag, temp in zip(tags, RETENTION_RUN_TEMPS)}
+        fits[data] = model.CurvedLeakage.from_three([(temp, simulated[data][temp]) for temp in RETENTION_FIT_TEMPS])
+    return fits, simulated, levels
 
 
-def retention_lines(fits, simulated, vret):
+def retention_lines(fits, simulated, levels, vret):
     lines = [f"vret_v = {vret:g}"]
     for data, fit in fits.items():
         lines += [f"retention_cell_{data}_{temp:g}c_pa = {1e12 * fit.at(temp):.4g}" for temp in FIT_TEMPS]
-        lines.append(f"retention_cell_{data}_ts_k = {fit.t_s:.3f}")
-        for temp in (temp for temp in RUN_TEMPS if temp not in FIT_TEMPS):
+        lines += [f"retention_cell_{data}_ts_{temp:g}c_k = {fit.t_s(temp):.3f}" for temp in FIT_TEMPS]
+        lines += [f"retention_line_{data}_{temp:g}c_mv = {1e3 * levels[data][temp]:.3f}" for temp in REPORT_TEMPS]
+        for temp in (temp for temp in RETENTION_RUN_TEMPS if temp not in RETENTION_FIT_TEMPS):
             error = 100 * (fit.at(temp) - simulated[data][temp]) / simulated[data][temp]
             lines.append(f"retention_cell_{data}_fit_error_{temp:g}c_percent = {error:.2f}")
     for temp in REPORT_TEMPS:
