@@ -243,6 +243,34 @@ def test_unsettled_or_busy_periphery_fails():
 
 # running the simulator
 
+# the periphery deck's starting states
+
+def sequencer_netlist():
+    call = next(line.split() for line in model_power.PERIPHERY.read_text().splitlines() if line.startswith("xseq "))
+    flops = ["xmask_3 mask_3 mask_clock bm3 n149 vdd_logic vss sg13g2_dfrbpq_1",
+             "xaddress_0 address_0 capture_clock addr0 n149 vdd_logic vss sg13g2_dfrbpq_1",
+             "xstage_0 stage_0 clock next_0 n149 vdd_logic vss sg13g2_dfrbpq_1"]
+    return "\n".join([f".subckt sequencer {' '.join(call[1:-1])}", *flops, ".ends sequencer"])
+
+
+def test_periphery_deck_starts_each_master_at_its_input(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_power, "kit_cells", lambda *texts: "")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    setting = Setting(header, tmp_path / "cells.spice", tmp_path, 1.2)
+    deck = model_power.periphery_deck(setting, sequencer_netlist())[0].splitlines()
+
+    def start(instance, master, inverse):
+        path = f"xperiph.xseq.{instance}"
+        return f".ic v({path}.net6)={master} v({path}.net2)={{vdd}} v({path}.net4)={inverse} v({path}.net5)=0"
+
+    # bm is high in the deck, so the mask's open masters hold 1; addr is low
+    assert start("xmask_3", "0", "{vdd}") in deck
+    assert start("xaddress_0", "{vdd}", "0") in deck
+    assert start("xstage_0", "{vdd}", "0") in deck
+    assert "let states_wrong = states_wrong + (abs(s0 - 0*vdd_cs) gt 0.1*vdd_cs)" in deck
+
+
 def fake_ngspice(folder, body):
     script = folder / "ngspice"
     script.write_text("#!/bin/sh\n" + body)

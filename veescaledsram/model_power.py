@@ -139,7 +139,7 @@ def periphery_body():
 
 
 def flip_flops(netlist_text):
-    """(instance, output net) of every sg13g2_dfrbpq_1 in the sequencer, with output ports
+    """(instance, output net, input net) of every sg13g2_dfrbpq_1 in the sequencer, with ports
     renamed to the periphery's nets."""
     blocks = subcircuits(netlist_text)
     if SEQUENCER not in blocks:
@@ -150,12 +150,14 @@ def flip_flops(netlist_text):
     if call is None or len(call) != len(ports) + 2:
         raise PowerError(f"the sequencer call in {PERIPHERY} does not match the sequencer's {len(ports)} ports")
     outside = dict(zip(ports, call[1:-1]))
+    def periphery_net(net):
+        return f"xperiph.{outside[net]}" if net in outside else f"xperiph.xseq.{net}"
+
     found = []
     for line in lines[1:]:
         words = line.split()
         if words and words[-1] == "sg13g2_dfrbpq_1":
-            net = words[1]
-            found.append((words[0], f"xperiph.{outside[net]}" if net in outside else f"xperiph.xseq.{net}"))
+            found.append((words[0], periphery_net(words[1]), periphery_net(words[3])))
     if not found:
         raise PowerError("the sequencer holds no sg13g2_dfrbpq_1")
     return found
@@ -352,7 +354,7 @@ def periphery_deck(setting, netlist_text):
 
     registers = flip_flops(netlist_text)
     levels = latch_levels()
-    nodes = [(net, 0) for _, net in registers]
+    nodes = [(net, 0) for _, net, _ in registers]
     nodes += [(f"{group}{index}", 0) for group in ("wwl", "rwl", "wbl", "sout") for index in range(COLUMNS)]
     nodes += [(f"{group}{index}", 1) for group in ("wblb", "rbl") for index in range(COLUMNS)]
     nodes += [(f"dout{bit}", level) for bit, level in enumerate(levels)]
@@ -374,12 +376,18 @@ def periphery_deck(setting, netlist_text):
              "* precharge and half keeper of each column, which the array holds",
              *(f"xpre{column} pch_b rbl{column} sout{column} vdd 0 precharge" for column in range(COLUMNS)),
              "", "* thermometer", "vtherm therm 0 1", f"rtherm therm 0 1k tc1={THERMOMETER_TC1:g}", "",
-             "* every flip-flop holds 0 in both latches, and the output latches hold checkerboard row 0",
+             "* every flip-flop holds 0 in its slave and its input in its master, which is open while the",
+             "* clock is low, and the output latches hold checkerboard row 0",
              "* these are .ic states released by a short transient, because the operating point lost the",
              "* nodesets of the output latches to gmin stepping"]
-    for instance, _ in registers:
+    high = {f"xperiph.bm{bit}" for bit in range(COLUMNS)}
+    for instance, _, data in registers:
         path = f"xperiph.xseq.{instance}"
-        lines.append(f".ic v({path}.net6)={{vdd}} v({path}.net2)={{vdd}} v({path}.net4)=0 v({path}.net5)=0")
+        # a master started against its input flips at once, and the flip lifts the node between
+        # its two feedback PMOS above vdd, which then leaks down for microseconds at 0 C
+        master = "0" if data in high else "{vdd}"
+        inverse = "{vdd}" if data in high else "0"
+        lines.append(f".ic v({path}.net6)={master} v({path}.net2)={{vdd}} v({path}.net4)={inverse} v({path}.net5)=0")
     lines.append(".ic " + " ".join(f"v(xperiph.xol{bit}.store)={{vdd*{level}}}" for bit, level in enumerate(levels)))
     lines += ["", ".control", "option noinit", *settled_runs(measure), *report("periphery_states_checked", str(len(nodes))),
               ".endc", ".end", ""]
