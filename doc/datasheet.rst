@@ -764,12 +764,14 @@ and all 16 bits of row 15 were overwritten (schematic, ``sim wordline_strip ff -
      - Source and run
    * - V_ret
      - 0.45 V
-     - the lowest vddr with a hold margin of at least 100 mV at every corner, 0 and 70 C, rounded
-       up to 50 mV (schematic, hold_margin, doc/model.rst)
-   * - hold margin at V_ret, mean minus four sigma
-     - 124.6 mV worst (sf, 0 C), 147.9 mV at ff, 70 C, limit 100 mV; 98.5 mV at sf, 0 C at 0.40 V
-     - schematic bitcell8t, seeds 1 and 2, CI (retention_hold_snm); 0.40 V from
-       ``sim hold_margin sf --samples 2 --at vdd=0.4 --at temp=0 --at read_square=0``
+     - the lowest vddr with a hold margin of at least 100 mV at every corner, 0 and 70 C, with
+       both write bitlines and the read bitline at 0 V as in retention, rounded up to 50 mV
+       (schematic, hold_margin, doc/model.rst)
+   * - hold margin at V_ret, mean minus four sigma, every line at 0 V
+     - 124.6 mV worst (sf, 0 C), 148.0 mV at ff, 70 C, limit 100 mV; 98.5 mV at sf, 0 C at 0.40 V
+     - schematic bitcell8t, seeds 1 and 2, the points of retention_hold_snm (``sim hold_margin
+       tt,ss,ff,sf,fs --samples 2 --at vdd=0.45 --at temp=0,70 --at read_square=0 --at
+       retention_bias=1``); 0.40 V from the same with ``sf --at vdd=0.4``
    * - failure probability at V_ret
      - P_bit below 3.0e-9, P_array below 7.8e-7, at every corner, 0 and 70 C; every lobe lies
        14.7 to 21.8 sigma from zero, beyond what 500 instances can give as a number
@@ -784,8 +786,10 @@ and all 16 bits of row 15 were overwritten (schematic, ``sim wordline_strip ff -
 The retention current is the current of vddr with vdd at 0 V and every cell storing 1, the value
 that leaks more (0.12600 uA storing 1 against 0.12564 uA storing 0 at ff, 70 C and 0.6 V, ``sim
 retention_current ff --at temp=70 --at vret=0.6 --at stored=0,1``). The bench is the whole macro
-with the extracted array. The model is 256 cells at V_ret with every line at 0 V, each storing the value
-that leaks more, as an exponential in temperature fitted at 0 and 70 C.
+with the extracted array. The model is 256 cells at V_ret, taken from a column of 16 cells with
+its write driver, precharge and sense stage on a vdd of 0 V, as a current whose log is a quadratic
+in temperature through 0, 27 and 70 C. In both, the cells' leakage lifts the write bitline on
+their high side by 19 to 25 mV, which lowers the leakage of their access devices (doc/model.rst).
 
 .. list-table::
    :header-rows: 1
@@ -797,27 +801,32 @@ that leaks more, as an exponential in temperature fitted at 0 and 70 C.
      - Model, ff
    * - 0 C
      - 0.86 nA
-     - 0.94 nA
+     - 0.87 nA
      - 6.1 nA
-     - 6.9 nA
+     - 6.1 nA
    * - 27 C
-     - 2.2 nA
-     - 2.9 nA
+     - 2.22 nA
+     - 2.23 nA
      - 20.3 nA
-     - 21.6 nA
+     - 20.3 nA
+   * - 50 C
+     - 5.98 nA
+     - 5.70 nA
+     - 53.0 nA
+     - 52.9 nA
    * - 70 C
      - 14.3 nA
-     - 16.9 nA
+     - 14.3 nA
      - 115.3 nA
-     - 134.4 nA
+     - 115.4 nA
 
 The 70 C bench figures come from CI (retention_current, limit 0.15 uA at every corner; ss 1.5 nA,
-sf 20.0 nA and fs 22.0 nA), the 0 and 27 C ones from ``sim retention_current tt,ff --at
-temp=0,27``, and the model's from ``sim model_power tt,ff``. The model counts the 256 cells
-alone, each with every line held at exactly 0 V, and lies 6 to 30% above the bench, whose lines sit
-at whatever level the powered-down periphery leaves them. That difference was not traced further.
-At 27 C the single exponential adds up to 13% of its own (doc/model.rst). The retention current
-at ff, 70 C is 12.4 times below the macro's standby at 1.32 V (1.43 uA).
+sf 20.0 nA and fs 22.0 nA) and were met again by ``sim retention_current tt,ff --at
+temp=0,27,70``, which gave the 0 and 27 C ones, and the 50 C ones come from ``--at temp=50``. The
+model's figures come from its retention deck at tt and ff (doc/model.rst). The model lies within
+1.0% of the bench at 0, 27 and 70 C, and 4.8% below it at tt, 50 C, the one temperature that the fit
+does not take. The retention current at ff, 70 C is 16.6 times below the macro's standby at
+1.32 V (1.918 uA).
 
 Stability and start-up
 ----------------------

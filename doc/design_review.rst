@@ -350,3 +350,34 @@ not in the decks of locked rows; the step tracks NMOS strength, 58 mV at fs, 70 
 at sf, 0 C at 0.9 V (``sim wordline_level``); the margins take the level's mean plus or minus four
 sigma from a 200-driver mismatch run at their own corner, the end of the spread that is worse for
 each.
+
+Cases of the review of the whole macro drawn
+--------------------------------------------
+
+The plan of the whole macro drawn, with its views, was reviewed against the design as built.
+Its cases and the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D5
+     - V_ret was set with the hold bench's idle bias of operation, wblb and rbl at the supply. In
+       retention the write drivers and the precharge row sit on vdd, which is off, so both write
+       bitlines and rbl are at 0 V, and a node storing 1 on the wblb side leaks through its access
+       device against a pull-up at 0.45 V, worst at fs, 70 C.
+     - serious
+     - The hold bench takes the retention bias, every line at 0 V, with ``retention_bias=1``, and
+       the row retention_hold_snm selects it. The row hold_snm keeps the idle bias and its read
+       square. V_ret stays at 0.45 V.
+     - retention_hold_snm at every corner at 0 and 70 C, seeds 1 and 2 (``sim hold_margin
+       tt,ss,ff,sf,fs --samples 2 --at vdd=0.45 --at temp=0,70 --at read_square=0 --at
+       retention_bias=1``): 124.62 mV worst (sf, 0 C), as with the idle bias (124.61 mV); fs at
+       70 C 126.83 mV against 126.85 mV; no point moved by more than 0.06 mV. At 0.40 V, sf gives
+       98.5 mV at 0 C and 99.8 mV at 70 C, as before, so the case did not hold. The unit tests
+       of the hold bench check both biases (tests/test_model_retention.py).

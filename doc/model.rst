@@ -34,9 +34,10 @@ bitline, the extracted array. No parameter comes from another bench's output.
      - veescaledsram/model_power.py: one cell storing 0 and 1 and the idle periphery at 0 and
        70 C
    * - retention current
-     - I_retention = 256 I_cell,ret(data), each I0 exp((T - T0) / T_s)
-     - veescaledsram/model_power.py: one cell storing 0 and 1 on vddr = V_ret with every
-       wordline and bitline at 0 V, at 0 and 70 C
+     - I_retention = 256 I_cell,ret(data), each with ln I a quadratic in T
+     - veescaledsram/model_power.py: a column of 16 cells storing 0 and one storing 1 on
+       vddr = V_ret, with the column's write driver, precharge and sense stage on vdd = 0 V, at
+       0, 27 and 70 C
    * - energy
      - E_access = E_clock N_cycles + E_step N_steps + E_write or E_read
      - veescaledsram/model_power.py: the energy deck's gated slow cycle (E_clock), its idle cycle
@@ -117,11 +118,12 @@ lies beyond 5.93 sigma and only the bound is given.
 Leakage
 -------
 
-Each part follows a single exponential in temperature fitted at 0 and 70 C. The fit overstates the
-schematic decks' current at 27 C by up to 24% at tt and up to 11% at ff (``sim model_power`` at tt
-and ff), because the log of the current bends upward with temperature, so the exponential through
-its ends lies above it in between. model_power prints the error of the
-fit at 27 C.
+Each part of the standby leakage follows a single exponential in temperature fitted at 0 and
+70 C. The fit overstates the schematic decks' current at 27 C by up to 24% at tt and up to 11% at
+ff (``sim model_power`` at tt and ff), because the log of the current bends upward with
+temperature, so the exponential through its ends lies above it in between. model_power prints the
+error of the fit at 27 C. The retention current takes a quadratic in place of the exponential
+(Retention current, below).
 
 Agreement
 ---------
@@ -133,18 +135,28 @@ CI the difference was 0.14% (tt), 0.53% (ss), 1.09% (ff), 0.55% (sf) and 0.40% (
 Retention supply
 ----------------
 
-In retention vdd is off and vddr holds the cells alone. V_ret, the level to which vddr falls, is
-the lowest supply at which the hold margin (mean minus four sigma of a 500-instance population,
-as the row hold_snm takes it) is at least 100 mV at every corner at 0 and 70 C, rounded up to
-50 mV. It was found with the hold bench alone (``sim hold_margin CORNER --samples 2 --at
-vdd=V --at temp=0,70 --at read_square=0``, schematic bitcell8t, seeds 1 and 2) at 0.35, 0.4 and
-0.45 V, and the margin sweep of the model (model_margins on the same populations) covers every
-50 mV step from 0.75 V down to 0.2 V. The margin falls with the supply at every corner and falls
-below 100 mV first at sf, with 98.5 mV at 0 C and 99.8 mV at 70 C at 0.4 V. At 0.35 V it
-is also short at fs (79.2 mV, 70 C) and only just met at ff (100.3 mV, 70 C). V_ret is therefore
-0.45 V.
+In retention vdd is off and vddr holds the cells alone. The write drivers and the precharge row
+sit on vdd, so both write bitlines and the read bitline are at 0 V, and ret holds both wordlines at
+vss. V_ret, the level to which vddr falls, is the lowest supply at which the hold margin of a cell
+so biased (mean minus four sigma of a 500-instance population, as the row hold_snm takes it) is at
+least 100 mV at every corner at 0 and 70 C, rounded up to 50 mV. The hold bench takes this bias
+with ``--at retention_bias=1``, which needs ``--at read_square=0`` because no read happens in
+retention. Without it the bench keeps the idle bias of operation (wbl low, wblb and rbl at vdd).
 
-.. list-table:: Hold margin at 0.45 V, seed 1 / seed 2
+V_ret was first found with the idle bias and the hold bench alone (``sim hold_margin CORNER
+--samples 2 --at vdd=V --at temp=0,70 --at read_square=0``, schematic bitcell8t, seeds 1 and 2) at
+0.35, 0.4 and 0.45 V, and the margin sweep of the model (model_margins on the same populations)
+covers every 50 mV step from 0.75 V down to 0.2 V. The margin falls with the supply at every
+corner and falls below 100 mV first at sf, with 98.5 mV at 0 C and 99.8 mV at 70 C at 0.4 V. At
+0.35 V it is also short at fs (79.2 mV, 70 C) and only just met at ff (100.3 mV, 70 C). V_ret is
+therefore 0.45 V. With the retention bias the margins at 0.45 V moved by at most 0.06 mV at every
+corner at 0 and 70 C, and those at sf, 0.4 V stayed at 98.5 mV (0 C) and 99.8 mV (70 C), so
+V_ret stands. The table gives the runs with the retention bias (``sim hold_margin
+tt,ss,ff,sf,fs --samples 2 --at vdd=0.45 --at temp=0,70 --at read_square=0 --at
+retention_bias=1``, the points of the row retention_hold_snm, and ``sim hold_margin sf --samples
+2 --at vdd=0.4 --at temp=0,70 --at read_square=0 --at retention_bias=1``).
+
+.. list-table:: Hold margin at 0.45 V with the retention bias, seed 1 / seed 2
    :header-rows: 1
 
    * - Corner
@@ -154,113 +166,153 @@ is also short at fs (79.2 mV, 70 C) and only just met at ff (100.3 mV, 70 C). V_
      - Mean - 4 sigma (mV)
    * - tt
      - 0 C
-     - 180.06 / 180.16
-     - 5.322 / 5.320
-     - 158.77 / 158.88
+     - 180.07 / 180.16
+     - 5.319 / 5.318
+     - 158.79 / 158.89
    * - tt
      - 70 C
-     - 172.77 / 172.91
-     - 5.348 / 5.334
-     - 151.37 / 151.57
+     - 172.78 / 172.93
+     - 5.341 / 5.329
+     - 151.42 / 151.61
    * - ss
      - 0 C
-     - 181.06 / 181.44
-     - 5.465 / 5.473
-     - 159.20 / 159.55
+     - 181.07 / 181.44
+     - 5.463 / 5.472
+     - 159.22 / 159.55
    * - ss
      - 70 C
-     - 175.48 / 175.77
-     - 5.363 / 5.349
-     - 154.02 / 154.38
+     - 175.48 / 175.78
+     - 5.356 / 5.344
+     - 154.06 / 154.41
    * - ff
      - 0 C
-     - 177.83 / 178.12
-     - 5.531 / 5.541
-     - 155.70 / 155.96
+     - 177.83 / 178.13
+     - 5.527 / 5.539
+     - 155.72 / 155.97
    * - ff
      - 70 C
-     - 169.59 / 169.79
-     - 5.423 / 5.444
-     - 147.90 / 148.02
+     - 169.60 / 169.81
+     - 5.410 / 5.435
+     - 147.96 / 148.07
    * - sf
      - 0 C
-     - 158.35 / 159.46
-     - 8.435 / 8.666
-     - 124.61 / 124.79
+     - 158.36 / 159.46
+     - 8.434 / 8.665
+     - 124.62 / 124.80
    * - sf
      - 70 C
-     - 156.60 / 157.57
-     - 7.752 / 7.926
-     - 125.59 / 125.86
+     - 156.61 / 157.58
+     - 7.747 / 7.923
+     - 125.62 / 125.89
    * - fs
      - 0 C
-     - 163.07 / 162.53
-     - 7.998 / 8.035
-     - 131.08 / 130.39
+     - 163.06 / 162.53
+     - 8.002 / 8.042
+     - 131.05 / 130.36
    * - fs
      - 70 C
-     - 157.71 / 157.13
-     - 7.540 / 7.570
-     - 127.56 / 126.85
+     - 157.70 / 157.13
+     - 7.550 / 7.574
+     - 127.50 / 126.83
 
 The worst point is sf at 0 C, 24.6 mV above the limit. The margin at 0.4 V misses by less than
 the error of the bench's 10 mV sweep step. A hand run of the sf, 0 C, seed 1 deck at 0.45 V with a
 2.5 mV step raised the margin by 1.6 mV (single instances by up to 2.5 mV), so the bench's step
-reads low. The same deck with the write and read bitlines at 0 V, as they are in retention, in
-place of the idle levels of the hold bench (wblb and rbl at vdd) moved no instance by more than
-0.16 mV. The row retention_hold_snm holds the margin at 0.45 V to 100 mV at the five corners, 0
-and 70 C, with two seeds. Its 20 runs skip the read squares, which retention does not need, and
-take 0.26 CPU minutes each (16 s, against 25 s with the read squares).
+reads low. The row retention_hold_snm holds the margin at 0.45 V with the retention bias to
+100 mV at the five corners, 0 and 70 C, with two seeds. Its 20 runs skip the read squares, which
+retention does not need, and take about 15 s each.
 
 The failure probability at V_ret follows from the same populations (``sim model_margins CORNER
 --samples 2 --at vdd=0.45 --at temp=0,70 --at read_square=0 --at write_square=0``, part of the
-sweep). Every lobe there lies 14.7 to 21.8 sigma from zero, far beyond the limit of 5.93 sigma,
+sweep, with the idle bias). Every lobe there lies 14.7 to 21.8 sigma from zero, far beyond the limit of 5.93 sigma,
 so the model gives P_bit below 3.0e-9 and P_array below 7.8e-7 at every corner at 0 and 70 C, and
 no closer figure.
 
 Retention current
 -----------------
 
-In retention every wordline and bitline is at 0 V, because the write drivers, the precharge row
-and the wordline drivers sit on vdd and ret holds the wordlines at vss. The current from vddr is
-then the leakage of the 256 cells through the off pull-up, the off pull-down and the off access
-device of each, since both ends of the read buffer are at 0 V:
+In retention vdd is at 0 V and ret holds every wordline at vss. The bitlines are not driven. The
+cells' leakage through their access devices flows into the write bitline on their high side, and
+the write driver, whose devices all sit at 0 V, takes it to vss and vdd only once the line has
+risen by about 20 mV. That level lowers the leakage of the access devices that feed it. The
+current from vddr is the leakage of the 256 cells:
 
-    I_retention = 256 I_cell,ret(data), I_cell,ret = I0 exp((T - T0) / T_s)
+    I_retention = 256 I_cell,ret(data), ln I_cell,ret = ln I0 + a (T - T0) + b (T - T0)^2
 
-model_power takes one cell storing 0 and one storing 1 with vdd = V_ret on the cell and every
-other port at 0 V, at 0, 27 and 70 C, fits the exponential at 0 and 70 C, and prints 256 times
-the leakier cell (retention_worst_*) and 128 of each (retention_checkerboard_*). The model counts
-the cells only, so devices of the wordline drivers on vddr or ret are not part of it.
+model_power runs a column of 16 cells storing 0 and a column storing 1, each on vddr = V_ret with
+its write driver, precharge and sense stage on a vdd of 0 V and their inputs at 0 V, as the
+powered-down sequencer leaves them. It takes a sixteenth of each column's vddr current at 0, 27,
+50 and 70 C, fits the quadratic through 0, 27 and 70 C, and prints 256 times the leakier cell
+(retention_worst_*), 128 of each (retention_checkerboard_*), the level of the high bitline
+(retention_line_*) and the fit's error at 50 C. The model counts the cells only, so the devices of
+the wordline drivers on ret are not part of it.
 
-.. list-table:: Retention current at V_ret = 0.45 V, 256 cells storing the leakier value (model)
+The first model held every line of a single cell at exactly 0 V and lay 6 to 30% above the bench.
+Two hand copies of the bench's deck at tt, 70 C traced the difference, one printing the lines'
+levels and one with every wordline and bitline forced to 0 V. The bench's wbl sat at 23.57 mV,
+while wblb, rbl and the wordlines were within 0.2 uV of 0 V. With the lines forced to 0 V the bench gave 16.90 nA, the first
+model's figure, against 14.27 nA with them free. The column deck puts wbl at the same 23.57 mV. The
+rest of the difference came from the single exponential, fitted at 0 and 70 C, which lay 11 to 15%
+above the column deck at 27 C at tt, because the log of the current bends upward with temperature.
+The quadratic fit meets the deck at 0, 27 and 70 C and lies 4.5 to 5.0% below it at 50 C at tt and
+within 0.4% at ff.
+
+.. list-table:: Retention current at V_ret = 0.45 V, every cell storing 1
    :header-rows: 1
 
-   * - Corner
-     - 0 C
-     - 27 C
-     - 70 C
-     - T_s (storing 0 / 1)
-     - Fit error at 27 C
-   * - tt
-     - 0.937 nA
-     - 2.86 nA
-     - 16.9 nA
-     - 23.2 / 24.2 K
-     - +8.3 / +12.5%
-   * - ff
-     - 6.86 nA
-     - 21.6 nA
-     - 134.4 nA
-     - 23.4 / 23.5 K
-     - -7.7 / -7.1%
+   * - Corner, temperature
+     - Bench
+     - Model
+     - Difference
+     - High bitline (model)
+   * - tt, 0 C
+     - 0.862 nA
+     - 0.871 nA
+     - +1.0%
+     - 18.7 mV
+   * - tt, 27 C
+     - 2.218 nA
+     - 2.229 nA
+     - +0.5%
+     - 20.6 mV
+   * - tt, 50 C
+     - 5.983 nA
+     - 5.696 nA
+     - -4.8%
+     -
+   * - tt, 70 C
+     - 14.27 nA
+     - 14.28 nA
+     - +0.1%
+     - 23.6 mV
+   * - ff, 0 C
+     - 6.062 nA
+     - 6.099 nA
+     - +0.6%
+     - 19.2 mV
+   * - ff, 27 C
+     - 20.26 nA
+     - 20.31 nA
+     - +0.2%
+     - 21.3 mV
+   * - ff, 50 C
+     - 52.97 nA
+     - 52.86 nA
+     - -0.2%
+     -
+   * - ff, 70 C
+     - 115.3 nA
+     - 115.4 nA
+     - +0.1%
+     - 24.5 mV
 
-The figures come from ``sim model_power tt`` and ``sim model_power ff`` (schematic bitcell8t).
-The stored value hardly matters: a cell storing 1 leaks 15% more than one storing 0 at tt, 0 C,
-and 0.1% more at ff, 70 C. The configuration's 1 Tohm shunt adds 0.45 pA through the high storage
-node of each cell, as it does in every deck of the macro, which is 12% of the tt figure at 0 C and
-under 0.1% of the ff figure at 70 C. At ff and 70 C the 256 cells draw 0.134 uA, inside the
-retention budget of 0.15 uA.
+The bench figures come from ``sim retention_current tt,ff --at temp=0,27,70`` and ``--at
+temp=50`` (extracted array). The model's come from the retention deck of veescaledsram/model_power.py
+run by hand with the header of ``sim model_power tt`` and the same header at ff (schematic cells,
+write driver, precharge and sense stage). The stored value hardly matters: a cell storing 1 leaks
+16% more than one storing 0 at tt, 0 C, and 0.2% more at ff, 70 C. The configuration's 1 Tohm
+shunt adds 0.45 pA through the high storage node of each cell, as it does in every deck of the
+macro. At ff and 70 C the 256 cells draw 0.115 uA, inside the retention budget of 0.15 uA.
 
 Half-selected cell
 ------------------
