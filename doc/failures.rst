@@ -329,8 +329,17 @@ Periphery leakage deck of the model unsettled with the mask
 The model's periphery leakage deck (model_power) releases its .ic states and requires the supply
 current to hold within 0.5% over the second half of a 20 ns transient. With the mask the current at
 0 C moved from 53.3 to 41.1 nA over that half at tt, and from 206.5 to 196.4 nA at ff, so the bench
-stops with an error (``sim model_power tt,ff``). A 400 ns run of the same deck at tt, 0 C gave
-33.1 nA at 50 ns, 30.3 nA at 100 ns and 28.2 nA at 400 ns, still falling: a node of the new
-circuits settles by leakage, as the standby deck's do at tt. The node was not traced, and the
-model's standby and energy figures in the README and the datasheet are those from before the
-mask. This is not mended yet.
+stopped with an error (``sim model_power tt,ff``). A 400 ns run of the same deck at tt, 0 C gave
+33.1 nA at 50 ns, 30.3 nA at 100 ns and 28.2 nA at 400 ns, still falling.
+
+A 200 ns run of the deck at tt, 0 C with every node written out showed one node moving in each of
+the mask's 16 registers, net7 of the kit flip-flop, between the two PMOS of the master's clocked
+feedback. It started at 1.43 V with vdd at 1.2 V and fell to 1.36 V at 20 ns and 1.29 V at 200 ns.
+No other node moved by more than 0.1 mV. The deck started every flip-flop's master holding 0, but
+the mask's registers take bm, which the deck holds high as the standby bench does, and their
+masters are open while the clock is low. Each master flipped at once, the rise of its inner node
+lifted net7 through the gate of the feedback PMOS, and with both PMOS off the node then leaked down
+over microseconds.
+
+The deck now starts each master at its own input, so the mask's masters hold 1. In the same 200 ns
+run the current then stayed at 27.51 nA from 10 to 200 ns, and net7 at 1.132 V.
