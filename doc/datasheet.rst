@@ -516,8 +516,8 @@ less E_clock), and the write and read less their clocks and steps.
      - Difference
    * - energy per access, mean of a write and a read, 1.2 V
      - 3.41 pJ (extracted, CI); 3.37 pJ before the mask
-     - 3.37 pJ, before the mask
-     - 0.0% before the mask, whose deck gave the model's parts
+     - 3.439 pJ
+     - 0.00% against the model's own run of the energy deck (3.439 pJ), +0.9% against CI
    * - energy per write, 1.2 V
      - 3.36 pJ (extracted, CI)
      - 
@@ -528,16 +528,18 @@ less E_clock), and the write and read less their clocks and steps.
      - 
    * - idle clock cycle (phase chain stepping), 1.2 V
      - 299.6 fJ (extracted, CI)
-     - 299.4 fJ (E_clock 190.4 + E_step 109.1), before the mask
+     - 299.7 fJ (E_clock 195.5 + E_step 104.2)
      - the model's parts come from this cycle
    * - supply current, slow mode, 5 MHz accesses, 0.95 V
      - 13.51 uA (extracted, slow_current, CI)
      - 12.85 uA, before the retention devices
      - -3.5%
 
-The model's figures come from ``sim model_power tt`` at 1.2 V before the bit-write mask, and at
-0.95 V from the run before the retention devices went into the wordline drivers; neither was made
-again with the mask. The deck's read
+The model's figures at 1.2 V come from ``sim model_power tt`` with the bit-write mask, whose parts
+are E_clock 195.5 fJ, E_step 104.2 fJ, E_write 2,196 fJ and E_read 2,285 fJ. Its own run of the
+energy deck gave 3.439 pJ an access, 0.031 pJ above the energy row of CI, a difference that was not
+traced. The 0.95 V figures come from the run before the retention devices went into the wordline
+drivers and were not made again. The deck's read
 window runs one clock cycle past the access to take in the bitline's recharge, and the clock of
 that cycle, the idle cycle's energy, is taken off the read, so the write and the read each cost
 four cycles as they do back to back. With the two windows of four cycles the model, built from
@@ -558,8 +560,11 @@ Standby current
 With the bit-write mask the standby deck gives 1.918 uA at ff, 1.32 V, 70 C (extracted, CI),
 against 1.453 uA before it and the row's 2 uA. The mask's 17 flip-flops with their gates and the
 write drivers' enable gating take the difference, and the architecture's budget of 1.8 uA is
-missed (signoff/pending). The model, the tt points and the plot below were made before the mask
-and were not made again.
+missed (signoff/pending). The tt points of the table and the plot below were made before the mask.
+With the mask the model gives 34.7, 76.1 and 266.5 nA at tt, 1.2 V and 0, 27 and 70 C with every
+cell storing the value that leaks more (``sim model_power tt``), against the table's 25.8, 56.8 and
+201 nA before it. Its periphery deck settles again and gives 27.5, 49.3 and 204.0 nA at those
+points (doc/failures.rst).
 
 Standby is the clock stopped low after an access, we and re low, with vddr at vdd. The transistor
 figure is the standby deck (whole macro, extracted array). In CI it averages the supply current
