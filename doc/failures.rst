@@ -342,4 +342,7 @@ lifted net7 through the gate of the feedback PMOS, and with both PMOS off the no
 over microseconds.
 
 The deck now starts each master at its own input, so the mask's masters hold 1. In the same 200 ns
-run the current then stayed at 27.51 nA from 10 to 200 ns, and net7 at 1.132 V.
+run the current then stayed at 27.51 nA from 10 to 200 ns, and net7 at 1.132 V. ``sim model_power
+tt`` runs to its end again, with the periphery at 27.51, 49.32 and 204.04 nA at 0, 27 and 70 C,
+each steady to 0.001% over the second half. The periphery deck alone at ff, run by hand with the
+bench's header at that corner, holds to 0.001% too (137.4 nA at 0 C, 1,318.9 nA at 70 C).
