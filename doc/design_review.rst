@@ -377,7 +377,7 @@ Its cases and the runs that cover them:
        square. V_ret stays at 0.45 V.
      - retention_hold_snm at every corner at 0 and 70 C, seeds 1 and 2 (``sim hold_margin
        tt,ss,ff,sf,fs --samples 2 --at vdd=0.45 --at temp=0,70 --at read_square=0 --at
-       retention_bias=1``): 124.62 mV worst (sf, 0 C), as with the idle bias (124.61 mV); fs at
-       70 C 126.83 mV against 126.85 mV; no point moved by more than 0.06 mV. At 0.40 V, sf gives
-       98.5 mV at 0 C and 99.8 mV at 70 C, as before, so the case did not hold. The unit tests
-       of the hold bench check both biases (tests/test_model_retention.py).
+       retention_bias=1``) gives 124.62 mV worst (sf, 0 C), against 124.61 mV with the idle bias,
+       and 126.83 mV at fs, 70 C against 126.85 mV. No point moved by more than 0.06 mV. At
+       0.40 V, sf gives 98.5 mV at 0 C and 99.8 mV at 70 C, as before, so the case did not hold.
+       The unit tests of the hold bench check both biases (tests/test_model_retention.py).

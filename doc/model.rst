@@ -233,7 +233,7 @@ Retention current
 
 In retention vdd is at 0 V and ret holds every wordline at vss. The bitlines are not driven. The
 cells' leakage through their access devices flows into the write bitline on their high side, and
-the write driver, whose devices all sit at 0 V, takes it to vss and vdd only once the line has
+the write driver, with its supply and gates at 0 V, takes it to vss and vdd only once the line has
 risen by about 20 mV. That level lowers the leakage of the access devices that feed it. The
 current from vddr is the leakage of the 256 cells:
 
@@ -250,12 +250,12 @@ the wordline drivers on ret are not part of it.
 The first model held every line of a single cell at exactly 0 V and lay 6 to 30% above the bench.
 Two hand copies of the bench's deck at tt, 70 C traced the difference, one printing the lines'
 levels and one with every wordline and bitline forced to 0 V. The bench's wbl sat at 23.57 mV,
-while wblb, rbl and the wordlines were within 0.2 uV of 0 V. With the lines forced to 0 V the bench gave 16.90 nA, the first
-model's figure, against 14.27 nA with them free. The column deck puts wbl at the same 23.57 mV. The
-rest of the difference came from the single exponential, fitted at 0 and 70 C, which lay 11 to 15%
-above the column deck at 27 C at tt, because the log of the current bends upward with temperature.
-The quadratic fit meets the deck at 0, 27 and 70 C and lies 4.5 to 5.0% below it at 50 C at tt and
-within 0.4% at ff.
+while wblb, rbl and the wordlines were within 0.2 uV of 0 V. With the lines forced to 0 V the bench
+gave 16.90 nA, the first model's figure, against 14.27 nA with them free. The column deck puts wbl
+at the same 23.57 mV. The rest of the difference came from the single exponential, fitted at 0 and
+70 C, which lay 11 to 15% above the column deck at 27 C at tt, because the log of the current bends
+upward with temperature. The quadratic fit meets the deck at 0, 27 and 70 C and lies 4.5 to 5.0%
+below it at 50 C at tt and within 0.4% at ff.
 
 .. list-table:: Retention current at V_ret = 0.45 V, every cell storing 1
    :header-rows: 1
