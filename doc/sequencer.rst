@@ -10,10 +10,11 @@ cells, and the result is written as the SPICE subcircuit ``sequencer``, which
 every ngspice bench of the macro runs as transistors.
 
 A request (we or re high) is taken on a rising clock edge at which the sequencer
-is idle or in the last cycle of an access. That edge captures addr, din, bm, we
+is idle or in the last cycle of an access, and ret is low. That edge captures addr, din, bm, we
 and mode, and the access then runs for four cycles in the fast mode (mode = 0)
 and eight in the slow mode (mode = 1) whatever the pins do. A request on any
-other edge is ignored. When we and re are both high the access is a write. A write
+other edge is ignored, and so is every request while ret is high, so nothing
+starts in retention while vdd is still up. When we and re are both high the access is a write. A write
 whose bm is not all ones is a masked write: it writes only the columns whose bm
 bit is 1 and runs with the wordline underdrive.
 
@@ -42,6 +43,10 @@ subcircuit ends with vdd and vss.
      - input
      - 1 each
      - write and read request
+   * - ret
+     - input
+     - 1
+     - retention; while high no request starts an access
    * - addr
      - input
      - 4
@@ -244,10 +249,11 @@ final netlist, so the benches simulate the routed block with the cells that the
 flow adds. It takes the pin order of each cell from the kit's own SPICE library,
 appends vdd and vss, and stops on a cell the kit lacks, an unconnected pin, a
 constant net or two port bits on one net. The synthesised netlist holds 47
-flip-flops, 4 clock gates, 59 logic cells and the tie cell (111 cells, 2,957 um2), against
-71 cells and 1,878 um2 before the mask. The mask adds the 17 flip-flops, the
+flip-flops, 4 clock gates, 60 logic cells and the tie cell (112 cells, 1,946
+transistors), against 71 cells before the mask. The mask adds the 17 flip-flops, the
 mask gate, the 16 en gates (sg13g2_nand2b_1), the 16-input test of bm (four
-sg13g2_nand4_1 and one sg13g2_or4_1) and the underdrive gate.
+sg13g2_nand4_1 and one sg13g2_or4_1) and the underdrive gate, and ret one gate
+input.
 
 Verification
 ------------
@@ -294,6 +300,10 @@ must equal the model's writes and masked writes.
    * - mask_rests
      - a masked write, then reads and unmasked writes in both modes, after
        which the mask registers must still hold the masked write's bits
+   * - retention_requests
+     - ret raised while idle, then held and one-cycle requests of every kind in
+       both modes, none of which may start an access; after ret falls, accesses
+       start from the first edge (twelve accesses in all)
 
 The bench prints failures (failed tests, 0 required) with the counts of tests,
 accesses, output checks, mismatches, unknown outputs, rule checks, states and
@@ -308,12 +318,14 @@ nothing that those rows do not.
 Results
 -------
 
-The cocotb bench passes all eleven tests on the RTL in
-``signoff sim signoff/veescaledsram.toml sequencer_bench``: 718 accesses of which
-171 are masked writes, 92,573 output checks and 41,376 rule checks with no
-mismatch, 2,048 binary states, and a longest flush of eight cycles. Each planted
-fault, applied to a copy and run through the same bench, fails nine of the
-eleven tests (binary_states and ignored_requests start no write):
+The cocotb bench passes all twelve tests on the RTL
+(``python -m veescaledsram.sequencer_bench``, the command of the sequencer_bench
+row): 730 accesses of which 173 are masked writes, 95,424 output checks and
+42,908 rule checks with no mismatch, 2,048 binary states, and a longest flush of
+eight cycles. Each planted fault was applied to a copy and run through the same
+bench. The first two fail ten of the twelve tests (binary_states and
+ignored_requests start no write), and the third fails retention_requests, the
+only test that raises ret:
 
 .. list-table::
    :header-rows: 1
@@ -324,18 +336,22 @@ eleven tests (binary_states and ignored_requests start no write):
      - Mismatches
    * - tests/faults/sequencer_start_when_idle.patch
      - requests taken only while idle
-     - 9 of 11
-     - 19,775
+     - 10 of 12
+     - 19,964
    * - tests/faults/sequencer_underdrive_inverted.patch
      - underdrive selected by the inverse of the masked flag
-     - 9 of 11
-     - 9,200
+     - 10 of 12
+     - 9,392
+   * - tests/faults/sequencer_ret_dropped.patch
+     - ret left out of the start condition
+     - 1 of 12
+     - 907
 
 ``make sequencer`` routes the sequencer in a block of the macro's width with no
-violation, a setup slack of 0.412 ns (slow corner) and a hold slack of 0.008 ns
-(slow corner), as ``signoff sim signoff/veescaledsram.toml sequencer_flow``
-reports. The routed block holds 145 cells, the synthesised 111 with 5 clock
-buffers, 4 fanout buffers and 25 hold cells (doc/sequencer_flow.rst).
+violation, a setup slack of 0.711 ns (slow corner) and a hold slack of 0.157 ns
+(fast corner), as the sequencer_flow bench (``sh flow/run.sh``) reports. The
+routed block holds 121 cells, the synthesised 112 with 5 clock buffers and 4
+fanout buffers, and no hold cell (doc/sequencer_flow.rst).
 
 The energy bench splits one fast write and one fast read by supply at tt, 1.2 V.
 In the CI run named in the README, on the extracted array, the sequencer and the

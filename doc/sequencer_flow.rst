@@ -84,14 +84,11 @@ violation.
      - 1
      - 4
      - synthesis, every RESET_B
-   * - sg13g2_buf_2
-     - 5
-     - 20
-     - clock buffers, three on data_clock and two on mask_clock
    * - sg13g2_buf_1
-     - 4
-     - 16
-     - fanout repair on the gated write (to the 16 d gates) and on underdrive (to the 16 en gates)
+     - 9
+     - 36
+     - five clock buffers, three on data_clock and two on mask_clock; four from fanout repair, on
+       the gated write (to the 16 d gates) and on underdrive (to the 16 en gates)
 
 The synthesised netlist holds 112 cells with 1,946 transistors. The flow adds
 9 buffers with 36 transistors, no hold cell and no antenna diode. The previous configuration,
@@ -264,8 +261,8 @@ Settings
      - 1
      - one sg13g2_tiehi holds all 47 RESET_B pins, as in the synthesised netlist
    * - PRE_CTS_TCL, SEQUENCER_CLOCK_BUFFER
-     - flow/clock_tree.tcl, sg13g2_buf_2
-     - clock buffering in place of the tree builder (below)
+     - flow/clock_tree.tcl, sg13g2_buf_1
+     - clock buffering in place of the tree builder (below); sg13g2_buf_1 leaks 3.6 nA at ff, 1.32 V, 70 C against 6.7 nA for sg13g2_buf_2 (an operating point of each cell alone), and the slack held
    * - CORNERS
      - slow fast
      - the flow repairs setup and hold with both Liberty corners loaded
@@ -305,8 +302,8 @@ buffers on each of these nets, even those under the limit, and 26 delay buffers
 on the ungated branches to balance them against the data and mask registers.
 flow/clock_tree.tcl replaces it. A net with more than 8 clock pins is
 split into as few groups as the limit allows, taken in order of x, and each
-group is driven by one sg13g2_buf_2 at its centre. data_clock gets three
-buffers of six pins and mask_clock two buffers of eight. The other nets are not
+group is driven by one sg13g2_buf_1 at its centre. data_clock gets three
+buffers of five or six pins and mask_clock two buffers of eight. The other nets are not
 buffered, so the ungated registers see clk through wire alone.
 
 The registers are not balanced: the stage and address registers sit one clock
