@@ -391,9 +391,9 @@ constrained, or if the two corners time different numbers of endpoints.
 Results
 -------
 
-One ``make sequencer`` with the synthesised netlist current took 40.0 s of
-wall time and 50.5 s of CPU time on two cores, the final stage and its GDS
-included. The figures are from ``sh flow/run.sh`` on that block.
+One ``make sequencer`` with the synthesised netlist current took 43 s of wall
+time and 54 s of CPU time on two cores, the final stage and its GDS included.
+The figures are from ``sh flow/run.sh`` on that block.
 
 .. list-table::
    :header-rows: 1
@@ -402,24 +402,27 @@ included. The figures are from ``sh flow/run.sh`` on that block.
      - Slow corner
      - Fast corner
    * - setup slack
-     - 0.412 ns
-     - 1.668 ns
+     - 0.711 ns
+     - 1.250 ns
    * - hold slack
-     - 0.008 ns
-     - 0.027 ns
+     - 0.352 ns
+     - 0.157 ns
    * - route violations
      - 0
      -
 
 The run timed 92 endpoints at each corner with no negative slack. The PDK's DRC
-and LVS on the flow's layout and the typical corner were not run.
+and LVS on the flow's layout and the typical corner were not run; the block's
+DRC and LVS come with the macro's.
 
 Effect on the macro
 -------------------
 
-Two rows were run once with the routed block in place of the synthesised
-netlist, through ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER``
-with the extracted array and the rest of the periphery as a schematic.
+The rows that the sequencer's netlist moves were run once with the routed block
+in place of the synthesised netlist, through ``signoff sim
+signoff/veescaledsram.toml BENCH --corner CORNER -j 1`` with the extracted array
+and the rest of the periphery as a schematic. The synthesised netlist's figures
+are those of the CI run of the bit-write mask.
 
 .. list-table::
    :header-rows: 1
@@ -432,28 +435,30 @@ with the extracted array and the rest of the periphery as a schematic.
    * - read delay, ss, 1.08 V, 0 C
      - read_delay --corner ss --at temp=0
      - 2.018 ns
-     - 2.181 ns
+     - 1.982 ns
      - 2.5 ns (4 ns)
+   * - energy per access, tt, 1.2 V
+     - energy --corner tt
+     - 3.408 pJ
+     - 3.481 pJ
+     - 3.7 pJ (4 pJ)
    * - standby current, ff, 1.32 V, 70 C
      - standby --corner ff
      - 1.918 uA
-     - 2.132 uA
+     - 1.974 uA
      - 1.8 uA (2 uA)
+   * - slow-mode current, tt, 0.95 V
+     - slow_current --corner tt
+     - 13.51 uA
+     - 13.71 uA
+     - 15 uA (stretch row 15 uA)
 
-The read delay stays inside its budget. The hold cells after evaluate and
-precharge_off sit in the paths to rwl_en and pch_b, and those after the
-address registers in the path to the decoder, so each read starts later by
-their delay.
-
-The standby current misses the row by 0.132 uA and is 0.214 uA above the
-figure of the synthesised netlist. The two netlists differ by the 34 cells that
-the flow adds, which leak 6.0 nW together in the typical Liberty, 4.7 nW of it
-in the 25 hold cells. 16 of them exist because the
-mask registers are clocked three clock gates and a buffer after clk while the
-input hold budget on bm counts from the mean arrival of all registers. The
-other 9 come from the output hold budget on the registers clocked earliest.
-Dropping them needs the mask registers' clock nearer the mean (a clock gate of
-their own off clk in the logic, for example) or hold budgets on bm and on the
-array-side outputs that follow the registers' own clock, which the datasheet's
-input and output timing would then have to state. Larger clock buffers
-(sg13g2_buf_8) were tried and raised the hold cells to 27.
+The read starts 36 ps sooner, because the stage registers now see clk through
+wire and one clock gate, where the synthesised netlist's simulation gave every
+register the same unbuffered gated clock and the old flow balanced the tree
+with delay buffers. The nine buffers add 0.056 uA of standby and 0.07 pJ an
+access, most of it in the three clock buffers on data_clock, which switch on
+every write. The standby budget of 1.8 uA was already missed by the synthesised
+netlist and stays listed in signoff/pending. With the flow's first cut, before
+the mask gate moved and output hold counted from the clock pin, 25 hold cells
+gave 2.132 uA of standby, over the row, and 2.181 ns of read delay.
