@@ -453,10 +453,8 @@ are those of the CI run of the bit-write mask.
      - 13.71 uA
      - 15 uA (stretch row 15 uA)
 
-The read starts 36 ps sooner, because the stage registers now see clk through
-wire and one clock gate, where the synthesised netlist's simulation gave every
-register the same unbuffered gated clock and the old flow balanced the tree
-with delay buffers. The nine buffers add 0.056 uA of standby and 0.07 pJ an
+The read delay is 36 ps shorter with the routed block, which adds no cell to
+the read path; the cause of the difference was not traced. The nine buffers add 0.056 uA of standby and 0.07 pJ an
 access, most of it in the three clock buffers on data_clock, which switch on
 every write. The standby budget of 1.8 uA was already missed by the synthesised
 netlist and stays listed in signoff/pending. With the flow's first cut, before
