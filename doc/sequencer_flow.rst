@@ -454,9 +454,8 @@ are those of the CI run of the bit-write mask.
      - 15 uA (stretch row 15 uA)
 
 The read delay is 36 ps shorter with the routed block, which adds no cell to
-the read path; the cause of the difference was not traced. The nine buffers add 0.056 uA of standby and 0.07 pJ an
-access, most of it in the three clock buffers on data_clock, which switch on
-every write. The standby budget of 1.8 uA was already missed by the synthesised
+the read path; the cause of the difference was not traced. Standby rose by 0.056 uA and the energy of an access by 0.073 pJ with the nine
+buffers and the mask gate's new clock; the share of each was not measured. The standby budget of 1.8 uA was already missed by the synthesised
 netlist and stays listed in signoff/pending. With the flow's first cut, before
 the mask gate moved and output hold counted from the clock pin, 25 hold cells
 gave 2.132 uA of standby, over the row, and 2.181 ns of read delay.
