@@ -346,3 +346,17 @@ run the current then stayed at 27.51 nA from 10 to 200 ns, and net7 at 1.132 V. 
 tt`` runs to its end again, with the periphery at 27.51, 49.32 and 204.04 nA at 0, 27 and 70 C,
 each steady to 0.001% over the second half. The periphery deck alone at ff, run by hand with the
 bench's header at that corner, holds to 0.001% too (137.4 nA at 0 C, 1,318.9 nA at 70 C).
+
+Sequencer block over the standby row with hold cells
+----------------------------------------------------
+
+The first routed block of the macro's width buffered its clock nets only past the fanout limit,
+so its registers were not balanced, and hold repair added 25 sg13g2_dlygate4sd1_1: 16 on bm,
+whose registers sat three clock gates below clk, and 9 on outputs of the registers clocked first,
+whose hold budget counted from the mean arrival. With that block in every bench the standby deck
+gave 2.132 uA at ff, 1.32 V, 70 C, over the row's 2 uA, and read_delay 2.181 ns at ss, 0 C.
+
+The mask gate now hangs off the capture clock beside the data gate, and output hold counts from
+the clock pin, since no register samples an output on clk (doc/sequencer_flow.rst). The block
+then needs no hold cell, and with sg13g2_buf_1 as its clock buffer it gives 1.974 uA of standby
+and 1.982 ns of read delay (``sim standby ff``, ``sim read_delay ss --at temp=0``).

@@ -7,8 +7,10 @@ of read-decoupled 8T cells. A cell's two-NMOS read buffer has its own read wordl
 a read never disturbs the storage nodes and read stability equals hold stability. The cells sit on
 a rail of their own, vddr, which alone holds the data at 0.45 V in retention while vdd is off.
 
-Every analog block is a SPICE subcircuit on the kit's devices, and the sequencer is SystemVerilog
-synthesised onto the kit's standard cells, so every bench runs the whole circuit as transistors.
+Every analog block is a SPICE subcircuit on the kit's devices. The sequencer is SystemVerilog,
+synthesised onto the kit's standard cells and placed and routed by the kit's OpenROAD flow in a
+block of the macro's width, and every bench runs the routed netlist, so the whole circuit is
+simulated as transistors as it will be drawn.
 The core array with its precharge row is drawn from the kit's PCells by a KLayout script, clean in
 DRC and LVS, and every bench that holds the whole array simulates its extraction.
 
@@ -188,12 +190,14 @@ prints that list.
 
 ## Build and sign-off
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys, Icarus Verilog and `signoff`,
-the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, Yosys, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME (/opt/orfs/flow by default), KLayout, Magic, Netgen and
+`signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means every miss is on the pending list.
 
 | Command | Does |
 |---|---|
+| `make sequencer` | synthesises the sequencer, places and routes it with the flow through to its GDS, and writes its SPICE from the flow's final netlist |
 | `make test` | builds the Python environment and the sequencer netlist, runs the unit tests and checks that the typed-out netlists and benches are current |
 | `make layout` | draws the array into build/layout/sram_array.gds |
 | `make layout-rules` | measures the substrate-tie distance (LU.b) and the wide-metal spaces on that GDS |
