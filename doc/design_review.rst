@@ -366,6 +366,39 @@ Its cases and the runs that cover them:
      - Severity
      - Fix
      - Covering test or run
+   * - D1
+     - The sequencer that the flow would draw was not the one that every bench simulated: the
+       flow synthesised again and routed 304 cells with port buffers, thirty tie cells and a
+       balanced clock tree, against the 113 cells of rtl/synth.sh that the benches ran.
+     - serious
+     - One netlist. ``make sequencer`` places and routes rtl/synth.sh's netlist and writes the
+       sequencer's SPICE from the flow's final netlist, which every bench, the model and the
+       sequencer_flow rows use. The flow buffers no port, keeps one tie cell, and buffers a clock
+       net only past the fanout limit. The mask gate moved off the data clock and output hold
+       counts from the clock pin, so the block needs no hold cell.
+     - the routed block holds 121 cells (112 synthesised, 5 clock and 4 fanout buffers); with it,
+       read_delay 1.982 ns at ss, 0 C, energy 3.481 pJ at tt, standby 1.974 uA at ff, 70 C and
+       slow-mode current 13.71 uA at tt, 0.95 V (``sim BENCH CORNER``, doc/sequencer_flow.rst);
+       the first routed block, with 25 hold cells, gave standby 2.132 uA, over the row, so the
+       case held (doc/failures.rst)
+   * - D2
+     - The flow's block, about 114 um square with a TopMetal ring and routes up to Metal5, could
+       not sit under the macro's channel or beside its Metal4 stripes.
+     - serious
+     - flow/config.mk draws a die of the macro's width (129.12 um by 40.32 um) with no ring, Metal1
+       rails, routing on Metal2 and Metal3, 63% utilisation, inputs on the bottom edge and outputs
+       on the top edge under the circuits that they feed, through to the GDS.
+     - sequencer_flow (``sh flow/run.sh``): setup slack 0.711 ns (slow), hold slack 0.157 ns
+       (fast), 0 route violations, 92 endpoints at each corner
+   * - D3
+     - With vdd up and ret high the sequencer still ran a read, so the latch opened on a read
+       held off by the clamps and dout lost its word.
+     - serious
+     - The sequencer starts no access while ret is high (the circuit's half; the Verilog model
+       follows with the macro). The datasheet states that ret changes only while idle.
+     - sequencer_bench's test retention_requests (RTL in Icarus), and the fault
+       sequencer_ret_dropped, which drops ret from the start condition and fails it (1 of 12
+       tests, 907 mismatches)
    * - D5
      - V_ret was set with the hold bench's idle bias of operation, wblb and rbl at the supply. In
        retention the write drivers and the precharge row sit on vdd, which is off, so both write
