@@ -369,7 +369,7 @@ Its cases and the runs that cover them:
    * - D1
      - The sequencer that the flow would draw was not the one that every bench simulated: the
        flow synthesised again and routed 304 cells with port buffers, thirty tie cells and a
-       balanced clock tree, against the 113 cells of rtl/synth.sh that the benches ran.
+       balanced clock tree, while the benches ran rtl/synth.sh's netlist.
      - serious
      - One netlist. ``make sequencer`` places and routes rtl/synth.sh's netlist and writes the
        sequencer's SPICE from the flow's final netlist, which every bench, the model and the
