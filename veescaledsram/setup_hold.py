@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from veescaledsram.margins import LOG_FAILURES
+from veescaledsram.sequencer_netlist import NetlistError, read_subcircuit_ports
 
 PERIOD = {"fast": 5.0, "slow": 25.0}
 # 1 ns lost the time step on a clock edge at ss, 1.0 V
@@ -19,14 +20,21 @@ MAX_STEP_PS = {"fast": 100, "slow": 250}
 GRID_PS = 20
 EDGE_PS = 100
 IDLE_REGISTERS = ["stage_0", "stage_01", "stage_012", "evaluate", "precharge_off", "latch_open", "second_cycle", "precharge_hold"]
+# the mask registers start at 1, so a masked write whose mask clock does not fire leaves en high
+MASK_REGISTERS = [f"mask_{bit}" for bit in range(16)]
 # the change is placed up to 1 ns (2 ns in the slow mode, where din may arrive over 1 ns late at
 # ss, 0.9 V) either side of E0, and bisected to 10 ps
 WINDOW_NS = {"fast": 1.0, "slow": 2.0}
 RESOLUTION_NS = 0.01
-PINS = ("clk", "mode", "we", "re", "addr0", "addr1", "addr2", "addr3") + tuple(f"din{bit}" for bit in range(16))
+PINS = (("clk", "mode", "we", "re", "ret", "addr0", "addr1", "addr2", "addr3")
+        + tuple(f"din{bit}" for bit in range(16)) + tuple(f"bm{bit}" for bit in range(16)))
+# pins not named by a group: ret low, every bm high (an unmasked write), the rest low
+IDLE_LEVELS = {f"bm{bit}": 1 for bit in range(16)}
 # the bench's drivers and loads come from the kit's library; the netlist's own copies come first
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OUTPUTS = ("a0 a1 a2 a3 " + " ".join(f"d{bit}" for bit in range(16)) + " pch_s wwl_s rwl_s lat_s").split()
+OUTPUTS = (("a0", "a1", "a2", "a3") + tuple(f"d{bit}" for bit in range(16)) + tuple(f"en{bit}" for bit in range(16))
+           + ("pch_b", "wwl_en", "rwl_en", "underdrive", "lat"))
+BUFFERED = ("pch_b", "wwl_en", "rwl_en", "underdrive", "lat")
 
 
 class TimingError(RuntimeError):
@@ -49,20 +57,24 @@ class Search:
 
 
 def groups(mode):
-    """Searches that share a run, each group with the pins it holds steady. The address and
-    data bits are captured by flip-flops of their own, so one write searches eight of them at once."""
+    """Searches that share a run, each group with the pins it holds steady. The address, data
+    and mask bits are captured by flip-flops of their own, so one write searches eight of them at
+    once. The mask bits are probed on en in a write that bm0 low makes masked. The masking searches
+    move the only low bm, which also decides through the mask gate whether the write is masked,
+    and the d outputs of the address and data searches do not depend on it."""
     slow = int(mode == "slow")
     request = 2.5 if slow else 1.5
     # a slow access holds rwl_en low through E1, a fast one raises it there
     mode_level = 1 - slow
     write = {"we": 1, "mode": slow}
+    masked = {"we": 1, "mode": slow, "bm0": 0}
     return [
-        ([Search("re_setup", "re", 0, 1, "setup", "rwl_s", request, 1)], {"mode": slow}),
-        ([Search("re_hold", "re", 1, 0, "hold", "rwl_s", request, 1)], {"mode": slow}),
+        ([Search("re_setup", "re", 0, 1, "setup", "rwl_en", request, 1)], {"mode": slow}),
+        ([Search("re_hold", "re", 1, 0, "hold", "rwl_en", request, 1)], {"mode": slow}),
         ([Search("we_setup", "we", 0, 1, "setup", "d0", 0.5, 1)], {"din0": 1, "mode": slow}),
         ([Search("we_hold", "we", 1, 0, "hold", "d0", 0.5, 1)], {"din0": 1, "mode": slow}),
-        ([Search("mode_setup", "mode", 1 - slow, slow, "setup", "rwl_s", 1.5, mode_level)], {"re": 1}),
-        ([Search("mode_hold", "mode", slow, 1 - slow, "hold", "rwl_s", 1.5, mode_level)], {"re": 1}),
+        ([Search("mode_setup", "mode", 1 - slow, slow, "setup", "rwl_en", 1.5, mode_level)], {"re": 1}),
+        ([Search("mode_hold", "mode", slow, 1 - slow, "hold", "rwl_en", 1.5, mode_level)], {"re": 1}),
         ([Search("addr_rise_setup", "addr0", 0, 1, "setup", "a0", 0.5, 1),
           Search("addr_fall_setup", "addr1", 1, 0, "setup", "a1", 0.5, 0),
           Search("addr_rise_hold", "addr2", 1, 0, "hold", "a2", 0.5, 1),
@@ -70,7 +82,13 @@ def groups(mode):
           Search("din_rise_setup", "din4", 0, 1, "setup", "d4", 0.5, 1),
           Search("din_fall_setup", "din5", 1, 0, "setup", "d5", 0.5, 0),
           Search("din_rise_hold", "din6", 1, 0, "hold", "d6", 0.5, 1),
-          Search("din_fall_hold", "din7", 0, 1, "hold", "d7", 0.5, 0)], write),
+          Search("din_fall_hold", "din7", 0, 1, "hold", "d7", 0.5, 0),
+          Search("masking_setup", "bm3", 1, 0, "setup", "en3", 0.5, 0)], write),
+        ([Search("bm_rise_setup", "bm4", 0, 1, "setup", "en4", 0.5, 1),
+          Search("bm_fall_setup", "bm5", 1, 0, "setup", "en5", 0.5, 0),
+          Search("bm_rise_hold", "bm6", 1, 0, "hold", "en6", 0.5, 1),
+          Search("bm_fall_hold", "bm7", 0, 1, "hold", "en7", 0.5, 0)], masked),
+        ([Search("masking_hold", "bm3", 0, 1, "hold", "en3", 0.5, 0)], write),
     ]
 
 
@@ -113,7 +131,7 @@ def deck(header, netlist, trials, steady, mode):
             change = (e0 + offset) * 1000 - EDGE_PS / 2
             steps = [(preset, search.before), (change, search.after)]
         else:
-            steps = [(preset, steady.get(pin, 0))]
+            steps = [(preset, steady.get(pin, IDLE_LEVELS.get(pin, 0)))]
         points, level = ["0 {vdd}"], 0
         for time, value in steps:
             if value != level:
@@ -124,17 +142,19 @@ def deck(header, netlist, trials, steady, mode):
     # the macro's clock buffer and sequencer, each output into the cell it drives
     lines += ["", "xclkbuf clk_buf clk vdd 0 sg13g2_buf_4",
               "xseq clk_buf " + " ".join(PINS[1:]) + " " + " ".join(OUTPUTS) + " vdd 0 sequencer"]
-    for name in ("pch_s", "wwl_s", "rwl_s", "lat_s"):
+    for name in BUFFERED:
         lines.append(f"xbuf_{name} {name}_buf {name} vdd 0 sg13g2_buf_4")
-    for bit in range(4):
-        lines.append(f"xload_a{bit} a{bit}_load a{bit} vdd 0 sg13g2_inv_1")
-    for bit in range(16):
-        lines.append(f"xload_d{bit} d{bit}_load d{bit} vdd 0 sg13g2_inv_1")
+    for name in OUTPUTS:
+        if name not in BUFFERED:
+            lines.append(f"xload_{name} {name}_load {name} vdd 0 sg13g2_inv_1")
 
     lines += ["", "* sequencer idle, as the macro benches preset it"]
     for register in IDLE_REGISTERS:
         path = f"xseq.x{register}"
         lines.append(f".ic v({path}.net6)={{vdd}} v({path}.net2)={{vdd}} v({path}.net4)=0 v({path}.net5)=0")
+    for register in MASK_REGISTERS:
+        path = f"xseq.x{register}"
+        lines.append(f".ic v({path}.net6)=0 v({path}.net2)=0 v({path}.net4)={{vdd}} v({path}.net5)={{vdd}}")
 
     saved = sorted({f"v({search.probe})" for search, _ in trials} | {f"v({search.pin})" for search, _ in trials} | {"v(clk)"})
     lines += ["", ".control", "save " + " ".join(saved), f"tran 20p {stop * 1000:.0f}p 0 {MAX_STEP_PS[mode]}p", "let half = vdd_cs/2",
@@ -212,6 +232,20 @@ def bisect(folder, header, netlist, group, steady, mode, vdd):
     return [-crossing if search.kind == "setup" else crossing for search, (_, crossing) in zip(group, final)]
 
 
+def check_ports(netlist):
+    """The bench's pin lists must be the sequencer's ports in order, or its deck would wire the
+    pins to the wrong nodes without an error from ngspice."""
+    try:
+        ports = read_subcircuit_ports(netlist.read_text()).get("sequencer")
+    except (OSError, NetlistError) as error:
+        raise TimingError(f"cannot read the sequencer's ports from {netlist}: {error}")
+    if ports is None:
+        raise TimingError(f"{netlist} holds no sequencer subcircuit")
+    expected = [*PINS, *OUTPUTS, "vdd", "vss"]
+    if [port.lower() for port in ports] != expected:
+        raise TimingError(f"the sequencer's ports ({' '.join(ports)}) differ from the bench's ({' '.join(expected)})")
+
+
 def main():
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not os.environ.get(name)]
@@ -225,6 +259,7 @@ def main():
     # the fast mode runs from 1.08 V, the slow one below
     mode = "fast" if vdd >= 1.08 else "slow"
     try:
+        check_ports(netlist)
         worst = {"setup": None, "hold": None}
         for group, steady in groups(mode):
             for search, time in zip(group, bisect(folder, header, netlist, group, steady, mode, vdd)):
