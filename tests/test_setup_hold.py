@@ -65,3 +65,17 @@ def test_the_deck_wires_every_port_and_holds_ret_low():
         source = next(line for line in text.splitlines() if line.startswith(f"vbm{bit} "))
         if f"bm{bit}" not in {search.pin for search in group}:
             assert source.endswith("{vdd*0})")
+
+
+def test_the_two_parts_take_every_group_once():
+    from veescaledsram.setup_hold import selected
+
+    for mode in ("fast", "slow"):
+        first, second = selected(mode, 1), selected(mode, 2)
+        assert len(first) + len(second) == len(groups(mode))
+        names = {search.name for group, _ in second for search in group}
+        assert {"din_rise_setup", "bm_rise_setup", "bm_fall_hold", "masking_setup", "masking_hold"} <= names
+        assert not names & {search.name for group, _ in first for search in group}
+        assert selected(mode, 0) == groups(mode)
+    with pytest.raises(TimingError, match="not one of"):
+        selected("fast", 3)

@@ -35,6 +35,8 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 OUTPUTS = (("a0", "a1", "a2", "a3") + tuple(f"d{bit}" for bit in range(16)) + tuple(f"en{bit}" for bit in range(16))
            + ("pch_b", "wwl_en", "rwl_en", "underdrive", "lat"))
 BUFFERED = ("pch_b", "wwl_en", "rwl_en", "underdrive", "lat")
+# --at part=1 or 2 runs the request pins' searches or the address, data and mask searches alone
+PARTS = {1: ("re", "we", "mode"), 2: ("addr", "din", "bm")}
 
 
 class TimingError(RuntimeError):
@@ -246,6 +248,17 @@ def check_ports(netlist):
         raise TimingError(f"the sequencer's ports ({' '.join(ports)}) differ from the bench's ({' '.join(expected)})")
 
 
+def selected(mode, part):
+    """The groups of one part, or every group for part 0."""
+    chosen = groups(mode)
+    if part == 0:
+        return chosen
+    if part not in PARTS:
+        raise TimingError(f"part {part} is not one of {', '.join(map(str, PARTS))}")
+    return [(group, steady) for group, steady in chosen
+            if any(re.sub(r"\d+$", "", search.pin) in PARTS[part] for search in group)]
+
+
 def main():
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not os.environ.get(name)]
@@ -258,16 +271,19 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     # the fast mode runs from 1.08 V, the slow one below
     mode = "fast" if vdd >= 1.08 else "slow"
+    # a run can take one part of the searches, so that the slow mode's parts run side by side
+    part = round(float(os.environ.get("SIGNOFF_PART", "0")))
     try:
         check_ports(netlist)
         worst = {"setup": None, "hold": None}
-        for group, steady in groups(mode):
+        for group, steady in selected(mode, part):
             for search, time in zip(group, bisect(folder, header, netlist, group, steady, mode, vdd)):
                 print(f"{search.name}_ns = {time:.3f}")
                 if worst[search.kind] is None or time > worst[search.kind]:
                     worst[search.kind] = time
-        print(f"setup_ns = {worst['setup']:.3f}")
-        print(f"hold_ns = {worst['hold']:.3f}")
+        if part == 0:
+            print(f"setup_ns = {worst['setup']:.3f}")
+            print(f"hold_ns = {worst['hold']:.3f}")
     except TimingError as error:
         print(f"error: {error}")
         sys.exit(1)
