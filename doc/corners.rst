@@ -117,37 +117,40 @@ Rest of the macro
      - 0
      - 1.2
      - 0
-     - 4.4
+     - 4.7
    * - tt
      - 70
      - 1.2
      - 0
-     - 4.1
+     - 4.4
    * - ss
      - 70
      - 1.08
      - 0
-     - 3.5
+     - 4.9
    * - sf
      - 70
      - 1.08
      - 0
-     - 4.0
+     - 4.6
    * - ff
      - 0
      - 1.32
      - 0
-     - 4.1
+     - 4.9
    * - fs
      - 0
      - 1.32
      - 0
-     - 4.0
+     - 4.5
 
-No block stopped working or missed a row at a crossing, so no case was added as a row. These
-far_cell_fast runs used the slice with its earlier estimated line loads (8 fF on each wordline,
-10 fF on each bitline), before the loads were taken from the extracted array, and the deck with
-eight idle cycles before the first access.
+No block stopped working or missed a row at a crossing, so no case was added as a row. The far
+cell's first read took 0.80 ns (ff, 0 C) to 1.96 ns (ss, 70 C) from the edge opening evaluation
+to sout15. The runs simulate the present slice, with its line loads from the extracted array, the
+routed sequencer, the bit-write mask and the wordline drivers with their retention cut and clamp,
+each with ``signoff sim signoff/veescaledsram.toml far_cell_fast --corner C --at vdd=V --at
+temp=T -j 1`` (schematic). The CPU minutes are the time from the deck's writing to the last line
+of its log, on one ngspice thread.
 
 Wordline drivers with the retention clamp
 -----------------------------------------
@@ -199,8 +202,7 @@ sequence:
      - 0
 
 Every crossing stays under 8 mV against the row's 100 mV, close to the 4.7 to 7.8 mV of the rows'
-own points. The other blocks' crossing runs above were made before the retention devices went
-into the wordline drivers and were not made again.
+own points.
 
 Wordline underdrive and masked writes
 -------------------------------------
