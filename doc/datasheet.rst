@@ -598,7 +598,7 @@ at tt and ff, 0.9, 1.2 and 1.32 V).
      - 148 nA
      - 149 nA
      - 1,010 nA
-     - 1,371 nA with the mask, 1,003 nA before it
+     - 1,371 nA with the mask, 1,003 nA before the retention devices and the mask
    * - 1.2 V, 0 C
      - 25.8 nA
      - 28.3 nA
@@ -632,11 +632,11 @@ at tt and ff, 0.9, 1.2 and 1.32 V).
 
 The settled tt points come from ``sim standby tt --at settle_ns=20000 --at max_step=5n`` at 0 C
 and ``--at settle_ns=10000`` at 27 and 70 C, each at 0.9, 1.2 and 1.32 V. The ff point at 0.9 V
-comes from ``sim standby ff --at vdd=0.9`` (extracted), once before the mask and once with the
-mask, the retention devices and the routed sequencer. Before the mask the model agreed with the
+comes from ``sim standby ff --at vdd=0.9`` (extracted), once before the retention devices and the
+mask and once with them and the routed sequencer. Before the mask the model agreed with the
 deck within 0.7% wherever both were at 70 C. The single exponential sits up to 17% above the deck
 at 27 C and up to 16% below it at 0 C. At 0.9 V and 70 C, the slow mode's hottest point, the
-macro draws 1.37 uA (ff, deck), 0.37 uA more than before the mask.
+macro draws 1.37 uA (ff, deck), 0.37 uA more than before the retention devices and the mask.
 
 .. image:: figures/leakage.png
 
