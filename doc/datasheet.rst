@@ -532,26 +532,27 @@ less E_clock), and the write and read less their clocks and steps.
      - the model's parts come from this cycle
    * - supply current, slow mode, 5 MHz accesses, 0.95 V
      - 13.51 uA (extracted, slow_current, CI)
-     - 12.85 uA, before the retention devices
-     - -3.5%
+     - 13.42 uA
+     - -0.7%
 
 The model's figures at 1.2 V come from ``sim model_power tt`` with the bit-write mask, whose parts
 are E_clock 195.5 fJ, E_step 104.2 fJ, E_write 2,196 fJ and E_read 2,285 fJ. Its own run of the
 energy deck gave 3.439 pJ an access, 0.031 pJ above the energy row of CI, a difference that was not
-traced. The 0.95 V figures come from the run before the retention devices went into the wordline
-drivers and were not made again. The deck's read
+traced. The 0.95 V figures come from ``sim model_power tt --at vdd=0.95`` on the routed sequencer
+with the mask and the retention devices, while CI's slow_current ran on the synthesised sequencer
+before it was placed and routed. The deck's read
 window runs one clock cycle past the access to take in the bitline's recharge, and the clock of
 that cycle, the idle cycle's energy, is taken off the read, so the write and the read each cost
 four cycles as they do back to back. With the two windows of four cycles the model, built from
-the same deck's parts, gives the deck's access energy. At 0.95 V the model's parts were
-E_clock 116.5 fJ, E_step 72.8 fJ, E_write 1,217 fJ and E_read 1,208 fJ, and a slow access of
-eight clock cycles and four steps draws 12.85 uA. Counting a clock and a chain step on all eight
-cycles would give 14.38 uA, 8% above the bench.
+the same deck's parts, gives the deck's access energy. At 0.95 V the model's parts are
+E_clock 119.1 fJ, E_step 77.5 fJ, E_write 1,328 fJ and E_read 1,231 fJ, and a slow access of
+eight clock cycles and four steps draws 13.42 uA. Counting a clock and a chain step on all eight
+cycles would give 15.06 uA, 11% above the bench.
 
 At 1.2 V the logic takes 2.42 pJ of an access, the array 0.21 pJ and the rest of the periphery
 0.78 pJ (extracted, CI). The clock and the phase chain spend about 1.2 pJ of a fast access. A slow
 access runs eight clock cycles, so the clock takes a larger share of it, and the slow mode saves
-its energy through the lower supply: 2.44 pJ an access at 0.95 V in the model (12.85 uA over
+its energy through the lower supply: 2.55 pJ an access at 0.95 V in the model (13.42 uA over
 200 ns at 0.95 V, leakage included).
 
 Standby current
@@ -597,7 +598,7 @@ at tt and ff, 0.9, 1.2 and 1.32 V).
      - 148 nA
      - 149 nA
      - 1,010 nA
-     - 1,003 nA (before the retention devices)
+     - 1,371 nA with the mask, 1,003 nA before the retention devices and the mask
    * - 1.2 V, 0 C
      - 25.8 nA
      - 28.3 nA
@@ -630,11 +631,12 @@ at tt and ff, 0.9, 1.2 and 1.32 V).
      - 1,453 nA before the mask, 1,918 nA with it (CI, the row's point, limit 2 uA)
 
 The settled tt points come from ``sim standby tt --at settle_ns=20000 --at max_step=5n`` at 0 C
-and ``--at settle_ns=10000`` at 27 and 70 C, each at 0.9, 1.2 and 1.32 V; the ff point at
-0.9 V from ``sim standby ff --at vdd=0.9`` before the retention devices went into the drivers.
-Where both are at 70 C the model agrees with the deck within 0.7%. The single exponential sits
-up to 17% above the deck at 27 C and up to 16% below it at 0 C. At 0.9 V and 70 C, the slow
-mode's hottest point, the macro draws about 1.0 uA (ff, deck and model).
+and ``--at settle_ns=10000`` at 27 and 70 C, each at 0.9, 1.2 and 1.32 V. The ff point at 0.9 V
+comes from ``sim standby ff --at vdd=0.9`` (extracted), once before the retention devices and the
+mask and once with them and the routed sequencer. Before the mask the model agreed with the
+deck within 0.7% wherever both were at 70 C. The single exponential sits up to 17% above the deck
+at 27 C and up to 16% below it at 0 C. At 0.9 V and 70 C, the slow mode's hottest point, the
+macro draws 1.37 uA (ff, deck), 0.37 uA more than before the retention devices and the mask.
 
 .. image:: figures/leakage.png
 
