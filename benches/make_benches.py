@@ -48,10 +48,11 @@ def driven(pin, changes, inverter):
 
 
 class Bench:
-    def __init__(self, name, title, mode, period_ns, target="macro", idle=PRESET_IDLE, max_step="100p"):
+    def __init__(self, name, title, mode, period_ns, target="macro", idle=PRESET_IDLE, max_step="100p", trailing=1):
         self.name, self.title, self.mode, self.period = name, title, mode, period_ns
         self.target = target
         self.idle = idle
+        self.trailing = trailing
         self.max_step = max_step
         self.grid = []
         self.power_up = False
@@ -64,6 +65,7 @@ class Bench:
         self.ic = []
         self.stop_after = None
         self.preloaded = 0
+        self.stepping_first = False
         self.options = []
 
     def cycle(self, index):
@@ -138,7 +140,8 @@ class Bench:
         return self.end_edge(len(self.accesses) - 1) + 1
 
     def stop_time(self):
-        return self.edge(self.total_edges()) + self.period / 2
+        """Half a cycle past the last access's closing edge and trailing further clock edges."""
+        return self.edge(self.end_edge(len(self.accesses) - 1) + self.trailing) + self.period / 2
 
     def pin_lines(self):
         lines = ["", "* supplies", f"vdd vdd 0 {self.supply()}", "vbench vbench 0 {vdd}", "", "* clock and pins through kit inverters",
@@ -186,9 +189,11 @@ class Bench:
     def net(self, name):
         return {"macro": f"xsram.{name}", "split": name, "slice": name}[self.target]
 
-    def preload(self, cells, idle_sequencer=True):
-        """cells: (row, column, level expression); q and qb set with .ic."""
+    def preload(self, cells, idle_sequencer=True, both_held=False):
+        """cells: (row, column, level expression); q set with .ic and qb with .nodeset, or both with
+        .ic and the plain Newton iteration tried first if both_held."""
         lines = []
+        self.stepping_first = idle_sequencer and not both_held
         if idle_sequencer:
             lines += ["", "* sequencer idle, so no power-up state finishes a write over the preloaded cells",
                       "* the internal nodes are those of sg13g2_dfrbpq_1 holding 0 with the clock low"]
@@ -196,11 +201,17 @@ class Bench:
             for register in IDLE_REGISTERS:
                 path = f"{sequencer}.x{register}"
                 lines.append(f".ic v({path}.net6)={{vdd}} v({path}.net2)={{vdd}} v({path}.net4)=0 v({path}.net5)=0")
+        # every .ic node adds to the cost of each operating point iteration, and both nodes of every
+        # cell held doubled it for the whole macro, so only q is held and qb, which the cell's
+        # inverter then sets, gets a starting guess
         lines += ["", "* preloaded cells"]
         self.preloaded = len(set((row, column) for row, column, _ in cells))
         for row, column, level in cells:
             path = self.cell(row, column)
-            lines.append(f".ic v({path}_q)={{vdd*({level})}} v({path}_qb)={{vdd*(1-({level}))}}")
+            if both_held:
+                lines.append(f".ic v({path}_q)={{vdd*({level})}} v({path}_qb)={{vdd*(1-({level}))}}")
+            else:
+                lines += [f".ic v({path}_q)={{vdd*({level})}}", f".nodeset v({path}_qb)={{vdd*(1-({level}))}}"]
         self.ic += lines
 
     def quiet_wordlines(self, rows=13):
@@ -261,6 +272,11 @@ class Bench:
         # because with the retention devices its source stepping failed at ss (doc/failures.rst).
         if self.target != "slice" and self.preloaded == 256:
             text += ["", ".option gminsteps=0"]
+        # the plain Newton iteration never reaches the operating point of a deck whose sequencer is
+        # preset idle, and its 100 failed iterations took 87 s in the checkerboard, so the stepping
+        # starts at once
+        if self.stepping_first:
+            text += ["", ".option noopiter"]
         text += self.options
         if self.grid:
             text += ["", f"* time points every {GRID_PS} ps over each read's evaluation, on a node of their own",
@@ -275,7 +291,7 @@ def ones(level="1"):
 
 
 def checkerboard():
-    bench = Bench("checkerboard", "checkerboard: one quarter of the rows written over the inverse and read back", "fast", 5.0)
+    bench = Bench("checkerboard", "checkerboard: one quarter of the rows written over the inverse and read back", "fast", 5.0, trailing=0)
     bench.params = [".param pattern=0 quarter=0"]
     rows = [f"(4*quarter+{k})" for k in range(4)]
     for row in rows:
@@ -292,7 +308,7 @@ def far_cell(name, mode, period):
     # the slow mode's quiet cycles take a 1 ns step, and a grid of breakpoints over each discharging
     # read holds its timing, which a 100 ps maximum step alone left 3.5% off at ss, 0.9 V
     bench = Bench(name, f"far cell of row 15 and column 15, {mode} mode, back-to-back one-cycle requests", mode, period, "slice",
-                  max_step="1n" if mode == "slow" else "100p")
+                  max_step="1n" if mode == "slow" else "100p", trailing=0 if mode == "fast" else 1)
     # with the mask's devices, KLU lost the time step at a falling clock edge at ss, 0.9 V (in the
     # clock buffer, 721 ns in), and at a 500 ps step it did so earlier; the sparse solver takes
     # the same time points through
@@ -394,7 +410,7 @@ def masked_write(name, mode, period):
 
 
 def read_delay():
-    bench = Bench("read_delay", "read delay of the far cell, clock pin to sense output", "fast", 5.0)
+    bench = Bench("read_delay", "read delay of the far cell, clock pin to sense output", "fast", 5.0, trailing=0)
     bench.access("r", "15")
     bench.preload([(row, column, "1" if row == 15 else "0") for row in range(16) for column in range(BITS)])
     evaluate = bench.edge(bench.start(0) + 1)
@@ -417,7 +433,10 @@ def standby(settle=100.0):
     bench.params = [".param pattern=0 quarter=0"]
     bench.access("r", "0")
     # every other cell stores 1, which leaks most while write data rests at 0
-    bench.preload([(row, column, f"cb(0,{column})" if row == 0 else "1") for row in range(16) for column in range(BITS)])
+    # the window opens while leakage still settles some nodes, and the faster operating point of the
+    # other decks moved idd_ua by 0.25% at ff, 1.32 V, 70 C, so this deck keeps its own
+    bench.preload([(row, column, f"cb(0,{column})" if row == 0 else "1") for row in range(16) for column in range(BITS)],
+                  both_held=True)
     bench.stop_after = bench.end_edge(0)
     stopped = bench.edge(bench.stop_after) + bench.period / 2
     window = 50.0
@@ -466,7 +485,10 @@ def energy():
     # Every cell is preloaded, because an unset cell of the extracted array sits at its metastable
     # point in the operating point (1.2 mA at tt), and the transient then lost its time step.
     bench.power_up = True
-    bench.preload([(row, column, f"cb({row},{column})") for row in range(16) for column in range(BITS)], idle_sequencer=False)
+    # the plain Newton iteration reaches this operating point, and the nodeset gained nothing at tt,
+    # so both nodes stay held
+    bench.preload([(row, column, f"cb({row},{column})") for row in range(16) for column in range(BITS)], idle_sequencer=False,
+                  both_held=True)
 
     first, middle = bench.edge(bench.start(0)) - bench.period / 4, bench.edge(bench.start(1)) - bench.period / 4
     last = bench.edge(bench.end_edge(1)) + 3 * bench.period / 4
@@ -530,7 +552,8 @@ def slow_current():
     bench.params = [".param pattern=0 quarter=0"]
     bench.access("w", "3", [f"(1-cb(3,{bit}))" for bit in range(BITS)])
     bench.access("r", "3")
-    bench.preload([(3, column, f"cb(3,{column})") for column in range(BITS)])
+    # a faster operating point saved 3 s of a run of about 490 s at tt, so this deck keeps its own
+    bench.preload([(3, column, f"cb(3,{column})") for column in range(BITS)], both_held=True)
     begin, end = bench.edge(bench.start(0)) - FAST_PERIOD / 4, bench.edge(bench.end_edge(1)) - FAST_PERIOD / 4
     bench.control += [
         f"meas tran supply avg i(vdd) from={begin:.3f}n to={end:.3f}n",
@@ -663,7 +686,7 @@ def retention_current():
     # every cell stores 1, which leaks most: at ff, 70 C on the extracted array, 0.1260 uA against
     # 0.1256 uA with 0 stored (sim retention_current ff --at stored=0,1)
     # vdd is off, so the periphery has no state to preset: the operating point takes it to 0 V
-    bench.preload([(row, column, "stored") for row in range(16) for column in range(BITS)], idle_sequencer=False)
+    bench.preload([(row, column, "stored") for row in range(16) for column in range(BITS)], idle_sequencer=False, both_held=True)
     bench.ic = [line.replace("{vdd*(", "{vret*(") for line in bench.ic]
 
     settle, window = 200.0, 200.0
