@@ -344,6 +344,269 @@ read path's samples, the checkerboard's operating points, idle cycles and the fl
 and none of them would win the 170 CPU minutes that separate CI2 from the ceiling. CI stays
 listed in signoff/pending until it fits.
 
+Operating point and run length of the system decks
+---------------------------------------------------
+
+Each lever below was measured on the deck that ``signoff sim`` writes for one point on the current
+netlists (``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER --at ... -j 1``),
+the run.sp then run in ngspice alone with one thread and ``rusage all`` after the transient. The
+deck before and the deck after ran at the same time, one each on two cores, while other work shared
+the machine, and the seconds are user and system time from ``time``. The netlist of the sequencer
+already differs from CI2's (it takes ret), so the figures are compared between the two decks of a
+pair, and CI2's values are given where the bench prints them.
+
+An operating point iteration of a whole-macro deck costs far more than a transient one. In the
+checkerboard deck (tt, pattern 0, quarter 0, stopped 0.5 ns into the transient) an operating
+point iteration took 0.44 s of matrix load against 0.04 s for a transient iteration. Two causes
+were found. ngspice first tries the plain Newton iteration, which never converges on a deck whose
+sequencer is preset idle, and spends 100 iterations on it before it starts stepping. And every
+``.ic`` node adds to the cost of each operating point iteration: with qb no longer held, 288 held
+nodes in place of 544, the same iterations took half the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Checkerboard deck to 0.5 ns
+     - Newton iterations
+     - Analysis seconds
+     - Result
+   * - as generated: plain Newton iteration, then source stepping
+     - 338
+     - 178.8
+     - reference
+   * - ``noopiter``: source stepping at once
+     - 237
+     - 91.6
+     - the same operating point at every printed node
+   * - ``noopiter``, q held with ``.ic`` and qb given as ``.nodeset``
+     - 238
+     - 42.8
+     - every printed node (2,323 nodes) within 28 nV of the reference
+   * - ``noopiter``, q held and qb left free
+     - not finished
+     - over 360
+     - source stepping stopped by hand after 6 minutes
+   * - ``noopiter srcsteps=4`` and ``srcsteps=10``: fixed source steps
+     - failed
+     - 24 and 75
+     - source stepping and ngspice's transient fallback both failed
+
+With q held, the cell's inverter sets qb, so the operating point is the same. The generated decks
+now hold q alone and give qb as a starting guess, and a deck whose sequencer is preset idle sets
+``noopiter``. checkerboard, read_delay and far_cell_fast now end half a cycle after the last
+access's closing edge, a cycle earlier than before, because every read is checked a quarter cycle
+after that edge and the cells are now checked at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and point
+     - Levers
+     - CPU seconds before
+     - After
+     - Figures before
+     - After
+     - Kept
+   * - read_delay, ss, 1.08 V, 0 C
+     - ``noopiter`` alone (signoff sim before, the deck alone after)
+     - 180.4
+     - 151.6
+     - delay_ns 1.98258, pch_to_rwl_ps 385.307, bit_errors 0
+     - the same
+     - yes
+   * - read_delay, ss, 1.08 V, 0 C
+     - ``noopiter``, qb as ``.nodeset``, run ends at 30 ns in place of 35 ns
+     - 214.0
+     - 135.0
+     - delay_ns 1.98258, pch_to_rwl_ps 385.307, bit_errors 0 (CI2 1.935)
+     - the same
+     - yes
+   * - checkerboard, tt, pattern 0, quarter 0
+     - the same three, 170 ns in place of 175 ns
+     - 621.5 (101 s of operating point)
+     - 548.0 (41 s)
+     - bit_errors 0 of 320
+     - bit_errors 0 of 320, every read and cell level within 3 uV
+     - yes
+   * - far_cell_fast, ss, 1.08 V
+     - the same three, 130 ns in place of 135 ns
+     - 270.0
+     - 256.4
+     - bit_errors 0 of 95, rd1_sout15_ns 1.97483, rd4_sout15_ns 1.97512, rd2_rbl15_min_v 1.06887
+     - the same to six digits, every level within 0.6 uV
+     - yes
+   * - standby, ff, 1.32 V, 70 C
+     - ``noopiter`` and qb as ``.nodeset``
+     - 290.1
+     - 229.4
+     - idd_ua 1.94284 (CI2 1.91813), bit_errors 0
+     - idd_ua 1.93801 (-0.25%), settled_ns 47.9 to 47.4
+     - no: the row's figure moved
+   * - energy, tt, 1.2 V, 27 C
+     - qb as ``.nodeset`` (its operating point converges without stepping)
+     - 586.9
+     - 589.1
+     - access_pj 3.43918 (CI2 3.40811), bit_errors 0
+     - every printed figure the same
+     - no: nothing gained
+   * - slow_current, tt, 0.95 V
+     - ``noopiter`` and qb as ``.nodeset``
+     - 493.4
+     - 493.1
+     - idd_ua 13.6080
+     - idd_ua 13.6079
+     - no: nothing gained
+   * - retention_current, ff, 70 C
+     - qb as ``.nodeset``
+     - 13.8
+     - 13.0
+     - idd_ua 0.115342 (CI2 the same), cells_holding 256
+     - the same
+     - no: within the spread of a run
+   * - far_cell_slow, ss, 0.9 V
+     - ``noopiter`` and qb as ``.nodeset``
+     - 607.5 (27.0 s of operating point)
+     - 565.2 (13.9 s)
+     - bit_errors 0 of 95, rd1_sout15_ns 3.63002, rd4_sout15_ns 3.62581, rd2_rbl15_min_v 0.891252
+       (CI2 3.66315, 3.66217 and 0.891255)
+     - the same to six digits
+     - yes
+   * - masked_write_slow, ss, 0.9 V
+     - ``noopiter`` and qb as ``.nodeset``
+     - 298.2 (17.5 s of operating point)
+     - 254.4 (11.4 s)
+     - bit_errors 0, far_half_select_q_max_v 0.0820239, wwl15_level_v 0.850276,
+       quiet_wordline_max_v 4.369 mV
+     - bit_errors 0, 0.0820237, 0.850276, 4.288 mV
+     - yes
+   * - masked_write_fast, sf, 1.08 V, 0 C
+     - ``noopiter`` and qb as ``.nodeset``
+     - 136.4 (13.7 s of operating point)
+     - 143.7 (10.5 s)
+     - bit_errors 0, far_half_select_q_max_v 0.129913, wwl15_level_v 1.02578
+     - the same
+     - yes
+   * - low_voltage, ss, 0.8 V, 0 C
+     - ``noopiter`` and qb as ``.nodeset``
+     - 488.6 (23.2 s of operating point)
+     - 510.3 (11.6 s)
+     - bit_errors 0 of 63, quiet_wordline_max_v 0.307 mV
+     - the same, every read and cell level within 1 fV
+     - yes
+   * - retention, tt
+     - ``noopiter`` and qb as ``.nodeset``
+     - 497.7 (104.8 s of operating point)
+     - 438.1 (36.3 s)
+     - bit_errors 0 of 544 (CI2 0), hold_one_min_v 0.449987, wordline_max_v 0.428 mV
+     - the same
+     - yes
+   * - far_cell_slow, ss, 0.9 V
+     - KLU in place of the sparse solver (signoff sim before, the deck alone after)
+     - 475.0
+     - 420.3
+     - bit_errors 0, rd1_sout15_ns 3.63002, rd4_sout15_ns 3.62581
+     - the same
+     - no: see below
+
+Where a lever leaves the transient as it was, the transient seconds of the two decks of a pair show
+the spread of the shared machine. The masked_write_fast pair took
+the same 5,955 Newton iterations and its transient 118 s before and 128 s after, and the
+masked_write_slow pair 275 s and 237 s, so for the slice decks only the operating point's seconds
+are the lever's. In masked_write_slow the new operating point moved the time points by a little
+(11,154 Newton iterations against 11,080), and with them the sampled peak of the lumped wordlines,
+which no row judges. standby keeps both nodes held and the plain Newton iteration, because its
+window opens while leakage still settles some nodes and its idd_ua moved by 0.25%. energy and
+slow_current keep them too, since they gained nothing, and so does retention_current, whose
+operating point converges at once.
+
+KLU ran far_cell_slow at ss, 0.9 V through with the same figures in 11% less time, and the CI2
+deck of the same point (its ``.option sparse`` removed, stopped at 800 ns) also passed the edge at
+721 ns where the CI1 deck had lost its time step. The CI1 deck, which lost its time step there in
+ngspice alone (doc/failures.rst), was not run again with a remedy, so the deck stays on the sparse
+solver.
+
+Estimate of CI with the kept levers
+-----------------------------------
+
+Each bench's CI2 minutes are scaled by the ratio of its CPU seconds after to before at the point
+above. For the slice decks whose run did not shorten, only the operating point's saving is counted,
+for the reason given above, and the model, which was not run, is scaled as read_delay, whose deck
+is its reference read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CI2 minutes
+     - Scale
+     - Estimated minutes
+   * - checkerboard
+     - 8
+     - 75.5
+     - 0.882
+     - 66.6
+   * - far_cell_slow
+     - 10
+     - 92.0
+     - 0.978 (13.1 s of 607.5)
+     - 90.0
+   * - far_cell_fast
+     - 10
+     - 38.8
+     - 0.950
+     - 36.8
+   * - read_delay
+     - 10
+     - 39.4
+     - 0.631
+     - 24.9
+   * - model (not run)
+     - 5
+     - 17.4
+     - 0.631
+     - 11.0
+   * - masked_write_slow and masked_write_fast
+     - 7
+     - 23.4
+     - 0.979 and 0.976
+     - 22.9
+   * - low_voltage and retention
+     - 2
+     - 14.9
+     - 0.976 (11.6 s of 488.6) and 0.880
+     - 13.9
+   * - standby, energy and slow_current
+     - 3
+     - 20.8
+     - 1
+     - 20.8
+   * - assist_margin
+     - 20
+     - 15.9
+     - 1
+     - 15.9
+   * - hold_margin, write_margin, read_path, wordline_strip, retention_current, sequencer
+     - 169
+     - 40.9
+     - 1
+     - 40.9
+   * - build, tests and the rest of the run
+     -
+     - 9.7
+     - 1
+     - 9.7
+   * - total
+     -
+     - 388.7
+     -
+     - 353.4
+
+The kept levers win about 35 CPU minutes, 9% of CI2, and leave CI about 133 minutes over the
+ceiling of 220. Most of every system deck's time is its transient,
+which none of these levers touches: in the checkerboard 498 of 539 analysis seconds go to 3,215
+time points at about four Newton iterations each, and 88% of them to the devices' evaluation.
+
 Retention supply: runs costed before they were built
 ------------------------------------------------------
 
