@@ -517,13 +517,14 @@ are the lever's. In masked_write_slow the new operating point moved the time poi
 which no row judges. standby keeps both nodes held and the plain Newton iteration, because its
 window opens while leakage still settles some nodes and its idd_ua moved by 0.25%. energy and
 slow_current keep them too, since they gained nothing, and so does retention_current, whose
-operating point converges at once.
+operating point converges at once. The new checkerboard deck also gave bit_errors 0 of 320 at tt,
+pattern 1, quarter 3 (``signoff sim``, 567 s).
 
 KLU ran far_cell_slow at ss, 0.9 V through with the same figures in 11% less time, and the CI2
 deck of the same point (its ``.option sparse`` removed, stopped at 800 ns) also passed the edge at
-721 ns where the CI1 deck had lost its time step. The CI1 deck, which lost its time step there in
-ngspice alone (doc/failures.rst), was not run again with a remedy, so the deck stays on the sparse
-solver.
+721 ns where the CI1 deck had lost its time step. The CI1 deck, rerun under KLU in ngspice alone
+and stopped at 760 ns, still lost its time step at 721.277 ns in the clock buffer. No remedy was
+tried on it, so the deck stays on the sparse solver.
 
 Estimate of CI with the kept levers
 -----------------------------------
