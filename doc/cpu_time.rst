@@ -580,6 +580,50 @@ deck of the same point (its ``.option sparse`` removed, stopped at 800 ns) also 
 and stopped at 760 ns, still lost its time step at 721.277 ns in the clock buffer. No remedy was
 tried on it, so the deck stays on the sparse solver.
 
+Newton and truncation tolerances
+--------------------------------
+
+The transient's time points and Newton iterations were tried with looser tolerances on CI2's
+far_cell_fast deck at ss, 1.08 V, four copies run by hand in ngspice alone at the same time on a
+shared machine (CPU seconds from ``/usr/bin/time``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options added
+     - CPU seconds
+     - rd1_sout15_ns
+     - rd4_clk_to_dout_ns
+     - Bits wrong
+     - Kept
+   * - none
+     - 373.8
+     - 2.00311
+     - 1.12982
+     - 0
+     - reference
+   * - ``vntol=1e-4``
+     - 368.2
+     - 2.00435
+     - 1.12987
+     - 0
+     - no: 1.5% saved
+   * - ``vntol=1e-4 abstol=1e-10``
+     - 365.2
+     - 2.00402
+     - 1.12987
+     - 0
+     - no: 2.3% saved
+   * - ``trtol=20``
+     - 309.6
+     - 2.04464
+     - 1.17663
+     - 0
+     - no: the crossings moved by 2.1 and 4.1%
+
+The Newton tolerances gain too little to be worth a change of every deck, and the truncation
+tolerance that gains 17% moves the timing that the rows and the datasheet read.
+
 Estimate of CI with the kept levers
 -----------------------------------
 
