@@ -133,8 +133,8 @@ margins and failure probability, with the source of each figure.
 | Write margin with the underdrive, 0.9 V, 0 C, mean minus 4 sigma (project row) | at least 100 mV | 246.5 mV worst (sf) | bitcell8t and wordline_driver | CI, seeds 1 and 2 |
 | Masked writes of row 15, alternate bits masked, 0.9 V slow mode at every corner, 1.08 V fast mode at ss and sf, 0 C (project rows) | 0 bit errors | 0 of 63 checked bits in each of 7 runs | slice | CI |
 | Energy of a masked write, 1.2 V, tt | (datasheet) | 9.10 pJ | extracted array | CI |
-| Sequencer testbench | 0 failures | 0 failures in 11 tests, whose 718 accesses hold 171 masked writes | RTL in Icarus | CI |
-| Sequencer flow, slow and fast Liberty, 5% derate | slack at least 0, no route violation | setup 0.41 ns, hold 0.008 ns, 0 violations, 145 cells in a block of 129.12 by 40.32 um | routed sequencer | `sim sequencer_flow tt` after `make sequencer` |
+| Sequencer testbench | 0 failures | 0 failures in 12 tests, whose 730 accesses hold 173 masked writes; requests with ret high start nothing | RTL in Icarus | CI |
+| Sequencer flow, slow and fast Liberty, 5% derate | slack at least 0, no route violation | setup 0.71 ns, hold 0.157 ns, 0 violations, 121 cells in a block of 129.12 by 40.32 um | routed sequencer | CI |
 
 signoff's table prints the rows of the whole macro as met on the schematic, because the periphery
 in the same deck is a schematic; the sram_array in those runs is the extraction, as each run's
@@ -169,10 +169,11 @@ cells while the wordline is high (doc/datasheet.rst).
 
 doc/corners.rst gives each block at the corner crossings that no row runs.
 
-Six planted faults are caught in CI, each a patch under tests/faults that signoff applies to a
+Seven planted faults are caught in CI, each a patch under tests/faults that signoff applies to a
 copy: the bitcell's pull-ups at the read buffer's width (write_margin fails), a sequencer that
 takes requests only while idle (sequencer_bench fails), a sequencer that selects the underdrive
-on unmasked writes and drops it on masked ones (sequencer_bench fails), a missing via from the precharge drains to
+on unmasked writes and drops it on masked ones (sequencer_bench fails), a sequencer that starts
+accesses while ret is high (sequencer_bench fails), a missing via from the precharge drains to
 rbl in the drawn array (LVS fails), the half keeper typed 0.20u long in place of 2.00u
 (keeper_read_ratio fails), and the gates of the wordline drivers' retention cuts tied to vss in
 place of ret (wordline_strip fails: the active driver fights its clamp and the wordline reaches 117
