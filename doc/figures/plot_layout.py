@@ -25,10 +25,10 @@ LAYERS = [
 ]
 
 
-def outlines(layout, top, layer):
+def outlines(layout, top, layer, source=SOURCE):
     index = layout.find_layer(*layer)
     if index is None:
-        raise SystemExit(f"{SOURCE} has no layer {layer[0]}/{layer[1]}")
+        raise SystemExit(f"{source} has no layer {layer[0]}/{layer[1]}")
     region = db.Region(top.begin_shapes_rec(index)).merged()
     return [
         [(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.to_simple_polygon().each_point()]
@@ -57,16 +57,20 @@ def main(source=SOURCE, target=TARGET):
         f"sram_array: 16 by 16 bit cells over the precharge row, {box.width():.1f} um by {box.height():.1f} um",
         fontsize=9,
     )
-    handles = [Patch(facecolor=colour, alpha=alpha, label=name) for _, name, colour, alpha in LAYERS]
-    figure.legend(handles=handles, loc="lower center", ncol=len(LAYERS), fontsize=7, frameon=False)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, LAYERS, 0.04, target, "doc/figures/plot_layout.py", source)
+
+
+def save(figure, layers, legend_height, target, software, source):
+    handles = [Patch(facecolor=colour, alpha=alpha, label=name) for _, name, colour, alpha in layers]
+    figure.legend(handles=handles, loc="lower center", ncol=len(layers), fontsize=7, frameon=False)
+    figure.tight_layout(rect=(0, legend_height, 1, 1))
 
     # a palette of 64 colours keeps the file small without visible banding
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=90)
     image = Image.open(buffer).convert("RGB").quantize(colors=64)
     text = PngImagePlugin.PngInfo()
-    text.add_text("Software", "doc/figures/plot_layout.py")
+    text.add_text("Software", software)
     text.add_text("Source", source)
     image.save(target, optimize=True, pnginfo=text)
 

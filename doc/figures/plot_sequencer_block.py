@@ -1,6 +1,5 @@
 # writes doc/figures/sequencer_block.png from the flow's GDS of the sequencer (make sequencer)
 
-import io
 import sys
 
 import klayout.db as db
@@ -9,8 +8,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
-from matplotlib.patches import Patch, Rectangle
-from PIL import Image, PngImagePlugin
+from matplotlib.patches import Rectangle
+
+from plot_layout import outlines, save
 
 SOURCE = "build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds"
 TARGET = "doc/figures/sequencer_block.png"
@@ -25,17 +25,6 @@ LAYERS = [
 ]
 
 
-def outlines(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        raise SystemExit(f"{SOURCE} has no layer {layer[0]}/{layer[1]}")
-    region = db.Region(top.begin_shapes_rec(index)).merged()
-    return [
-        [(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.to_simple_polygon().each_point()]
-        for polygon in region.each()
-    ]
-
-
 def main(source=SOURCE, target=TARGET):
     layout = db.Layout()
     layout.read(source)
@@ -45,7 +34,7 @@ def main(source=SOURCE, target=TARGET):
 
     figure, axis = plt.subplots(figsize=(10.0, 4.0))
     for layer, name, colour, alpha in LAYERS:
-        axis.add_collection(PolyCollection(outlines(layout, top, layer), facecolors=colour, edgecolors="none", alpha=alpha))
+        axis.add_collection(PolyCollection(outlines(layout, top, layer, source), facecolors=colour, edgecolors="none", alpha=alpha))
     axis.add_patch(Rectangle((0, 0), *DIE, fill=False, edgecolor="black", linewidth=0.6))
     axis.set_xlim(-1, DIE[0] + 1)
     axis.set_ylim(-1, DIE[1] + 1)
@@ -57,18 +46,7 @@ def main(source=SOURCE, target=TARGET):
         f"sequencer as routed: {DIE[0]:.2f} um by {DIE[1]:.2f} um, inputs on the bottom edge, outputs on the top edge",
         fontsize=9,
     )
-    handles = [Patch(facecolor=colour, alpha=alpha, label=name) for _, name, colour, alpha in LAYERS]
-    figure.legend(handles=handles, loc="lower center", ncol=len(LAYERS), fontsize=7, frameon=False)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-
-    # a palette of 64 colours keeps the file small without visible banding
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=90)
-    image = Image.open(buffer).convert("RGB").quantize(colors=64)
-    text = PngImagePlugin.PngInfo()
-    text.add_text("Software", "doc/figures/plot_sequencer_block.py")
-    text.add_text("Source", source)
-    image.save(target, optimize=True, pnginfo=text)
+    save(figure, LAYERS, 0.06, target, "doc/figures/plot_sequencer_block.py", source)
 
 
 if __name__ == "__main__":
