@@ -254,10 +254,8 @@ A masked write draws 5.5 pJ from the periphery supply against 0.6 pJ for an unma
 3.6 pJ from the logic supply against 2.7 pJ. The periphery supply holds the half-selected
 columns' bitlines high against their cells while the wordline is high, which a write never does,
 and the logic clocks the mask's registers. In each run the wordline's highest point lies 25 to 40 mV above its level in
-the middle of the pulse and falls at the end of the write, so the table gives the middle. The setup and hold of bm were not measured: the
-setup_hold bench drives only the pins it had before the mask. bm reaches its registers through
-one more clock gate than din, so its hold can be expected to exceed din's by about one gate
-delay.
+the middle of the pulse and falls at the end of the write, so the table gives the middle. The
+setup and hold of bm are given under Timing.
 
 Timing
 ------
@@ -276,14 +274,14 @@ limits: ss at 1.08 V and 0 C in the fast mode, ss at 0.9 V and 0 C in the slow m
      - 5 ns
      - 25 ns
      - the mode's clock, as specified
-   * - input setup to E0 (we, re, mode, addr, din; bm not measured)
+   * - input setup to E0 (we, re, mode, addr, din, bm)
      - 0.36 ns (we, ss, 1.08 V)
-     - 0.63 ns (we, ss, 0.9 V)
-     - schematic, ``make datasheet`` (setup_hold)
-   * - input hold after E0 (we, re, mode, addr, din; bm not measured)
-     - 0.79 ns (din rising, ss, 1.08 V)
-     - 1.46 ns (din rising, ss, 0.9 V)
-     - schematic, ``make datasheet`` (setup_hold)
+     - 0.63 ns (we, ss, 0.9 V, earlier block; re 0.52 ns)
+     - schematic, setup_hold (runs below)
+   * - input hold after E0 (we, re, mode, addr, din, bm)
+     - 0.76 ns (din rising, ss, 1.08 V)
+     - 1.39 ns (din rising, ss, 0.9 V)
+     - schematic, setup_hold (runs below)
    * - read delay, edge opening evaluation (E1, E2) to sout of the far cell
      - 2.02 ns (ss, 1.08 V, 0 C)
      - 3.66 ns (ss, 0.9 V, 0 C)
@@ -294,130 +292,77 @@ limits: ss at 1.08 V and 0 C in the fast mode, ss at 0.9 V and 0 C in the slow m
      - schematic slice, far_cell_fast and far_cell_slow, CI
    * - read delay from the model
      - 2.02 ns (ss, 1.08 V, 0 C)
-     - 3.67 ns (ss, 0.9 V, 0 C), before the retention devices
-     - model (model bench in CI; ``make datasheet`` at 0.9 V, not run again since)
+     - 3.76 ns (ss, 0.9 V, 0 C)
+     - model (model bench in CI at 1.08 V, the sweep of the plot below at 0.9 V)
 
 Setup and hold are the least times around E0 for which the macro still takes the new value
 (setup) and keeps the old one (hold). They were found by bisection to 10 ps on transistor runs of
-the clock buffer and the sequencer with their loads, each pin driven through a kit inverter. A
-negative figure means the pin may change after the edge (setup) or before it (hold). The capture
-flip-flops sit behind the clock buffer and the kit's clock gate, so the address and data can
-arrive after the edge and must hold for up to 0.79 ns in the fast mode and 1.46 ns in the slow
-mode. A host that changes its pins on the falling edge after E0, as the benches do, holds them
-2.5 ns (fast) or 12.5 ns (slow).
+the clock buffer and the sequencer with their loads, each pin driven through a kit inverter and
+ret held low. The sequencer is the flow's netlist of the routed block (doc/sequencer_flow.rst)
+without wire loads, so the runs count as schematic. A negative figure means the pin may change
+after the edge (setup) or before it (hold). The capture flip-flops sit behind the clock buffer and
+the kit's clock gates, so the address, data and mask can arrive after the edge and must hold for
+up to 0.76 ns in the fast mode and 1.39 ns in the slow mode. A host that changes its pins
+on the falling edge after E0, as the benches do, holds them 2.5 ns (fast) or 12.5 ns (slow).
+
+The mask bits are measured on the enable outputs (en) of a masked write that bm0 makes masked.
+Their gate hangs off the capture clock beside the data gate, so they track din within 0.05 ns.
+The last row moves the only low bm of a write, which also decides through the 16-input AND and
+the mask gate's enable whether the write is masked, so it must settle before the edge.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin and edge
-     - Setup, tt, 1.2 V
-     - Setup, ss, 1.08 V
-     - Setup, ff, 1.32 V
-     - Hold, tt, 1.2 V
-     - Hold, ss, 1.08 V
-     - Hold, ff, 1.32 V
+     - Setup, fast, ss, 1.08 V
+     - Hold, fast, ss, 1.08 V
+     - Setup, slow, ss, 0.9 V
+     - Hold, slow, ss, 0.9 V
    * - re
-     - 0.15
      - 0.29
-     - 0.10
-     - -0.08
      - -0.12
-     - -0.05
-   * - we
-     - 0.21
-     - 0.36
-     - 0.13
-     - 0.23
-     - 0.36
-     - 0.16
-   * - mode
-     - -0.21
-     - -0.32
-     - -0.14
-     - 0.16
-     - 0.23
-     - 0.11
-   * - addr rising, falling
-     - -0.16, -0.20
-     - -0.23, -0.33
-     - -0.11, -0.15
-     - 0.21, 0.16
-     - 0.33, 0.24
-     - 0.16, 0.12
-   * - din rising, falling
-     - -0.42, -0.49
-     - -0.65, -0.78
-     - -0.30, -0.34
-     - 0.50, 0.43
-     - 0.79, 0.66
-     - 0.35, 0.30
-
-All figures in ns, from ``signoff sim signoff/veescaledsram.toml setup_hold --corner tt,ss,ff``
-(schematic sequencer and clock buffer, fast mode).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin and edge, slow mode
-     - Setup, ss, 0.9 V
-     - Setup, ss, 1.0 V
-     - Setup, ff, 0.9 V
-     - Setup, ff, 1.0 V
-     - Hold, ss, 0.9 V
-     - Hold, ss, 1.0 V
-     - Hold, ff, 0.9 V
-     - Hold, ff, 1.0 V
-   * - re
      - 0.52
-     - 0.35
-     - 0.22
-     - 0.17
      - -0.16
-     - -0.11
-     - -0.07
-     - -0.06
    * - we
-     - 0.63
-     - 0.44
-     - 0.30
-     - 0.23
-     - 0.66
-     - 0.45
-     - 0.34
-     - 0.27
+     - 0.36
+     - 0.38
+     - 0.63 (earlier block)
+     - 0.66 (earlier block)
    * - mode
-     - -0.38
-     - -0.28
-     - -0.22
-     - -0.17
-     - 0.60
-     - 0.42
-     - 0.32
-     - 0.26
+     - -0.36
+     - 0.25
+     - -0.38 (earlier block)
+     - 0.60 (earlier block)
    * - addr rising, falling
-     - -0.38, -0.60
-     - -0.28, -0.41
-     - -0.22, -0.31
-     - -0.17, -0.25
-     - 0.60, 0.39
-     - 0.42, 0.29
-     - 0.32, 0.22
-     - 0.26, 0.18
+     - -0.25, -0.34
+     - 0.35, 0.26
+     - -0.43, -0.66
+     - 0.67, 0.44
    * - din rising, falling
-     - -1.15, -1.46
-     - -0.81, -1.00
-     - -0.61, -0.73
-     - -0.48, -0.58
-     - 1.46, 1.15
-     - 1.01, 0.82
-     - 0.74, 0.61
-     - 0.58, 0.49
+     - -0.66, -0.75
+     - 0.76, 0.67
+     - -1.19, -1.39
+     - 1.39, 1.19
+   * - bm rising, falling
+     - -0.70, -0.74
+     - 0.75, 0.71
+     - -1.24, -1.36
+     - 1.36, 1.24
+   * - bm, the only low bit, making the write masked
+     - 0.02
+     - 0.70
+     - 0.05
+     - 1.24
 
-All figures in ns, from ``signoff sim signoff/veescaledsram.toml setup_hold --corner ss,ff --at
-vdd=0.9,1.0`` (slow mode, one fast idle cycle before E0). The ss points ran at a 250 ps maximum
-step with 20 ps breakpoints within 2.5 ns of E0 and a 2 ns search window; the ff points ran
-before those settings, at a 1 ns step with breakpoints within 1.5 ns and a 1 ns window. At 1.0 V
-and ss a 1 ns step lost the time step on a clock edge, which set the 250 ps.
+All figures in ns. The fast mode's come from ``signoff sim signoff/veescaledsram.toml setup_hold
+--corner ss -j 1``. The slow mode's address, data and mask rows come from ``sim setup_hold ss --at
+vdd=0.9 --at part=2``, which runs those searches alone, and re from ``sim setup_hold ss --at
+vdd=0.9``, stopped after its re searches. The slow mode runs one fast idle cycle before E0, a
+250 ps maximum step with 20 ps breakpoints within 2.5 ns of E0, and a 2 ns search window. The
+figures marked earlier block come from the synthesised sequencer before it was placed and routed
+and before the mask and ret, and were not run again. Neither mode was run again at tt and ff, nor
+the slow mode at 1.0 V. Those points ran on the earlier block, where ss was the slowest corner in
+every row, ff the fastest, and 1.0 V faster than 0.9 V.
 
 Clock to dout and read delay at every corner of the rows (CI):
 
@@ -492,10 +437,12 @@ ss, 0.9 V (doc/failures.rst).
 
 The plot gives the model's read delay against supply at tt, ss and ff beside the far-cell benches
 (slice) and read_delay (extracted array) of CI. Below 1.08 V the model runs the slow mode's
-control timing. It reads 3.5 to 4.8% slower than the slice at 0.9 and 1.0 V, and within 1.2% of
-it from 1.08 V up. The plot and these comparisons were drawn before the retention cut and clamp
-went into the wordline drivers and were not run again; the table above gives the reads of the
-present drivers.
+control timing. It reads 2.0 to 3.1% slower than the slice at 0.9 and 1.0 V, and 0.7 to 1.7%
+faster from 1.08 V up. The model's points come from ``signoff sim signoff/veescaledsram.toml model
+--corner tt,ss,ff --at vdd=0.8,0.9,1.0,1.08,1.2,1.32 --at reference=0 -j 1`` on the routed
+sequencer with the mask and the retention devices, drawn by doc/figures/plot_read_delay.py. The
+bench points are those of CI, whose sequencer was synthesised but not yet placed and routed. At
+ss and 1.08 V the sweep gives 1.99 ns against the 2.02 ns of the model bench in CI.
 
 Energy and supply current
 -------------------------
