@@ -478,23 +478,23 @@ less E_clock), and the write and read less their clocks and steps.
      - 299.7 fJ (E_clock 195.5 + E_step 104.2)
      - the model's parts come from this cycle
    * - supply current, slow mode, 5 MHz accesses, 0.95 V
-     - 13.51 uA (extracted, slow_current, CI)
+     - 13.71 uA (extracted, ``sim slow_current tt --at vdd=0.95``); 13.51 uA in CI
      - 13.42 uA
-     - -0.7%
+     - -2.1%
 
 The model's figures at 1.2 V come from ``sim model_power tt`` with the bit-write mask, whose parts
 are E_clock 195.5 fJ, E_step 104.2 fJ, E_write 2,196 fJ and E_read 2,285 fJ. Its own run of the
 energy deck gave 3.439 pJ an access, 0.031 pJ above the energy row of CI, a difference that was not
-traced. The 0.95 V figures come from ``sim model_power tt --at vdd=0.95`` on the routed sequencer
-with the mask and the retention devices, while CI's slow_current ran on the synthesised sequencer
-before it was placed and routed. The deck's read
+traced. The 0.95 V figures come from ``sim model_power tt --at vdd=0.95`` and ``sim slow_current
+tt --at vdd=0.95`` on the routed sequencer with the mask and the retention devices. CI's
+slow_current ran on the synthesised sequencer before it was placed and routed. The deck's read
 window runs one clock cycle past the access to take in the bitline's recharge, and the clock of
 that cycle, the idle cycle's energy, is taken off the read, so the write and the read each cost
 four cycles as they do back to back. With the two windows of four cycles the model, built from
 the same deck's parts, gives the deck's access energy. At 0.95 V the model's parts are
 E_clock 119.1 fJ, E_step 77.5 fJ, E_write 1,328 fJ and E_read 1,231 fJ, and a slow access of
 eight clock cycles and four steps draws 13.42 uA. Counting a clock and a chain step on all eight
-cycles would give 15.06 uA, 11% above the bench.
+cycles would give 15.06 uA, 10% above the bench.
 
 At 1.2 V the logic takes 2.42 pJ of an access, the array 0.21 pJ and the rest of the periphery
 0.78 pJ (extracted, CI). The clock and the phase chain spend about 1.2 pJ of a fast access. A slow
