@@ -360,9 +360,41 @@ vdd=0.9 --at part=2``, which runs those searches alone, and re from ``sim setup_
 vdd=0.9``, stopped after its re searches. The slow mode runs one fast idle cycle before E0, a
 250 ps maximum step with 20 ps breakpoints within 2.5 ns of E0, and a 2 ns search window. The
 figures marked earlier block come from the synthesised sequencer before it was placed and routed
-and before the mask and ret, and were not run again. Neither mode was run again at tt and ff, nor
-the slow mode at 1.0 V. Those points ran on the earlier block, where ss was the slowest corner in
-every row, ff the fastest, and 1.0 V faster than 0.9 V.
+and before the mask and ret, and were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and edge, fast mode
+     - Setup, tt, 1.2 V
+     - Setup, ff, 1.32 V
+     - Hold, tt, 1.2 V
+     - Hold, ff, 1.32 V
+   * - addr rising, falling
+     - -0.17, -0.22
+     - -0.12, -0.15
+     - 0.23, 0.18
+     - 0.16, 0.12
+   * - din rising, falling
+     - -0.42, -0.46
+     - -0.29, -0.33
+     - 0.47, 0.43
+     - 0.33, 0.30
+   * - bm rising, falling
+     - -0.45, -0.46
+     - -0.31, -0.33
+     - 0.47, 0.45
+     - 0.33, 0.32
+   * - bm, the only low bit, making the write masked
+     - 0.01
+     - 0.00
+     - 0.44
+     - 0.32
+
+All figures in ns, from ``sim setup_hold tt --at part=2`` and ``sim setup_hold ff --at part=2``.
+The request pins were not run again at tt and ff, nor the slow mode at 1.0 V or at ff. Those
+points ran on the earlier block, where ss was the slowest corner in every row, ff the fastest, and
+1.0 V faster than 0.9 V.
 
 Clock to dout and read delay at every corner of the rows (CI):
 
