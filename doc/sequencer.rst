@@ -200,11 +200,13 @@ move only on the start and end edges, where both wordline enables are low.
 The capture and data registers sample their pins one clock-gate delay after the
 clock edge (0.19 ns in the kit's slow Liberty, more below 1.08 V), so addr, din,
 we and mode must hold that long past the start edge. Inputs that change on the
-falling edge meet this with half a cycle to spare. The mask registers sit behind
-the mask gate as well, so bm must hold one gate delay longer than din. The
-tightest hold path inside runs from second_cycle, on the ungated
-clock, through start into stage_0, which the phase gate clocks one gate delay
-later. Clock tree synthesis must keep that skew below the path delay.
+falling edge meet this with half a cycle to spare. The data and mask registers
+sit one more gate below, behind the data and mask gates, which both hang off the
+capture clock, so din and bm hold alike (0.75 ns for bm and 0.76 ns for din at
+ss, 1.08 V in the datasheet's setup_hold runs). The tightest hold path inside
+runs from second_cycle, on the ungated clock, through start into stage_0, which
+the phase gate clocks one gate delay later. The flow buffers no clock net with
+8 sinks or fewer, so that skew stays one gate.
 
 Start-up
 --------
