@@ -254,7 +254,7 @@ class Bench:
     def grid_points(self):
         """Corners of a pwl source stepping 1 mV at every grid time, so that each is a breakpoint."""
         points, level = ["0 0"], 0
-        for begin, end in self.grid:
+        for begin, end in sorted(self.grid):
             for index in range(round((end - begin) * 1000 / GRID_PS) + 1):
                 level = 1 - level
                 points.append(f"{begin + index * GRID_PS / 1000:.3f}n {level}m")
@@ -279,7 +279,7 @@ class Bench:
             text += ["", ".option noopiter"]
         text += self.options
         if self.grid:
-            text += ["", f"* time points every {GRID_PS} ps over each read's evaluation, on a node of their own",
+            text += ["", f"* time points every {GRID_PS} ps over each read's evaluation and each slow write wordline's edges, on a node of their own",
                      "vgrid grid 0 pwl(" + " ".join(self.grid_points()) + ")", "rgrid grid 0 1k"]
         saved = sorted(set(re.findall(r"(?:find|integ|trig|targ|avg|min|max) ([vi]\([^)]*\))", "\n".join(self.control))))
         text += ["", ".control", "save " + " ".join(saved), f"tran 50p {stop:.3f}n 0 $&max_step_cs", *self.control, ".endc", ".end", ""]
@@ -323,7 +323,9 @@ def far_cell(name, mode, period):
 
     # column 15 stores 1 above row 13, the value that leaks most onto a bitline that must stay high
     start = [(15, column, "1") for column in range(BITS)] + [(row, 15, "1") for row in range(13)] + [(13, 15, "0"), (14, 15, "1")]
-    bench.preload(start)
+    # the slow deck keeps both nodes of each cell held and the plain Newton iteration first: from
+    # the faster operating point it lost its time step in the clock buffer at tt, 0.9 V
+    bench.preload(start, both_held=mode == "slow")
 
     # load cells store 1, so their bits read 1
     checks = []
@@ -402,8 +404,15 @@ def masked_write(name, mode, period):
                       'echo "wwl15_max_v = $&wwl15_max_v"',
                       f"meas tran wwl15_level_v find v(wwl15) at={(opening + closing) / 2:.3f}n",
                       'echo "wwl15_level_v = $&wwl15_level_v"']
+    # At ss, 0.9 V with the routed sequencer a 1 ns step over the second write's wordline rise
+    # flipped the 15 other cells of column 15 in one step, though their wordlines stayed low, so
+    # each write wordline's edges get the read's breakpoint grid too.
     if mode == "slow":
         bench.grid.append((bench.edge(bench.evaluate_edge(2)) - 0.5, bench.edge(bench.evaluate_edge(2)) + 5.0))
+        for number in (0, 1):
+            rise = bench.edge(bench.evaluate_edge(number))
+            fall = rise + bench.period * CYCLES[mode] // 2
+            bench.grid += [(rise - 0.5, rise + 5.0), (fall - 0.5, fall + 5.0)]
     bench.quiet_wordlines()
     bench.counting(checks)
     bench.write("both writes are masked writes, so both run with the wordline underdrive")
