@@ -360,3 +360,29 @@ The mask gate now hangs off the capture clock beside the data gate, and output h
 the clock pin, since no register samples an output on clk (doc/sequencer_flow.rst). The block
 then needs no hold cell, and with sg13g2_buf_1 as its clock buffer it gives 1.974 uA of standby
 and 1.982 ns of read delay (``sim standby ff``, ``sim read_delay ss --at temp=0``).
+
+Slow masked write flipped column 15 in one time step
+----------------------------------------------------
+
+In the first CI run with the routed sequencer, masked_write_slow at ss, 0.9 V found 15 bits
+wrong: the 15 other cells of column 15 all held 0 at the end in place of 1. A hand run of the same
+deck with the column's nodes written out showed all of them flip within one 1 ns time step, from
+261.5 to 262.5 ns, while the second write's wordline on row 15 rose. Their own wordlines stayed
+below 5 mV, and wbl15 at vdd with wblb15 low held each of them toward the value it stored, so no
+current in the circuit could flip them. The step had grown to the deck's 1 ns maximum over the
+wordline's edge, which the breakpoint grid covered only for the read, and the Newton iteration of
+that step settled the bistable cells on their other side. The deck from before the operating
+point change failed the same way, so the routed sequencer's other time points had brought it out.
+
+The slow masked-write deck now puts the read's 50 ps breakpoint grid over the rise and fall of
+each write wordline too.
+
+far_cell_slow's time step lost again at tt, 0.9 V
+-------------------------------------------------
+
+In the same CI run far_cell_slow at tt, 0.9 V stopped with "timestep too small" at 1.071 us in
+the clock buffer (net1 of sg13g2_buf_4), on the sparse solver, with the faster operating point
+(source stepping at once, qb as a starting guess). The deck with both nodes of each cell held and
+the plain Newton iteration first ran the same point through with every bit right, on the same
+netlist (``sim far_cell_slow tt --at vdd=0.9``), as it had run ss, 0.9 V. far_cell_slow keeps
+that operating point.
