@@ -370,9 +370,10 @@ deck with the column's nodes written out showed all of them flip within one 1 ns
 261.5 to 262.5 ns, while the second write's wordline on row 15 rose. Their own wordlines stayed
 below 5 mV, and wbl15 at vdd with wblb15 low held each of them toward the value it stored, so no
 current in the circuit could flip them. The step had grown to the deck's 1 ns maximum over the
-wordline's edge, which the breakpoint grid covered only for the read, and the Newton iteration of
-that step settled the bistable cells on their other side. The deck from before the operating
-point change failed the same way, so the routed sequencer's other time points had brought it out.
+wordline's edge, which the breakpoint grid covered only for the read, so the flip is taken as the
+solver's, settling the bistable cells on their other side within that step. The deck from before
+the operating point change failed the same way on the routed sequencer, and CI2's deck on the
+synthesised sequencer had passed.
 
 The slow masked-write deck now puts the read's 50 ps breakpoint grid over the rise and fall of
 each write wordline too.
