@@ -18,8 +18,8 @@ Every figure below says where it comes from:
   lines, with line loads taken from the extraction;
 - **model**: veescaledsram/model.py, with its parameters from block simulations at the same corner.
 
-The runs are named in each table. CI is the clean-clone ``.ci/run`` of commit f3cfc63 named in the
-README and doc/cpu_time.rst, the first with the bit-write mask, and
+The runs are named in each table. CI is the clean-clone ``.ci/run`` of commit 6c4702b named in the
+README and doc/cpu_time.rst, the first with the routed sequencer in every bench, and
 ``sim BENCH CORNER`` is ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`` with the
 points given. ``make datasheet`` runs the sweeps and draws the plots.
 
@@ -244,10 +244,10 @@ wwl_level=0.8484``, doc/model.rst).
      - 0.123 V (ff, 0.9 V), 0.129 V (sf, 1.08 V)
      - the same runs
    * - energy of a masked write, even bits written, tt, 1.2 V
-     - 9.10 pJ, against 3.36 pJ for an unmasked write
+     - 9.19 pJ, against 3.43 pJ for an unmasked write
      - extracted, energy, CI
    * - energy of an unmasked access (mean of a write and a read), tt, 1.2 V
-     - 3.408 pJ, 0.040 pJ more than before the mask
+     - 3.481 pJ (3.408 pJ with the synthesised sequencer, 3.368 pJ before the mask)
      - extracted, energy, CI
 
 A masked write draws 5.5 pJ from the periphery supply against 0.6 pJ for an unmasked write, and
@@ -494,32 +494,31 @@ less E_clock), and the write and read less their clocks and steps.
      - Model
      - Difference
    * - energy per access, mean of a write and a read, 1.2 V
-     - 3.41 pJ (extracted, CI); 3.37 pJ before the mask
+     - 3.48 pJ (extracted, CI); 3.41 pJ with the synthesised sequencer
      - 3.439 pJ
-     - 0.00% against the model's own run of the energy deck (3.439 pJ), +0.9% against CI
+     - -1.2% against CI; the model's parts come from the synthesised sequencer
    * - energy per write, 1.2 V
-     - 3.36 pJ (extracted, CI)
+     - 3.43 pJ (extracted, CI)
      - 
      - 
    * - energy per read, 1.2 V
-     - 3.46 pJ (extracted, CI)
+     - 3.53 pJ (extracted, CI)
      - 
      - 
    * - idle clock cycle (phase chain stepping), 1.2 V
-     - 299.6 fJ (extracted, CI)
+     - 299.1 fJ (extracted, CI)
      - 299.7 fJ (E_clock 195.5 + E_step 104.2)
      - the model's parts come from this cycle
    * - supply current, slow mode, 5 MHz accesses, 0.95 V
-     - 13.71 uA (extracted, ``sim slow_current tt --at vdd=0.95``); 13.51 uA in CI
+     - 13.71 uA (extracted, slow_current, CI)
      - 13.42 uA
      - -2.1%
 
-The model's figures at 1.2 V come from ``sim model_power tt`` with the bit-write mask, whose parts
-are E_clock 195.5 fJ, E_step 104.2 fJ, E_write 2,196 fJ and E_read 2,285 fJ. Its own run of the
-energy deck gave 3.439 pJ an access, 0.031 pJ above the energy row of CI, a difference that was not
-traced. The 0.95 V figures come from ``sim model_power tt --at vdd=0.95`` and ``sim slow_current
-tt --at vdd=0.95`` on the routed sequencer with the mask and the retention devices. CI's
-slow_current ran on the synthesised sequencer before it was placed and routed. The deck's read
+The model's figures at 1.2 V come from ``sim model_power tt`` with the bit-write mask on the
+synthesised sequencer, before the flow's netlist replaced it, and were not made again; its parts
+are E_clock 195.5 fJ, E_step 104.2 fJ, E_write 2,196 fJ and E_read 2,285 fJ, and its own run of the
+energy deck then gave 3.439 pJ an access. The 0.95 V figures come from ``sim model_power tt --at
+vdd=0.95`` and slow_current on the routed sequencer with the mask and the retention devices. The deck's read
 window runs one clock cycle past the access to take in the bitline's recharge, and the clock of
 that cycle, the idle cycle's energy, is taken off the read, so the write and the read each cost
 four cycles as they do back to back. With the two windows of four cycles the model, built from
@@ -528,7 +527,7 @@ E_clock 119.1 fJ, E_step 77.5 fJ, E_write 1,328 fJ and E_read 1,231 fJ, and a sl
 eight clock cycles and four steps draws 13.42 uA. Counting a clock and a chain step on all eight
 cycles would give 15.06 uA, 10% above the bench.
 
-At 1.2 V the logic takes 2.42 pJ of an access, the array 0.21 pJ and the rest of the periphery
+At 1.2 V the logic takes 2.49 pJ of an access, the array 0.21 pJ and the rest of the periphery
 0.78 pJ (extracted, CI). The clock and the phase chain spend about 1.2 pJ of a fast access. A slow
 access runs eight clock cycles, so the clock takes a larger share of it, and the slow mode saves
 its energy through the lower supply: 2.55 pJ an access at 0.95 V in the model (13.42 uA over
@@ -537,10 +536,12 @@ its energy through the lower supply: 2.55 pJ an access at 0.95 V in the model (1
 Standby current
 ---------------
 
-With the bit-write mask the standby deck gives 1.918 uA at ff, 1.32 V, 70 C (extracted, CI),
-against 1.453 uA before it and the row's 2 uA. The mask's 17 flip-flops with their gates and the
-write drivers' enable gating take the difference, and the architecture's budget of 1.8 uA is
-missed (signoff/pending). The tt points of the table and the plot below were made before the mask.
+With the routed sequencer the standby deck gives 1.974 uA at ff, 1.32 V, 70 C (extracted, CI),
+against 1.918 uA with the synthesised sequencer, 1.453 uA before the mask and the row's 2 uA.
+The mask's 17 flip-flops with their gates and the write drivers' enable gating take most of the
+rise since the mask, the routed sequencer adds 0.056 uA, and the architecture's budget of 1.8 uA is
+missed (signoff/pending). The sequencer's 47 flip-flops draw 0.61 to 0.78 uA of it (one
+sg13g2_dfrbpq_1 alone drew 13.0 to 16.5 nA at ff, 1.32 V, 70 C in an operating point run). The tt points of the table and the plot below were made before the mask.
 With the mask the model gives 34.7, 76.1 and 266.5 nA at tt, 1.2 V and 0, 27 and 70 C with every
 cell storing the value that leaks more (``sim model_power tt``), against the table's 25.8, 56.8 and
 201 nA before it. Its periphery deck settles again and gives 27.5, 49.3 and 204.0 nA at those
@@ -607,7 +608,7 @@ at tt and ff, 0.9, 1.2 and 1.32 V).
      - 233 nA
      - 234 nA
      - 1,457 nA
-     - 1,453 nA before the mask, 1,918 nA with it (CI, the row's point, limit 2 uA)
+     - 1,453 nA before the mask, 1,974 nA with the mask and the routed sequencer (CI, the row's point, limit 2 uA)
 
 The settled tt points come from ``sim standby tt --at settle_ns=20000 --at max_step=5n`` at 0 C
 and ``--at settle_ns=10000`` at 27 and 70 C, each at 0.9, 1.2 and 1.32 V. The ff point at 0.9 V
@@ -816,8 +817,8 @@ sf 20.0 nA and fs 22.0 nA) and were met again by ``sim retention_current tt,ff -
 temp=0,27,70``, which gave the 0 and 27 C ones, and the 50 C ones come from ``--at temp=50``. The
 model's figures come from its retention deck at tt and ff (doc/model.rst). The model lies within
 1.0% of the bench at 0, 27 and 70 C, and 4.8% below it at tt, 50 C, the one temperature that the fit
-does not take. The retention current at ff, 70 C is 16.6 times below the macro's standby at
-1.32 V (1.918 uA).
+does not take. The retention current at ff, 70 C is 17.1 times below the macro's standby at
+1.32 V (1.974 uA).
 
 Stability and start-up
 ----------------------
