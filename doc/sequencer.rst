@@ -357,17 +357,17 @@ fanout buffers, and no hold cell (doc/sequencer_flow.rst).
 
 The energy bench splits one fast write and one fast read by supply at tt, 1.2 V.
 In the CI run named in the README, on the extracted array, the sequencer and the
-clock buffer take 2.55 pJ of the 3.51 pJ an access, over the 2.0 pJ that the
+clock buffer take 2.49 pJ of the 3.48 pJ an access, over the 2.0 pJ that the
 architecture budgets for the logic. The
 clock that runs every cycle and the phase chain's steps are the larger part, so
 the idle cycle and the slow busy cycle are split below.
 
 The energy bench also prints one idle cycle, on which the phase chain steps, and
 the second cycle of a slow read, on which the phase gate holds the chain. In the
-same run the logic supply takes 298.9 fJ on the idle cycle
-and 189.9 fJ on the gated cycle, against under 0.6 fJ from vdd and 0.06 fJ from
-the array. The logic supply feeds the clock buffer (sg13g2_buf_4) and the
-sequencer's 30 flip-flops, 3 clock gates and 37 logic cells.
+same run the logic supply takes 299.1 fJ on the idle cycle
+and 191.5 fJ on the gated cycle, against under 0.6 fJ from vdd and 0.06 fJ from
+the array. The logic supply feeds the clock buffer (sg13g2_buf_4) and the routed
+sequencer's 47 flip-flops, 4 clock gates, 60 logic cells and 9 buffers.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,7 @@ sequencer's 30 flip-flops, 3 clock gates and 37 logic cells.
    * - Clocked on
      - Idle cycle
      - Gated slow cycle
-   * - clock buffer and the clock inputs of the three gates
+   * - clock buffer and the clock inputs of the phase and capture gates
      - yes
      - yes
    * - second_cycle, and precharge_hold through an inverter
@@ -387,22 +387,25 @@ sequencer's 30 flip-flops, 3 clock gates and 37 logic cells.
    * - capture and data flip-flops (6 and 16), through their gates
      - no
      - no
-   * - masked flag and the mask gate's clock input, on the data clock
+   * - the data and mask gates' clock inputs, on the capture clock
+     - no
+     - no
+   * - masked flag, on the data clock
      - no
      - no
    * - mask flip-flops (16), through the mask gate
      - no
      - no
 
-The 109 fJ between the two cycles is the chain with its gate output, about 18 fJ
-a flip-flop. The 190 fJ of the gated cycle is the clock that runs on every cycle
+The 108 fJ between the two cycles is the chain with its gate output, about 18 fJ
+a flip-flop. The 191 fJ of the gated cycle is the clock that runs on every cycle
 (the buffer, the gate inputs and the two ungated flip-flops), which the supply
 split cannot divide further. A four-cycle fast access therefore spends about
 1.2 pJ on the clock and the chain alone, before its capture registers and logic
 switch.
 
-The mask's own cost was taken from a hand run of ngspice on the synthesised
-netlist alone at tt, 1.2 V, 27 C, fast mode: the kit's clock buffer in front of
+Before the flow's netlist, the mask's own cost was taken from a hand run of
+ngspice on the synthesised netlist alone at tt, 1.2 V, 27 C, fast mode: the kit's clock buffer in front of
 it, 5 fF on every output, bm all ones except on one masked write (bm = 0x5555),
 and the same stimulus on the netlist before the mask. Each access is integrated
 over its four cycles from the supply. An unmasked write took 55 to 60 fJ more
