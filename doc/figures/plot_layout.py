@@ -45,19 +45,21 @@ def main(source=SOURCE, target=TARGET):
     box = top.dbbox()
 
     figure, axis = plt.subplots(figsize=(8.9, 6.3))
-    for layer, name, colour, alpha in LAYERS:
-        axis.add_collection(PolyCollection(outlines(layout, top, layer), facecolors=colour, edgecolors="none", alpha=alpha))
-    axis.set_xlim(box.left - 0.5, box.right + 0.5)
-    axis.set_ylim(box.bottom - 0.5, box.top + 0.5)
+    draw(axis, layout, top, LAYERS, source, (box.left - 0.5, box.right + 0.5), (box.bottom - 0.5, box.top + 0.5),
+         f"sram_array: 16 by 16 bit cells over the precharge row, {box.width():.1f} um by {box.height():.1f} um")
+    save(figure, LAYERS, 0.04, target, "doc/figures/plot_layout.py", source)
+
+
+def draw(axis, layout, top, layers, source, x_range, y_range, title):
+    for layer, name, colour, alpha in layers:
+        axis.add_collection(PolyCollection(outlines(layout, top, layer, source), facecolors=colour, edgecolors="none", alpha=alpha))
+    axis.set_xlim(*x_range)
+    axis.set_ylim(*y_range)
     axis.set_aspect("equal")
     axis.set_xlabel("x (um)", fontsize=8)
     axis.set_ylabel("y (um)", fontsize=8)
     axis.tick_params(labelsize=7)
-    axis.set_title(
-        f"sram_array: 16 by 16 bit cells over the precharge row, {box.width():.1f} um by {box.height():.1f} um",
-        fontsize=9,
-    )
-    save(figure, LAYERS, 0.04, target, "doc/figures/plot_layout.py", source)
+    axis.set_title(title, fontsize=9)
 
 
 def save(figure, layers, legend_height, target, software, source):

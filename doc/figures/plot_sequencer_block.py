@@ -7,10 +7,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-from matplotlib.collections import PolyCollection
 from matplotlib.patches import Rectangle
 
-from plot_layout import outlines, save
+from plot_layout import draw, save
 
 SOURCE = "build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds"
 TARGET = "doc/figures/sequencer_block.png"
@@ -33,19 +32,9 @@ def main(source=SOURCE, target=TARGET):
         raise SystemExit(f"{source} has no cell sequencer")
 
     figure, axis = plt.subplots(figsize=(10.0, 4.0))
-    for layer, name, colour, alpha in LAYERS:
-        axis.add_collection(PolyCollection(outlines(layout, top, layer, source), facecolors=colour, edgecolors="none", alpha=alpha))
+    draw(axis, layout, top, LAYERS, source, (-1, DIE[0] + 1), (-1, DIE[1] + 1),
+         f"sequencer as routed: {DIE[0]:.2f} um by {DIE[1]:.2f} um, inputs on the bottom edge, outputs on the top edge")
     axis.add_patch(Rectangle((0, 0), *DIE, fill=False, edgecolor="black", linewidth=0.6))
-    axis.set_xlim(-1, DIE[0] + 1)
-    axis.set_ylim(-1, DIE[1] + 1)
-    axis.set_aspect("equal")
-    axis.set_xlabel("x (um)", fontsize=8)
-    axis.set_ylabel("y (um)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.set_title(
-        f"sequencer as routed: {DIE[0]:.2f} um by {DIE[1]:.2f} um, inputs on the bottom edge, outputs on the top edge",
-        fontsize=9,
-    )
     save(figure, LAYERS, 0.06, target, "doc/figures/plot_sequencer_block.py", source)
 
 
