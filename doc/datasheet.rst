@@ -283,15 +283,15 @@ limits: ss at 1.08 V and 0 C in the fast mode, ss at 0.9 V and 0 C in the slow m
      - 1.39 ns (din rising, ss, 0.9 V)
      - schematic, setup_hold (runs below)
    * - read delay, edge opening evaluation (E1, E2) to sout of the far cell
-     - 2.02 ns (ss, 1.08 V, 0 C)
-     - 3.66 ns (ss, 0.9 V, 0 C)
+     - 1.98 ns (ss, 1.08 V, 0 C)
+     - 3.63 ns (ss, 0.9 V, 0 C)
      - extracted (read_delay) in the fast mode, schematic slice (far_cell_slow) in the slow mode, CI
    * - clock to dout, edge opening the latch (E3, E6) to dout15 at half the supply
      - 1.13 ns (ss, 1.08 V)
-     - 2.13 ns (ss, 0.9 V)
+     - 2.11 ns (ss, 0.9 V)
      - schematic slice, far_cell_fast and far_cell_slow, CI
    * - read delay from the model
-     - 2.02 ns (ss, 1.08 V, 0 C)
+     - 1.99 ns (ss, 1.08 V, 0 C)
      - 3.76 ns (ss, 0.9 V, 0 C)
      - model (model bench in CI at 1.08 V, the sweep of the plot below at 0.9 V)
 
@@ -406,62 +406,62 @@ Clock to dout and read delay at every corner of the rows (CI):
      - Read delay, slice
      - Clock to dout, falling and rising
    * - tt, 1.08 V
-     - 1.58, 1.54
-     - 1.57
+     - 1.55, 1.54
+     - 1.55
      - 0.88, 0.88
    * - ss, 1.08 V
-     - 2.02, 1.99
-     - 2.00
-     - 1.13, 1.13
+     - 1.98, 1.96
+     - 1.98
+     - 1.12, 1.13
    * - ff, 1.08 V
-     - 1.22, 1.21
-     - 1.22
+     - 1.20, 1.20
+     - 1.21
      - 0.69, 0.69
    * - sf, 1.08 V
-     - 1.56, 1.53
-     - 1.56
+     - 1.53, 1.51
+     - 1.53
      - 0.88, 0.88
    * - fs, 1.08 V
-     - 1.58, 1.57
-     - 1.57
+     - 1.55, 1.55
+     - 1.56
      - 0.89, 0.90
    * - tt, 1.32 V
      -
-     - 1.00
+     - 0.99
      - 0.57, 0.58
    * - ss, 1.32 V
      -
-     - 1.18
+     - 1.16
      - 0.68, 0.69
    * - tt, 0.9 V (slow mode)
      -
-     - 2.53
-     - 1.45, 1.46
+     - 2.51
+     - 1.46, 1.46
    * - ss, 0.9 V (slow mode)
      -
-     - 3.66
-     - 2.09, 2.13
+     - 3.63
+     - 2.07, 2.11
    * - sf, 0.9 V (slow mode)
      -
-     - 2.63
+     - 2.60
      - 1.50, 1.50
    * - fs, 0.9 V (slow mode)
      -
-     - 2.45
-     - 1.43, 1.44
+     - 2.43
+     - 1.42, 1.43
    * - ff, 0.9 V (slow mode)
      -
-     - 1.79
+     - 1.77
      - 1.04, 1.04
    * - ss, 1.0 V (slow mode)
      -
-     - 2.48
+     - 2.46
      - 1.42, 1.44
 
 All figures in ns. The slice points come from far_cell_fast and far_cell_slow at each corner's
 temperature, the extracted ones from read_delay, and clock to dout from the slice. Evaluation lasts
 two clock cycles (10 ns) in the fast mode and four (100 ns) in the slow mode, so the slowest read
-delay leaves 8.0 ns and 96.3 ns of the evaluation phase unused. The retention cut in series with
+delay leaves 8.0 ns and 96.4 ns of the evaluation phase unused. The retention cut in series with
 each wordline driver's pull-up slowed the far read by 0.09 ns at ss, 1.08 V, 0 C and by 0.14 ns at
 ss, 0.9 V (doc/failures.rst).
 
@@ -472,9 +472,9 @@ The plot gives the model's read delay against supply at tt, ss and ff beside the
 control timing. It reads 2.0 to 3.1% slower than the slice at 0.9 and 1.0 V, and 0.7 to 1.7%
 faster from 1.08 V up. The model's points come from ``signoff sim signoff/veescaledsram.toml model
 --corner tt,ss,ff --at vdd=0.8,0.9,1.0,1.08,1.2,1.32 --at reference=0 -j 1`` on the routed
-sequencer with the mask and the retention devices, drawn by doc/figures/plot_read_delay.py. The
-bench points are those of CI, whose sequencer was synthesised but not yet placed and routed. At
-ss and 1.08 V the sweep gives 1.99 ns against the 2.02 ns of the model bench in CI.
+sequencer with the mask and the retention devices, drawn by doc/figures/plot_read_delay.py with
+the bench points of CI on the same design. At ss and 1.08 V the sweep gives 1.99 ns, as the model
+bench in CI does.
 
 Energy and supply current
 -------------------------
