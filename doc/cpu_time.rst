@@ -706,6 +706,74 @@ ceiling of 220. Most of every system deck's time is its transient,
 which none of these levers touches: in the checkerboard 498 of 539 analysis seconds go to 3,215
 time points at about four Newton iterations each, and 88% of them to the devices' evaluation.
 
+Sequencer block: runs measured
+------------------------------
+
+Two clean-clone runs of ``.ci/run`` with an empty HOME were made on this eight-core machine with
+the routed sequencer in every bench. CI3, of commit 1b8af8b, took 404.9 CPU minutes and 59 minutes
+of wall time and failed masked_write_slow at ss, 0.9 V and far_cell_slow at tt, 0.9 V
+(doc/failures.rst); two setup_hold runs of the datasheet shared the machine for most of it. CI4, of
+commit 6c4702b, was green: SIGNOFF PASS for both configurations, every row met and all seven
+planted faults caught. It took 424.8 CPU minutes (423.4 user and 1.4 system, as ``.ci/run`` prints
+them) and 61 minutes of wall time, with one masked_write_slow run of 5 minutes beside it at the
+start. The minutes of each bench, from each run's first file to its last, eight runs at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CI2 (synthesised sequencer)
+     - CI4 (routed sequencer)
+   * - far_cell_slow
+     - 10
+     - 92.0
+     - 108.4
+   * - checkerboard
+     - 8
+     - 75.5
+     - 79.7
+   * - far_cell_fast
+     - 10
+     - 38.8
+     - 40.2
+   * - read_delay
+     - 10
+     - 39.4
+     - 38.1
+   * - masked_write_slow and masked_write_fast
+     - 7
+     - 23.4
+     - 36.1
+   * - standby, energy and slow_current
+     - 3
+     - 20.8
+     - 26.2
+   * - model
+     - 5
+     - 17.4
+     - 14.0
+   * - low_voltage and retention
+     - 2
+     - 14.9
+     - 16.5
+   * - assist_margin
+     - 20
+     - 15.9
+     - 18.4
+   * - hold_margin, write_margin, read_path, wordline_strip, retention_current, sequencer
+     - 169
+     - 40.9
+     - 40.8
+
+The levers of the sections above were outweighed. far_cell_slow returned to its slower operating
+point, masked_write_slow gained its breakpoint grid over the write wordlines, and the system decks
+hold the routed block's 121 cells in place of 112. The same far_cell_fast deck ran 158 s alone
+against 255 s beside seven others in CI1, so the runs of CI cost about 1.6 times their CPU time
+alone. On that basis the benches of CI4 would take about 260 CPU minutes run one or two at a
+time, and a two-core machine would need about 135 minutes with the build, over CI's 120. CI stays
+listed in signoff/pending.
+
 Retention supply: runs costed before they were built
 ------------------------------------------------------
 

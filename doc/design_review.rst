@@ -399,6 +399,15 @@ Its cases and the runs that cover them:
      - sequencer_bench's test retention_requests (RTL in Icarus), and the fault
        sequencer_ret_dropped, which drops ret from the start condition and fails it (1 of 12
        tests, 907 mismatches)
+   * - D4
+     - CI could not absorb release 3 as costed: 388.7 CPU minutes after the mask, against a
+       ceiling of 220 for a two-core machine.
+     - serious
+     - Every new run costed before it was built; levers on the system decks' operating point and
+       run length kept where the figures and bits agreed, and looser tolerances tried and dropped
+       (doc/cpu_time.rst).
+     - the clean-clone CI run of commit 6c4702b: 424.8 CPU minutes and 61 minutes of wall time,
+       green; the ceiling is missed and listed in signoff/pending, so the case holds
    * - D5
      - V_ret was set with the hold bench's idle bias of operation, wblb and rbl at the supply. In
        retention the write drivers and the precharge row sit on vdd, which is off, so both write
