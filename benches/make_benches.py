@@ -58,6 +58,7 @@ class Bench:
         self.power_up = False
         self.accesses = []
         self.masks = []
+        self.requests = []
         self.starts = []
         self.lines = []
         self.params = []
@@ -67,6 +68,8 @@ class Bench:
         self.preloaded = 0
         self.stepping_first = False
         self.options = []
+        # pin levels that the host leaves from the falling edge after the last access's start edge
+        self.left = {}
 
     def cycle(self, index):
         """Clock period of cycle index in ns. The idle cycles run at the fast period, which only
@@ -83,12 +86,14 @@ class Bench:
     def start(self, number):
         return self.starts[number]
 
-    def access(self, kind, row, data=None, mode=None, gap=0, mask=None):
+    def access(self, kind, row, data=None, mode=None, gap=0, mask=None, request="1"):
         """kind 'w' or 'r'; row and data bits are numbers or brace-free expressions; gap idle
-        cycles go before the access; mask holds the write's bm bits, all ones if None."""
+        cycles go before the access; mask holds the write's bm bits, all ones if None; request is
+        the level of we or re, an expression that may leave the access out."""
         begin = self.end_edge(len(self.accesses) - 1) if self.accesses else self.idle
         self.accesses.append((kind, row, data, mode or self.mode))
         self.masks.append(mask)
+        self.requests.append(request)
         self.starts.append(begin + gap)
 
     def end_edge(self, number):
@@ -113,7 +118,7 @@ class Bench:
             set_at = self.falling(self.start(number) - 1)
             clear_at = self.falling(self.start(number))
             request = "we" if kind == "w" else "re"
-            wave[request] += [(set_at, "1"), (clear_at, "0")]
+            wave[request] += [(set_at, self.requests[number]), (clear_at, "0")]
             if mode != self.mode:
                 wave["mode"] += [(set_at, "1" if mode == "slow" else "0"), (clear_at, wave["mode"][0][1])]
             for bit, weight in enumerate((1, 2, 4, 8)):
@@ -125,6 +130,10 @@ class Bench:
             if mask is not None:
                 for bit in range(BITS):
                     wave[f"bm{bit}"] += [(set_at, str(mask[bit])), (clear_at, "1")]
+        if self.left:
+            last = self.falling(self.start(len(self.accesses) - 1))
+            for pin, level in self.left.items():
+                wave[pin] = [change for change in wave[pin] if change[0] < last] + [(last, level)]
         return wave
 
     def clock(self):
@@ -446,7 +455,43 @@ def standby(settle=100.0):
     # other decks moved idd_ua by 0.25% at ff, 1.32 V, 70 C, so this deck keeps its own
     bench.preload([(row, column, f"cb(0,{column})" if row == 0 else "1") for row in range(16) for column in range(BITS)],
                   both_held=True)
-    bench.stop_after = bench.end_edge(0)
+    stop = stopped_window(bench, settle)
+    bench.counting(bench.check_reads(expected=lambda row, bit: f"cb(0,{bit})"))
+    write_stopped(bench, stop, "clock stops low after the falling edge that follows the access-ending edge")
+
+
+def standby_states(settle=100.0):
+    """Standby after accesses that leave the data, mask and address registers and the pins in other
+    states than the standby deck's, every cell storing 1. The parameter state picks the case:
+    1, a write of 0xFFFF to row 1 and a read of row 0, din left at 0xFFFF and addr at 0;
+    2, a read of row 0 alone, then addr 15 and din 0xFFFF on the pins;
+    3, a write of row 1 with every bit masked and din 0, then a read of row 0, then din, bm, addr
+    all ones and mode 1 on the pins, so that every data, mask and address register holds the
+    complement of its input."""
+    bench = Bench("standby_states", "standby current after accesses that leave other register and pin states, every cell storing 1", "fast", 5.0)
+    bench.params = [".param state=1",
+                    ".param first_we = {state == 2 ? 0 : 1}",
+                    ".param first_din = {state == 1 ? 1 : 0}",
+                    ".param first_bm = {state == 3 ? 0 : 1}",
+                    ".param left_addr = {state == 1 ? 0 : 1}",
+                    ".param left_mode = {state == 3 ? 1 : 0}"]
+    bench.access("w", "1", ones("first_din"), mask=ones("first_bm"), request="first_we")
+    bench.access("r", "0")
+    bench.left = {f"din{bit}": "1" for bit in range(BITS)}
+    bench.left.update({f"addr{bit}": "left_addr" for bit in range(4)})
+    bench.left.update({f"bm{bit}": "1" for bit in range(BITS)})
+    bench.left["mode"] = "left_mode"
+    every = [(row, column, "1") for row in range(16) for column in range(BITS)]
+    bench.preload(every, both_held=True)
+    stop = stopped_window(bench, settle)
+    bench.counting(bench.check_reads(expected=lambda row, bit: "1") + bench.check_cells(every))
+    write_stopped(bench, stop, "state picks the accesses and the pins left; the clock stops as in the standby deck")
+
+
+def stopped_window(bench, settle):
+    """Stop the clock low after the falling edge that follows the last access-ending edge and
+    average the supply current over a 50 ns window settle ns later; returns the window's end."""
+    bench.stop_after = bench.end_edge(len(bench.accesses) - 1)
     stopped = bench.edge(bench.stop_after) + bench.period / 2
     window = 50.0
 
@@ -470,12 +515,13 @@ def standby(settle=100.0):
         f"let last_outside = vecmax(outside*time) - {stopped:.3f}e-9",
         "let settled_ns = (last_outside + abs(last_outside))/2*1e9", 'echo "settled_ns = $&settled_ns"',
     ]
-    bench.counting(bench.check_reads(expected=lambda row, bit: f"cb(0,{bit})"))
-    stop = stopped + settle + window
-    bench.write("clock stops low after the falling edge that follows the access-ending edge", stop=stop)
+    return stopped + settle + window
 
-    # the run ends with the window
-    path = HERE / "standby.sp"
+
+def write_stopped(bench, stop, note):
+    """Write the deck with its run ending at the window's end."""
+    bench.write(note, stop=stop)
+    path = HERE / f"{bench.name}.sp"
     path.write_text(path.read_text().replace(f"tran 50p {stop:.3f}n ", "tran 50p $&window_to ", 1))
 
 
@@ -785,6 +831,7 @@ if __name__ == "__main__":
     masked_write("masked_write_slow", "slow", 25.0)
     read_delay()
     standby()
+    standby_states()
     energy()
     slow_current()
     low_voltage()

@@ -774,6 +774,31 @@ alone. On that basis the benches of CI4 would take about 260 CPU minutes run one
 time, and a two-core machine would need about 135 minutes with the build, over CI's 120. CI stays
 listed in signoff/pending.
 
+Standby states: runs costed before they were built
+--------------------------------------------------
+
+The standby_states row runs a copy of the standby deck with one write access more and every cell
+stored as 1, once for each of its three states, at ff, 1.32 V, 70 C only. It was costed here
+before it was built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs
+     - Expected minutes a run
+     - Expected in all
+     - Basis
+   * - standby_states, extracted array
+     - 3
+     - 5 to 7
+     - 15 to 21
+     - the standby deck ran 6 minutes alone at ff, 1.32 V, 70 C (``signoff sim ... standby
+       --corner ff``); four cycles more of 200 MHz add about 25 s
+
+Run by hand with ``signoff sim signoff/veescaledsram.toml standby_states --corner ff --at
+state=1,2,3 -j 3``, three at a time, each run took 6 to 7 minutes from its first file to its last.
+
 Retention supply: runs costed before they were built
 ------------------------------------------------------
 
