@@ -18,11 +18,13 @@ xclkbuf clk_buf clk vdd_logic vss sg13g2_buf_4
 xseq clk_buf mode we re ret addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 bm0 bm1 bm2 bm3 bm4 bm5 bm6 bm7 bm8 bm9 bm10 bm11 bm12 bm13 bm14 bm15 a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 pch_s wwl_s rwl_s underdrive_s lat_s vdd_logic vss sequencer
 
 * phase buffers, each into sixteen gates and about 50 um of wire
+* pch_b and rwl_en set the read delay; the other three have a cycle or more to settle and
+* rest low in standby, where a buf_2 leaks half as much as a buf_4
 xbufpch pch_b pch_s vdd vss sg13g2_buf_4
-xbufwwl wwl_en wwl_s vdd vss sg13g2_buf_4
+xbufwwl wwl_en wwl_s vdd vss sg13g2_buf_2
 xbufrwl rwl_en rwl_s vdd vss sg13g2_buf_4
-xbuflat lat lat_s vdd vss sg13g2_buf_4
-xbufud underdrive underdrive_s vdd vss sg13g2_buf_4
+xbuflat lat lat_s vdd vss sg13g2_buf_2
+xbufud underdrive underdrive_s vdd vss sg13g2_buf_2
 cwwl_en wwl_en vss 10f
 crwl_en rwl_en vss 10f
 clat lat vss 10f

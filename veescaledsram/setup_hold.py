@@ -34,7 +34,9 @@ IDLE_LEVELS = {f"bm{bit}": 1 for bit in range(16)}
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OUTPUTS = (("a0", "a1", "a2", "a3") + tuple(f"d{bit}" for bit in range(16)) + tuple(f"en{bit}" for bit in range(16))
            + ("pch_b", "wwl_en", "rwl_en", "underdrive", "lat"))
-BUFFERED = ("pch_b", "wwl_en", "rwl_en", "underdrive", "lat")
+# the periphery's phase buffers, by the sequencer output that each takes
+BUFFERED = {"pch_b": "sg13g2_buf_4", "wwl_en": "sg13g2_buf_2", "rwl_en": "sg13g2_buf_4", "underdrive": "sg13g2_buf_2",
+            "lat": "sg13g2_buf_2"}
 # --at part=1 or 2 runs the request pins' searches or the address, data and mask searches alone
 PARTS = {1: ("re", "we", "mode"), 2: ("addr", "din", "bm")}
 
@@ -144,8 +146,8 @@ def deck(header, netlist, trials, steady, mode):
     # the macro's clock buffer and sequencer, each output into the cell it drives
     lines += ["", "xclkbuf clk_buf clk vdd 0 sg13g2_buf_4",
               "xseq clk_buf " + " ".join(PINS[1:]) + " " + " ".join(OUTPUTS) + " vdd 0 sequencer"]
-    for name in BUFFERED:
-        lines.append(f"xbuf_{name} {name}_buf {name} vdd 0 sg13g2_buf_4")
+    for name, buffer in BUFFERED.items():
+        lines.append(f"xbuf_{name} {name}_buf {name} vdd 0 {buffer}")
     for name in OUTPUTS:
         if name not in BUFFERED:
             lines.append(f"xload_{name} {name}_load {name} vdd 0 sg13g2_inv_1")
