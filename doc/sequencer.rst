@@ -88,10 +88,11 @@ subcircuit ends with vdd and vss.
      - 1
      - output latch transparent while high, reads only
 
-The periphery buffers pch_b, wwl_en, rwl_en, underdrive and lat with sg13g2_buf_4
-cells and drives clk from its own clock buffer, so each output of the sequencer
-sees one buffer input, the decoder inputs (a) or one write driver input (d and
-en).
+The periphery buffers pch_b and rwl_en, which set the read delay, with sg13g2_buf_4
+cells, and wwl_en, underdrive and lat, which have a cycle or more to settle, with
+sg13g2_buf_2 cells. It drives clk from its own clock buffer, so each output of the
+sequencer sees one buffer input, the decoder inputs (a) or one write driver input
+(d and en).
 
 Access timing
 -------------
