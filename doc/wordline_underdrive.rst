@@ -58,7 +58,7 @@ weak leg has its own cut rather than sharing the node below the ret cut.
      - retention cut of the strong leg
    * - xpwo
      - PMOS
-     - 2.00 / 0.13
+     - 3.20 / 0.18
      - wn
      - output pull-up of the strong leg
    * - xpwkc
@@ -280,7 +280,11 @@ Timing and energy
 -----------------
 
 One driver into 30 fF, in a transient in which underdrive rises 3 ns before
-wwl_en, as after a start edge. Rise time is 10% to 90% of the final level.
+wwl_en, as after a start edge. Rise time is 10% to 90% of the final level. The
+output PMOS of 3.20 by 0.18 um add drain capacitance on the wordline, which the weak
+leg alone charges on a masked write, so that rise is about 10% slower than with the
+earlier 2.00 by 0.13 um (a hand deck of the schematic driver, both versions side by
+side).
 
 .. list-table::
    :header-rows: 1
@@ -290,19 +294,19 @@ wwl_en, as after a start edge. Rise time is 10% to 90% of the final level.
      - Unmasked write (ns)
      - Before the assist (ns)
    * - ss, 1.08 V, 0 C
-     - 1.74
-     - 0.256
+     - 1.93
+     - 0.253
      - 0.246
    * - sf, 1.08 V, 0 C
-     - 1.42
-     - 0.191
+     - 1.57
+     - 0.201
      - 0.177
    * - tt, 1.08 V, 27 C
-     - 1.61
-     - 0.213
+     - 1.78
+     - 0.221
      - 0.200
 
 At tt, 0.9 V a 100 ns wordline pulse draws 0.39 pJ from vdd on a masked write, of
 which the divider's 3.9 uA accounts for 0.35 pJ, and 0.04 pJ on an unmasked
-write. With every input low, a driver leaks 12.3 nA at ff, 1.32 V and 70 C,
-against 11.1 nA before the assist.
+write. With every input low, a driver leaks 7.1 nA at ff, 1.32 V and 70 C (a hand
+deck of the schematic driver), since both output PMOS are 0.18 um long.

@@ -17,8 +17,7 @@ xnw2 wm wwl_en vss vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u
 * 2.02 ns on the extracted array (2.04 ns with 4.00u)
 * underdrive cut above the ret cut, so that under ret its charge stays off the wordline (placed
 * below it, the row strip's wwl15 reached 41 mV at ff as the driver turned on, against 7.7 mV)
-* underdrive cut 10u wide, so that an unmasked write's rise at ss, 1.08 V, 0 C only goes from 246
-* to 256 ps
+* underdrive cut 10u wide, so that an unmasked write's rise at ss, 1.08 V, 0 C stays near 250 ps
 xpwu wq underdrive vdd vdd sg13_lv_pmos w=10.00u l=0.13u as=3.400p ad=3.400p ps=20.68u pd=20.68u
 xpwc wp ret wq vdd sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
 * output pmos 3.20u by 0.18u, the drive of 2.00u by 0.13u at 45% of its leakage, since 15 of
@@ -33,7 +32,7 @@ xnwc wwl ret vss vss sg13_lv_nmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u p
 * underdrive high leaves only the weak leg pulling up, against the divider, so the level is a ratio that
 * sinks most where nmos is fast and pmos slow, and current flows only while the wordline is high
 * weak leg with a ret cut of its own, 0.40u long against mismatch and wide enough to reach the level
-* in 1.7 ns at ss, 1.08 V, 0 C
+* in 1.9 ns at ss, 1.08 V, 0 C
 xpwkc wk ret vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 xpwk wwl wn wk vdd sg13_lv_pmos w=0.80u l=0.40u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * divider 4.00u long, for a level sigma of 1.4 mV and 3.9 uA at tt, 0.9 V
