@@ -77,12 +77,10 @@ datasheet: all layout
 	sh benches/sweep_margins.sh
 	$(PY) doc/figures/plot_margins.py build/model_margins doc/figures
 	$(SIM) model_power --corner tt,ff --at vdd=0.9,1.2,1.32 -j $(JOBS) --out $(RUNS)/power
-	$(SIM) standby --corner tt --at vdd=0.9,1.2,1.32 --at temp=0 --at settle_ns=20000 --at max_step=5n -j $(JOBS) --out $(RUNS)/standby_tt_cold
-	$(SIM) standby --corner tt --at vdd=0.9,1.2,1.32 --at temp=27,70 --at settle_ns=10000 --at max_step=5n -j $(JOBS) --out $(RUNS)/standby_tt
 	$(SIM) standby --corner ff --at vdd=0.9,1.32 --at temp=70 -j $(JOBS) --out $(RUNS)/standby_ff
 	$(SIM) retention_current --corner tt,ff --at temp=0,27,70 -j $(JOBS) --out $(RUNS)/retention
 	$(PY) doc/figures/plot_retention.py
-	$(PY) doc/figures/plot_leakage.py doc/figures/leakage.png $(RUNS)/power $(RUNS)/standby_tt_cold $(RUNS)/standby_tt $(RUNS)/standby_ff
+	$(PY) doc/figures/plot_leakage.py doc/figures/leakage.png $(RUNS)/power $(RUNS)/standby_ff
 	$(SIM) setup_hold --corner tt,ss,ff -j $(JOBS) --out $(RUNS)/setup_hold_fast
 	$(SIM) setup_hold --corner tt,ss,ff --at vdd=0.9,1.0 -j $(JOBS) --out $(RUNS)/setup_hold_slow
 	$(PY) doc/figures/plot_timing.py

@@ -112,45 +112,46 @@ Rest of the macro
      - Temp (C)
      - vdd (V)
      - Bits wrong of 95
-     - CPU minutes
+     - Minutes
    * - tt
      - 0
      - 1.2
      - 0
-     - 4.7
+     - 8.1
    * - tt
      - 70
      - 1.2
      - 0
-     - 4.4
+     - 8.2
    * - ss
      - 70
      - 1.08
      - 0
-     - 4.9
+     - 6.5
    * - sf
      - 70
      - 1.08
      - 0
-     - 4.6
+     - 7.0
    * - ff
      - 0
      - 1.32
      - 0
-     - 4.9
+     - 7.6
    * - fs
      - 0
      - 1.32
      - 0
-     - 4.5
+     - 6.9
 
 No block stopped working or missed a row at a crossing, so no case was added as a row. The far
-cell's first read took 0.80 ns (ff, 0 C) to 1.96 ns (ss, 70 C) from the edge opening evaluation
+cell's first read took 0.82 ns (ff, 0 C) to 1.99 ns (ss, 70 C) from the edge opening evaluation
 to sout15. The runs simulate the present slice, with its line loads from the extracted array, the
-routed sequencer, the bit-write mask and the wordline drivers with their retention cut and clamp,
-each with ``signoff sim signoff/veescaledsram.toml far_cell_fast --corner C --at vdd=V --at
-temp=T -j 1`` (schematic). The CPU minutes are the time from the deck's writing to the last line
-of its log, on one ngspice thread.
+routed sequencer, the bit-write mask, the wordline drivers with their retention cut and clamp, and
+the periphery's long PMOS, each with ``signoff sim signoff/veescaledsram.toml far_cell_fast
+--corner C --at vdd=V --at temp=T -j 1`` (schematic). The minutes are the time from the deck's
+writing to the last line of its log, on one ngspice thread, with about ten other runs sharing the
+eight cores, so they exceed the CPU time of a run alone.
 
 Wordline drivers with the retention clamp
 -----------------------------------------
@@ -172,37 +173,37 @@ sequence:
      - Row 15 bits wrong
    * - tt
      - 0
-     - 3.5
-     - 6.9
+     - 5.4
+     - 8.5
      - 0
    * - tt
      - 70
-     - 3.3
-     - 7.2
+     - 5.5
+     - 8.4
      - 0
    * - ss
      - 70
-     - 3.8
-     - 6.1
+     - 5.3
+     - 7.9
      - 0
    * - sf
      - 70
-     - 3.6
-     - 7.5
+     - 5.7
+     - 7.7
      - 0
    * - ff
      - 0
-     - 5.0
-     - 7.5
+     - 5.2
+     - 10.2
      - 0
    * - fs
      - 0
-     - 3.3
-     - 6.9
+     - 5.2
+     - 8.6
      - 0
 
-Every crossing stays under 8 mV against the row's 100 mV, close to the 4.7 to 7.8 mV of the rows'
-own points.
+Every crossing stays under 11 mV against the row's 100 mV, close to the 5.5 to 10.3 mV of the
+rows' own points (CI).
 
 Wordline underdrive and masked writes
 -------------------------------------
@@ -229,8 +230,8 @@ highest supply at the hot fast NMOS corners, where a half-selected cell is distu
        the full wordline
    * - ``sim masked_write_fast``
      - ff and fs at 1.32 V and 70 C
-     - 0 bits wrong of 63 at both; the wordline at 1.244 V at fs, and the far half-selected cell's
-       low node rising to 0.204 V
+     - 0 bits wrong of 63 at both; the wordline at 1.250 V (ff) and 1.244 V (fs), and the far
+       half-selected cell's low node rising to 0.230 V (ff) and 0.212 V (fs)
 
 The half-selected cell at 1.32 V keeps more margin than at 0.9 V, and the assist adds about 26 mV
 there as it does at 0.9 V. Note that at ff, 1.32 V the full wordline would leave the half-selected

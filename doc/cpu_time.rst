@@ -799,6 +799,19 @@ before it was built.
 Run by hand with ``signoff sim signoff/veescaledsram.toml standby_states --corner ff --at
 state=1,2,3 -j 3``, three at a time, each run took 6 to 7 minutes from its first file to its last.
 
+Standby states: runs measured
+-----------------------------
+
+CI5, the clean-clone ``.ci/run`` with an empty HOME of commit e567d29, the first with the
+standby_states row and the periphery's long PMOS, ran with five runs of the datasheet and the
+corner crossings beside it on the eight cores for most of its time. It took 536.6 CPU minutes
+(534.0 user and 2.6 system) and 99 minutes of wall time, and failed on far_cell_slow alone: all
+ten runs passed the bench's 20 minutes with about thirteen processes on eight cores. Every other
+row was met, SIGNOFF PASS for sram_array, and all seven planted faults were caught. The three
+standby_states runs took 26.2 minutes from their first files to their last under that load.
+Runs of the datasheet beside it also passed their limits (model_power at tt, the settled standby
+at tt), so CI and such runs are not to share the machine.
+
 Retention supply: runs costed before they were built
 ------------------------------------------------------
 

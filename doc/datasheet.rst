@@ -18,9 +18,10 @@ Every figure below says where it comes from:
   lines, with line loads taken from the extraction;
 - **model**: veescaledsram/model.py, with its parameters from block simulations at the same corner.
 
-The runs are named in each table. CI is the clean-clone ``.ci/run`` of commit 6c4702b named in the
-README and doc/cpu_time.rst, the first with the routed sequencer in every bench, and
-``sim BENCH CORNER`` is ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`` with the
+The runs are named in each table. CI is the clean-clone ``.ci/run`` of commit e567d29 named in the
+README and doc/cpu_time.rst, the design as it stands. Its far_cell_slow runs timed out with other
+runs sharing the machine, so the slow-mode figures of the slice come from ``sim far_cell_slow`` on
+the same design. ``sim BENCH CORNER`` is ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`` with the
 points given. ``make datasheet`` runs the sweeps and draws the plots.
 
 Operating conditions
@@ -241,17 +242,17 @@ wwl_level=0.8484``, doc/model.rst).
      - 0.842 V (fs) to 0.856 V (sf) at 0.9 V, 1.022 V (ss) and 1.026 V (sf) at 1.08 V
      - the same runs
    * - highest low node of the far cell while half selected (holding 0)
-     - 0.123 V (ff, 0.9 V), 0.129 V (sf, 1.08 V)
+     - 0.133 V (ff, 0.9 V), 0.135 V (sf, 1.08 V)
      - the same runs
    * - energy of a masked write, even bits written, tt, 1.2 V
-     - 9.19 pJ, against 3.43 pJ for an unmasked write
+     - 9.17 pJ, against 3.44 pJ for an unmasked write
      - extracted, energy, CI
    * - energy of an unmasked access (mean of a write and a read), tt, 1.2 V
-     - 3.481 pJ (3.408 pJ with the synthesised sequencer, 3.368 pJ before the mask)
+     - 3.494 pJ
      - extracted, energy, CI
 
 A masked write draws 5.5 pJ from the periphery supply against 0.6 pJ for an unmasked write, and
-3.6 pJ from the logic supply against 2.7 pJ. The periphery supply holds the half-selected
+3.7 pJ from the logic supply against 2.8 pJ. The periphery supply holds the half-selected
 columns' bitlines high against their cells while the wordline is high, which a write never does,
 and the logic clocks the mask's registers. In each run the wordline's highest point lies 25 to 40 mV above its level in
 the middle of the pulse and falls at the end of the write, so the table gives the middle. The
@@ -283,23 +284,27 @@ limits: ss at 1.08 V and 0 C in the fast mode, ss at 0.9 V and 0 C in the slow m
      - 1.39 ns (din rising, ss, 0.9 V)
      - schematic, setup_hold (runs below)
    * - read delay, edge opening evaluation (E1, E2) to sout of the far cell
-     - 1.98 ns (ss, 1.08 V, 0 C)
-     - 3.63 ns (ss, 0.9 V, 0 C)
-     - extracted (read_delay) in the fast mode, schematic slice (far_cell_slow) in the slow mode, CI
+     - 2.00 ns (ss, 1.08 V, 0 C)
+     - 3.64 ns (ss, 0.9 V, 0 C)
+     - extracted (read_delay, CI) in the fast mode, schematic slice (``sim far_cell_slow``) in the slow
+       mode
    * - clock to dout, edge opening the latch (E3, E6) to dout15 at half the supply
-     - 1.13 ns (ss, 1.08 V)
-     - 2.11 ns (ss, 0.9 V)
-     - schematic slice, far_cell_fast and far_cell_slow, CI
+     - 1.17 ns (ss, 1.08 V)
+     - 2.17 ns (ss, 0.9 V)
+     - schematic slice, far_cell_fast (CI) and ``sim far_cell_slow``
    * - read delay from the model
-     - 1.99 ns (ss, 1.08 V, 0 C)
-     - 3.76 ns (ss, 0.9 V, 0 C)
+     - 2.01 ns (ss, 1.08 V, 0 C)
+     - 3.78 ns (ss, 0.9 V, 0 C)
      - model (model bench in CI at 1.08 V, the sweep of the plot below at 0.9 V)
 
 Setup and hold are the least times around E0 for which the macro still takes the new value
 (setup) and keeps the old one (hold). They were found by bisection to 10 ps on transistor runs of
 the clock buffer and the sequencer with their loads, each pin driven through a kit inverter and
 ret held low. The sequencer is the flow's netlist of the routed block (doc/sequencer_flow.rst)
-without wire loads, so the runs count as schematic. A negative figure means the pin may change
+without wire loads, so the runs count as schematic. The runs loaded all five phase outputs with
+sg13g2_buf_4, where the periphery now puts sg13g2_buf_2 on wwl_en, underdrive and lat. The pins are
+taken by the capture flip-flops, whose clocks and netlist are unchanged, and the runs were not made
+again with the lighter loads. A negative figure means the pin may change
 after the edge (setup) or before it (hold). The capture flip-flops sit behind the clock buffer and
 the kit's clock gates, so the address, data and mask can arrive after the edge and must hold for
 up to 0.76 ns in the fast mode and 1.39 ns in the slow mode. A host that changes its pins
@@ -396,7 +401,8 @@ The request pins were not run again at tt and ff, nor the slow mode at 1.0 V or 
 points ran on the earlier block, where ss was the slowest corner in every row, ff the fastest, and
 1.0 V faster than 0.9 V.
 
-Clock to dout and read delay at every corner of the rows (CI):
+Clock to dout and read delay at every corner of the rows (CI, and ``sim far_cell_slow`` for the slow
+mode):
 
 .. list-table::
    :header-rows: 1
@@ -406,57 +412,57 @@ Clock to dout and read delay at every corner of the rows (CI):
      - Read delay, slice
      - Clock to dout, falling and rising
    * - tt, 1.08 V
-     - 1.55, 1.54
-     - 1.55
-     - 0.88, 0.88
+     - 1.58, 1.56
+     - 1.57
+     - 0.92, 0.93
    * - ss, 1.08 V
-     - 1.98, 1.96
-     - 1.98
-     - 1.12, 1.13
+     - 2.00, 1.99
+     - 1.99
+     - 1.16, 1.17
    * - ff, 1.08 V
-     - 1.20, 1.20
-     - 1.21
-     - 0.69, 0.69
+     - 1.24, 1.24
+     - 1.24
+     - 0.73, 0.73
    * - sf, 1.08 V
-     - 1.53, 1.51
-     - 1.53
-     - 0.88, 0.88
-   * - fs, 1.08 V
-     - 1.55, 1.55
+     - 1.57, 1.55
      - 1.56
-     - 0.89, 0.90
+     - 0.92, 0.92
+   * - fs, 1.08 V
+     - 1.58, 1.58
+     - 1.57
+     - 0.93, 0.94
    * - tt, 1.32 V
      -
-     - 0.99
-     - 0.57, 0.58
+     - 1.01
+     - 0.60, 0.60
    * - ss, 1.32 V
      -
-     - 1.16
-     - 0.68, 0.69
+     - 1.18
+     - 0.71, 0.72
    * - tt, 0.9 V (slow mode)
      -
-     - 2.51
-     - 1.46, 1.46
+     - 2.55
+     - 1.52, 1.53
    * - ss, 0.9 V (slow mode)
      -
-     - 3.63
-     - 2.07, 2.11
+     - 3.64
+     - 2.14, 2.17
    * - sf, 0.9 V (slow mode)
      -
-     - 2.60
-     - 1.50, 1.50
+     - not run on this design
+     - not run on this design
    * - fs, 0.9 V (slow mode)
      -
-     - 2.43
-     - 1.42, 1.43
+     - 2.46
+     - 1.49, 1.50
    * - ff, 0.9 V (slow mode)
      -
-     - 1.77
-     - 1.04, 1.04
+     - 1.82
+     - 1.09, 1.09
    * - ss, 1.0 V (slow mode)
      -
-     - 2.46
-     - 1.42, 1.44
+     - 2.47
+     - 1.48, 1.50
 
 All figures in ns. The slice points come from far_cell_fast and far_cell_slow at each corner's
 temperature, the extracted ones from read_delay, and clock to dout from the slice. Evaluation lasts
@@ -468,23 +474,24 @@ ss, 0.9 V (doc/failures.rst).
 .. image:: figures/read_delay_supply.png
 
 The plot gives the model's read delay against supply at tt, ss and ff beside the far-cell benches
-(slice) and read_delay (extracted array) of CI. Below 1.08 V the model runs the slow mode's
-control timing. It reads 2.0 to 3.1% slower than the slice at 0.9 and 1.0 V, and 0.7 to 1.7%
-faster from 1.08 V up. The model's points come from ``signoff sim signoff/veescaledsram.toml model
---corner tt,ss,ff --at vdd=0.8,0.9,1.0,1.08,1.2,1.32 --at reference=0 -j 1`` on the routed
-sequencer with the mask and the retention devices, drawn by doc/figures/plot_read_delay.py with
-the bench points of CI on the same design. At ss and 1.08 V the sweep gives 1.99 ns, as the model
-bench in CI does.
+(slice) and read_delay (extracted array) of CI, with far_cell_slow from ``sim far_cell_slow`` at
+tt, ss, ff and fs, 0.9 V and at ss, 1.0 V. Below 1.08 V the model runs the slow mode's control timing. It reads 3.3
+to 4.2% slower than the slice at 0.9 and 1.0 V, and 0.3 to 1.2% slower from 1.08 V up. The
+model's points come from ``signoff sim signoff/veescaledsram.toml model --corner tt,ss,ff --at
+vdd=0.8,0.9,1.0,1.08,1.2,1.32 --at reference=0 -j 1`` on this design, drawn by
+doc/figures/plot_read_delay.py with those bench points. At ss and 1.08 V the sweep gives 2.01 ns,
+as the model bench in CI does.
 
 Energy and supply current
 -------------------------
 
-The energy bench runs one fast write and one fast read at tt, 1.2 V, 27 C, splits the supply into
-the logic (clock buffer and sequencer), the array and the rest of the periphery, and also prints
-an idle cycle and the second cycle of a slow read, on which the phase chain is held. The model
-builds an access from four parts taken from the same deck at the same point: E_clock, the clock
-that runs every cycle (the held slow cycle), E_step, one step of the phase chain (the idle cycle
-less E_clock), and the write and read less their clocks and steps.
+The energy bench runs one fast write, which flips every bit of a checkerboard row (half the bits
+ones), and the read of that row at tt, 1.2 V, 27 C. Words with more ones cost more. The bench
+splits the supply into the logic (clock buffer and sequencer), the array and the rest of the
+periphery, and also prints an idle cycle and the second cycle of a slow read, on which the phase
+chain is held. The model builds an access from four parts taken from the same deck at the same
+point: E_clock, the clock that runs every cycle (the held slow cycle), E_step, one step of the
+phase chain (the idle cycle less E_clock), and the write and read less their clocks and steps.
 
 .. list-table::
    :header-rows: 1
@@ -494,15 +501,15 @@ less E_clock), and the write and read less their clocks and steps.
      - Model
      - Difference
    * - energy per access, mean of a write and a read, 1.2 V
-     - 3.48 pJ (extracted, CI); 3.41 pJ with the synthesised sequencer
+     - 3.49 pJ (extracted, CI)
      - 3.439 pJ
-     - -1.2% against CI; the model's parts come from the synthesised sequencer
+     - -1.6% against CI; the model's parts come from the synthesised sequencer
    * - energy per write, 1.2 V
-     - 3.43 pJ (extracted, CI)
+     - 3.44 pJ (extracted, CI)
      - 
      - 
    * - energy per read, 1.2 V
-     - 3.53 pJ (extracted, CI)
+     - 3.55 pJ (extracted, CI)
      - 
      - 
    * - idle clock cycle (phase chain stepping), 1.2 V
@@ -510,25 +517,26 @@ less E_clock), and the write and read less their clocks and steps.
      - 299.7 fJ (E_clock 195.5 + E_step 104.2)
      - the model's parts come from this cycle
    * - supply current, slow mode, 5 MHz accesses, 0.95 V
-     - 13.71 uA (extracted, slow_current, CI)
+     - 13.77 uA (extracted, slow_current, CI)
      - 13.42 uA
-     - -2.1%
+     - -2.6%; the model's parts come from the periphery before its long PMOS
 
 The model's figures at 1.2 V come from ``sim model_power tt`` with the bit-write mask on the
 synthesised sequencer, before the flow's netlist replaced it, and were not made again; its parts
 are E_clock 195.5 fJ, E_step 104.2 fJ, E_write 2,196 fJ and E_read 2,285 fJ, and its own run of the
-energy deck then gave 3.439 pJ an access. The 0.95 V figures come from ``sim model_power tt --at
-vdd=0.95`` and slow_current on the routed sequencer with the mask and the retention devices. The deck's read
+energy deck then gave 3.439 pJ an access. The model's 0.95 V figures come from ``sim model_power
+tt --at vdd=0.95`` on the routed sequencer before the periphery's long PMOS, and the bench's from
+slow_current in CI. The deck's read
 window runs one clock cycle past the access to take in the bitline's recharge, and the clock of
 that cycle, the idle cycle's energy, is taken off the read, so the write and the read each cost
 four cycles as they do back to back. With the two windows of four cycles the model, built from
 the same deck's parts, gives the deck's access energy. At 0.95 V the model's parts are
 E_clock 119.1 fJ, E_step 77.5 fJ, E_write 1,328 fJ and E_read 1,231 fJ, and a slow access of
 eight clock cycles and four steps draws 13.42 uA. Counting a clock and a chain step on all eight
-cycles would give 15.06 uA, 10% above the bench.
+cycles would give 15.06 uA, 9% above the bench.
 
 At 1.2 V the logic takes 2.49 pJ of an access, the array 0.21 pJ and the rest of the periphery
-0.78 pJ (extracted, CI). The clock and the phase chain spend about 1.2 pJ of a fast access. A slow
+0.79 pJ (extracted, CI). The clock and the phase chain spend about 1.2 pJ of a fast access. A slow
 access runs eight clock cycles, so the clock takes a larger share of it, and the slow mode saves
 its energy through the lower supply: 2.55 pJ an access at 0.95 V in the model (13.42 uA over
 200 ns at 0.95 V, leakage included).
@@ -536,87 +544,80 @@ its energy through the lower supply: 2.55 pJ an access at 0.95 V in the model (1
 Standby current
 ---------------
 
-With the routed sequencer the standby deck gives 1.974 uA at ff, 1.32 V, 70 C (extracted, CI),
-against 1.918 uA with the synthesised sequencer, 1.453 uA before the mask and the row's 2 uA.
-The mask's 17 flip-flops with their gates and the write drivers' enable gating take most of the
-rise since the mask, the routed sequencer adds 0.056 uA, and the architecture's budget of 1.8 uA is
-missed (signoff/pending). The sequencer's 47 flip-flops draw 0.61 to 0.78 uA of it (one
-sg13g2_dfrbpq_1 alone drew 13.0 to 16.5 nA at ff, 1.32 V, 70 C in an operating point run). The tt points of the table and the plot below were made before the mask.
-With the mask the model gives 34.7, 76.1 and 266.5 nA at tt, 1.2 V and 0, 27 and 70 C with every
-cell storing the value that leaks more (``sim model_power tt``), against the table's 25.8, 56.8 and
-201 nA before it. Its periphery deck settles again and gives 27.5, 49.3 and 204.0 nA at those
-points (doc/failures.rst).
+Standby is the clock stopped low after an access, we and re low, with vddr at vdd. At ff,
+1.32 V, 70 C the macro draws 1.803 uA in the standby deck's state and 1.937 uA in the worst
+state run, against the specification's 2 uA (extracted array, CI). The architecture's budget of
+1.8 uA is missed in the worst state (signoff/pending).
 
-Standby is the clock stopped low after an access, we and re low, with vddr at vdd. The transistor
-figure is the standby deck (whole macro, extracted array). In CI it averages the supply current
-from 100 to 150 ns after the clock stops, which is settled at ff and 70 C. At tt the leakage-limited
-nodes take microseconds to settle (doc/failures.rst), so the tt figures below come from the same
-deck with a quiet time of 20 us at 0 C and 10 us at 27 and 70 C at a 5 ns step, within 1% of
-their final value after 0.47 to 7.35 us. The model is 256 cells of the data that leaks more plus
-the idle periphery, each an exponential in temperature fitted at 0 and 70 C (``sim model_power``
-at tt and ff, 0.9, 1.2 and 1.32 V).
+The current depends on what the cells, the registers and the pins hold. The standby deck reads a
+checkerboard row and leaves din and addr at 0, so its data registers hold and see 0. The
+standby_states row runs three more states with every cell storing 1, the value that leaks more:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Last accesses
+     - Pins left
+     - ff, 1.32 V, 70 C
+   * - standby
+     - a read of row 0, every other cell storing 1
+     - din 0, addr 0, bm 0xFFFF, mode 0
+     - 1.803 uA
+   * - standby_states, state 1
+     - a write of 0xFFFF to row 1, a read of row 0
+     - din 0xFFFF, addr 0, bm 0xFFFF, mode 0
+     - 1.871 uA
+   * - standby_states, state 2
+     - a read of row 0
+     - din 0xFFFF, addr 15, bm 0xFFFF, mode 0
+     - 1.920 uA
+   * - standby_states, state 3
+     - a write to row 1 with every bit masked and din 0, a read of row 0
+     - din 0xFFFF, addr 15, bm 0xFFFF, mode 1
+     - 1.937 uA
+
+State 3 is built as the worst. Each data, mask and address register and the mode register holds
+the complement of its pin, where a sg13g2_dfrbpq_1 leaks up to 19.1 nA against 13.0 nA with D
+and Q at 0 (an operating point run of the cell at ff, 1.32 V, 70 C), and bm at all ones leaves
+the mask request's NAND gates with every pull-up off. Other combinations of pin levels and
+register contents were not run. In state 3 the sequencer draws 1.09 uA, 0.80 uA of it in its 47
+flip-flops, and the cells 0.25 uA from vddr (a copy of the state 3 deck with the sequencer's cells
+on supplies of their own, run before the periphery's PMOS were lengthened; neither part has
+changed since). The periphery's devices that are off in standby are long PMOS
+for this reason: 0.15 um in the decoder, the write drivers and the output latches, 0.18 um in the
+wordline drivers' output stages.
+
+The standby deck averages the supply current from 100 to 150 ns after the clock stops, which is
+settled at ff and 70 C. At tt the leakage-limited nodes take microseconds to settle
+(doc/failures.rst). The model is 256 cells of the data that leaks more plus the idle periphery,
+each an exponential in temperature fitted at 0 and 70 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Supply, temperature
-     - Model, tt
-     - Deck, tt, settled
      - Model, ff
      - Deck, ff
    * - 0.9 V, 0 C
-     - 10.9 nA
-     - 12.9 nA
-     - 68.1 nA
+     - 87.3 nA
      -
    * - 0.9 V, 27 C
-     - 29.7 nA
-     - 27.8 nA
-     - 192 nA
+     - 244 nA
      -
    * - 0.9 V, 70 C
-     - 148 nA
-     - 149 nA
-     - 1,010 nA
-     - 1,371 nA with the mask, 1,003 nA before the retention devices and the mask
-   * - 1.2 V, 0 C
-     - 25.8 nA
-     - 28.3 nA
-     - 128 nA
-     -
-   * - 1.2 V, 27 C
-     - 56.8 nA
-     - 49.1 nA
-     - 312 nA
-     -
-   * - 1.2 V, 70 C
-     - 201 nA
-     - 201 nA
-     - 1,298 nA
-     -
-   * - 1.32 V, 0 C
-     - 38.4 nA
-     - 41.1 nA
-     - 175 nA
-     -
-   * - 1.32 V, 27 C
-     - 77.0 nA
-     - 65.6 nA
-     - 396 nA
-     -
+     - 1,255 nA
+     - 1,260 nA
    * - 1.32 V, 70 C
-     - 233 nA
-     - 234 nA
-     - 1,457 nA
-     - 1,453 nA before the mask, 1,974 nA with the mask and the routed sequencer (CI, the row's point, limit 2 uA)
+     -
+     - 1,803 nA (CI, the row's point)
 
-The settled tt points come from ``sim standby tt --at settle_ns=20000 --at max_step=5n`` at 0 C
-and ``--at settle_ns=10000`` at 27 and 70 C, each at 0.9, 1.2 and 1.32 V. The ff point at 0.9 V
-comes from ``sim standby ff --at vdd=0.9`` (extracted), once before the retention devices and the
-mask and once with them and the routed sequencer. Before the mask the model agreed with the
-deck within 0.7% wherever both were at 70 C. The single exponential sits up to 17% above the deck
-at 27 C and up to 16% below it at 0 C. At 0.9 V and 70 C, the slow mode's hottest point, the
-macro draws 1.37 uA (ff, deck), 0.37 uA more than before the retention devices and the mask.
+The model's points come from ``sim model_power ff --at vdd=0.9`` and the deck's from ``sim standby
+ff --at vdd=0.9,1.32``, both on this design. At 0.9 V and 70 C, the slow mode's hottest point, the
+model with the deck's data gives 1,249 nA, 0.9% under the deck. The model's runs at tt and at ff, 1.2 and 1.32 V, and the deck's
+settled runs at tt (10 to 20 us of quiet time) exceeded their benches' time limits with other runs
+sharing the machine and were not made on this design, so the table and the plot below hold only
+these points.
 
 .. image:: figures/leakage.png
 
@@ -745,7 +746,7 @@ Because vddr is at vdd's level whenever vdd is above 0.2 V, ret is a full-swing 
 gate on vdd and no level shifter is needed. ret drives 256 um of gate (the cut and clamp devices
 of 16 drivers), about 0.3 pF by estimate. The order of steps 2 to 4 is what makes the clamp work.
 With vdd held at 1.32 V while vddr and ret fall to 0.45 V and a driver active, the cut PMOS stays
-on and the clamp is near its threshold: in the row-strip deck at ff the wordline reached 1,162 mV
+on and the clamp is near its threshold: in the row-strip deck at ff the wordline reached 1,286 mV
 and all 16 bits of row 15 were overwritten (schematic, ``sim wordline_strip ff --at violate=1``).
 
 .. list-table::
@@ -769,7 +770,7 @@ and all 16 bits of row 15 were overwritten (schematic, ``sim wordline_strip ff -
        14.7 to 21.8 sigma from zero, beyond what 500 instances can give as a number
      - model, ``make datasheet`` (model_margins at 0.45 V)
    * - highest wordline, vdd down and up with row 15's driver active
-     - 7.8 mV worst (ff), 4.7 mV best (ss), limit 100 mV; row 15 unchanged at every corner
+     - 10.3 mV worst (ff), 5.5 mV best (ss), limit 100 mV; row 15 unchanged at every corner
      - schematic row strip with extracted wire loads, CI (wordline_strip)
    * - whole macro through entry, a 500 ns hold at V_ret, exit, flush and two reads, tt
      - 0 of 544 bits wrong; lowest stored 1 at the end of the hold 0.44999 V

@@ -423,3 +423,8 @@ Its cases and the runs that cover them:
        and 126.83 mV at fs, 70 C against 126.85 mV. No point moved by more than 0.06 mV. At
        0.40 V, sf gives 98.5 mV at 0 C and 99.8 mV at 70 C, as before, so the case did not hold.
        The unit tests of the hold bench check both biases (tests/test_model_retention.py).
+   * - D6
+     - Standby over 2 uA at ff, 1.32 V, 70 C once pins or registers hold ones (2.107 uA).
+     - serious
+     - Periphery PMOS off in standby lengthened; three phase buffers on buf_2.
+     - standby_states, three states, 1.937 uA worst (CI)

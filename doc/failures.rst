@@ -387,3 +387,24 @@ the clock buffer (net1 of sg13g2_buf_4), on the sparse solver, with the faster o
 the plain Newton iteration first ran the same point through with every bit right, on the same
 netlist (``sim far_cell_slow tt --at vdd=0.9``), as it had run ss, 0.9 V. far_cell_slow keeps
 that operating point.
+
+Standby over the row once the pins or registers hold ones
+---------------------------------------------------------
+
+The standby deck holds din and addr at 0 and never writes, so its data registers hold and see 0,
+the state in which a sg13g2_dfrbpq_1 leaks least (13.0 nA at ff, 1.32 V, 70 C, against up to
+19.1 nA with D and Q apart). With every cell storing 1, standby after a write of 0xFFFF with din
+left at 0xFFFF gave 2.041 uA, a read followed by addr 15 and din 0xFFFF 2.095 uA, and a fully
+masked write followed by din, bm and addr all ones and mode 1 2.107 uA, against the row's 2 uA
+(``sim standby_states ff --at state=1,2,3``). The sequencer drew about 1.09 uA of the last, its 47
+flip-flops 0.80 uA, so the periphery left no room for the registers' states.
+
+The flip-flops stay, since the capture registers must hold write data one cycle past the write
+wordline, which latches open before the next start edge would break. The periphery's devices that
+are off in standby were lengthened instead: the write drivers' PMOS, the decoder's and the output
+latch's to 0.15 um, and each wordline driver's two output PMOS to 3.20 by 0.18 um, the drive of
+2.00 by 0.13 um. wwl_en, lat and underdrive moved to sg13g2_buf_2. State 3 then gave 1.937 uA and
+the standby deck 1.803 uA, with read_delay at ss, 1.08 V, 0 C 18 ps slower. A header PMOS on each
+wordline driver's pull-ups, off while its row is not selected, saved about as much as the longer
+output PMOS and little more on top of them, for a large gate switched on every access, so it was
+left out.

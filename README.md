@@ -100,9 +100,11 @@ Each figure names the run that made it and the netlist it comes from: the extrac
 Magic extraction of the drawn sram_array, with the periphery as transistors from its schematic),
 the slice (row 15 and column 15 as transistors with the extracted line loads), or a schematic
 block, or the model (veescaledsram/model.py, doc/model.rst), whose parameters come from block
-simulations at the same corner. CI is the clean-clone `.ci/run` of 26 December 2026 (commit 6c4702b, the first with the routed
-sequencer in every bench; the commits after it change documents only) named in doc/cpu_time.rst, and `sim BENCH CORNER` is `signoff sim signoff/veescaledsram.toml BENCH --corner
-CORNER`. The datasheet, doc/datasheet.rst, gives both modes' timing, energy, standby current,
+simulations at the same corner. CI is the clean-clone `.ci/run` of 27 December 2026 of commit
+e567d29, the design as it stands, named in doc/cpu_time.rst. Its far_cell_slow runs timed out
+with other runs sharing the machine, so the slow-mode figures come from `sim far_cell_slow` on the
+same design and from the later CI run that doc/cpu_time.rst records. `sim BENCH CORNER` is
+`signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`. The datasheet, doc/datasheet.rst, gives both modes' timing, energy, standby current,
 margins and failure probability, with the source of each figure.
 
 | Row | Specification | Figure | Netlist | Run |
@@ -110,19 +112,20 @@ margins and failure probability, with the source of each figure.
 | Checkerboard and inverse, 50 MHz, 1.2 V | 0 bit errors | 0 of 320 checked bits in each of 8 runs | extracted array | CI |
 | Far cell, fast mode, 1.08 and 1.32 V | 0 bit errors | 0 of 95 at every corner | slice | CI |
 | Far cell, slow mode, 0.9 and 1.0 V | 0 bit errors | 0 of 95 at every corner | slice | CI |
-| Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 1.98 ns worst (ss, 0 C); 1.55 ns at tt, 0 C; budget 2.5 ns met | extracted array | CI |
-| Read delay from the model against the extracted array, 1.08 V | within 15% at every corner | 0.65% worst (fs: 1.563 against 1.553 ns); 0.26% at ss (1.988 against 1.982 ns) | model and extracted array | CI |
-| Read delay, slow mode, 0.9 V | (datasheet) | 3.66 ns worst (ss, 0 C) | slice | CI |
-| Clock to dout, from the edge opening the latch | (datasheet) | 1.13 ns worst fast (ss, 1.08 V), 2.13 ns worst slow (ss, 0.9 V) | slice | CI |
+| Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 2.00 ns worst (ss, 0 C); 1.58 ns at tt, 0 C; budget 2.5 ns met | extracted array | CI |
+| Read delay from the model against the extracted array, 1.08 V | within 15% at every corner | 0.97% worst (ff: 1.247 against 1.236 ns); 0.37% at ss (2.008 against 2.001 ns) | model and extracted array | CI |
+| Read delay, slow mode, 0.9 V | (datasheet) | 3.64 ns worst (ss, 0 C) | slice | `sim far_cell_slow` |
+| Clock to dout, from the edge opening the latch | (datasheet) | 1.17 ns worst fast (ss, 1.08 V), 2.17 ns worst slow (ss, 0.9 V) | slice | CI; `sim far_cell_slow` |
 | Hold margin, 0.9 V, mean minus 4 sigma | at least 100 mV | 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
 | Read margin (a read in progress), 0.9 V, mean minus 4 sigma | (datasheet) | equal to the hold margin in every instance, 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
 | Write margin, 0.9 V, 0 C, mean minus 4 sigma | at least 100 mV | 339 mV worst (ff) | bitcell8t | CI, seeds 1 and 2 |
-| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.97 uA, every cell but the read row storing 1 (1.92 uA with the synthesised sequencer, 1.45 uA before the mask; the budget of 1.8 uA is missed, signoff/pending) | extracted array | CI |
+| Standby current, ff, 1.32 V, 70 C | at most 2 uA (extracted array) | 1.80 uA, every cell but the read row storing 1, din and addr left at 0 (the budget of 1.8 uA is missed by 0.003 uA here and by 0.14 uA in the worst state, signoff/pending) | extracted array | CI |
+| Standby current with other register and pin states, ff, 1.32 V, 70 C, every cell storing 1 (project row) | at most 2 uA | 1.94 uA worst: each data, mask, address and mode register against its pin (1.87 uA after a write of 0xFFFF, din left at 0xFFFF; 1.92 uA after a read, addr 15 and din 0xFFFF) | extracted array | CI |
 | Standby current of the array alone, ff, 1.32 V, 70 C | at most 2 uA | 0.380 uA, every cell written with 1 through the ports | extracted array | CI, signoff/sram_array.toml |
-| Energy per access, 1.2 V, tt | at most 4 pJ | 3.48 pJ (write 3.43, read 3.53, the read's extra cycle counted apart), 0.073 pJ more than with the synthesised sequencer; budget 3.7 pJ met | extracted array | CI |
-| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.71 uA (budget 15 uA met); the model gives 13.42 uA on the same design | extracted array; model | CI; `sim model_power tt --at vdd=0.95` |
+| Energy per access, 1.2 V, tt | at most 4 pJ | 3.49 pJ for a write that flips every bit of a checkerboard row (half the bits ones) and its read (write 3.44, read 3.55, the read's extra cycle counted apart); words with more ones cost more; budget 3.7 pJ met | extracted array | CI |
+| Slow-mode current, 5 MHz, 0.95 V (stretch) | at most 15 uA | 13.77 uA (budget 15 uA met) | extracted array | CI |
 | Row 15 both ways, 0.8 V, 1 MHz, ss, 0 C (stretch) | 0 bit errors | 0 of 63 checked bits | slice | CI |
-| Highest wordline through vdd down and up with ret high and a driver active (project row) | at most 100 mV | 7.7 mV worst (ff); row 15 unchanged at every corner | row strip | CI |
+| Highest wordline through vdd down and up with ret high and a driver active (project row) | at most 100 mV | 10.3 mV worst (ff); row 15 unchanged at every corner | row strip | CI |
 | Retention current, vddr at 0.45 V, vdd at 0 V, 70 C (project row) | at most 0.15 uA | 0.115 uA worst (ff); 14.3 nA at tt | extracted array | CI |
 | Hold margin at V_ret = 0.45 V, 0 and 70 C, both write bitlines and rbl at 0 V as in retention, mean minus 4 sigma (project row) | at least 100 mV | 124.6 mV worst (sf, 0 C); 148.0 mV at ff, 70 C | bitcell8t | CI, seeds 1 and 2 |
 | Retention sequence of the whole macro at tt, checkerboard (project row) | 0 bit errors | 0 of 544 checked bits | extracted array | CI |
@@ -132,7 +135,7 @@ margins and failure probability, with the source of each figure.
 | Half-selected cell of a masked write with the underdrive, 0.9 V, mean minus 4 sigma (project row) | at least 100 mV | 116.2 mV worst (ff, 70 C); 94.2 mV worst at the full wordline (fs, 70 C) | bitcell8t and wordline_driver | CI, seeds 1 and 2 |
 | Write margin with the underdrive, 0.9 V, 0 C, mean minus 4 sigma (project row) | at least 100 mV | 246.5 mV worst (sf) | bitcell8t and wordline_driver | CI, seeds 1 and 2 |
 | Masked writes of row 15, alternate bits masked, 0.9 V slow mode at every corner, 1.08 V fast mode at ss and sf, 0 C (project rows) | 0 bit errors | 0 of 63 checked bits in each of 7 runs | slice | CI |
-| Energy of a masked write, 1.2 V, tt | (datasheet) | 9.19 pJ | extracted array | CI |
+| Energy of a masked write, 1.2 V, tt | (datasheet) | 9.17 pJ | extracted array | CI |
 | Sequencer testbench | 0 failures | 0 failures in 12 tests, whose 730 accesses hold 173 masked writes; requests with ret high start nothing | RTL in Icarus | CI |
 | Sequencer flow, slow and fast Liberty, 5% derate | slack at least 0, no route violation | setup 0.71 ns, hold 0.157 ns, 0 violations, 121 cells in a block of 129.12 by 40.32 um | routed sequencer | CI |
 
@@ -153,17 +156,16 @@ The second plot shows the read of the far cell (row 15, column 15, storing 1) in
 deck at tt, 1.08 V and 0 C with the array as a schematic with estimated wire loads, before it was
 drawn, drawn by doc/figures/plot_read.py from a hand run of that deck with the waveforms written
 out. pch_b rises on the clock edge that opens evaluation, the read wordline follows 221 ps later,
-and sout15 crossed half the supply 1.37 ns after the clock pin. The extracted array read in
-1.52 ns at that point before the retention devices went into the wordline drivers, and reads in
-1.58 ns with them on the synthesised sequencer, 1.55 ns with the routed one (CI).
+and sout15 crossed half the supply 1.37 ns after the clock pin. The macro as built, with the
+extracted array, reads in 1.58 ns at that point (CI).
 
 The energy bench splits one write and one read by supply (CI, extracted array): per access the
-sequencer and clock buffer take 2.49 pJ, the array 0.21 pJ and the rest of the periphery 0.78 pJ.
+sequencer and clock buffer take 2.49 pJ, the array 0.21 pJ and the rest of the periphery 0.79 pJ.
 The read's window runs one cycle past the access to take in the bitline's recharge, and the
 clock of that cycle, one idle cycle's energy, is counted apart, so both accesses cost four cycles.
 The logic share is above the 2.0 pJ that the architecture budgeted. An idle cycle takes 299 fJ
-from the logic supply and a slow cycle with the phase chain held 191 fJ (doc/sequencer.rst). The
-same deck runs a masked write of the even bits, which takes 9.19 pJ. Most of the difference comes
+from the logic supply and a slow cycle with the phase chain held 192 fJ (doc/sequencer.rst). The
+same deck runs a masked write of the even bits, which takes 9.17 pJ. Most of the difference comes
 from the periphery supply, which holds the half-selected columns' bitlines high against their
 cells while the wordline is high (doc/datasheet.rst).
 
@@ -176,8 +178,8 @@ on unmasked writes and drops it on masked ones (sequencer_bench fails), a sequen
 accesses while ret is high (sequencer_bench fails), a missing via from the precharge drains to
 rbl in the drawn array (LVS fails), the half keeper typed 0.20u long in place of 2.00u
 (keeper_read_ratio fails), and the gates of the wordline drivers' retention cuts tied to vss in
-place of ret (wordline_strip fails: the active driver fights its clamp and the wordline reaches 117
-to 179 mV at four corners, 87 mV at ss). The keeper fault also moves the model: at sf, 1.08 V the
+place of ret (wordline_strip fails: the active driver fights its clamp and the wordline reaches 121
+to 174 mV at four corners, 96 mV at ss). The keeper fault also moves the model: at sf, 1.08 V the
 model's net read current falls from 56.2 to 39.0 uA and its read delay rises from 1.510 to
 1.583 ns (doc/design_review.rst, M3).
 
