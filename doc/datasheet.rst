@@ -818,8 +818,8 @@ sf 20.0 nA and fs 22.0 nA) and were met again by ``sim retention_current tt,ff -
 temp=0,27,70``, which gave the 0 and 27 C ones, and the 50 C ones come from ``--at temp=50``. The
 model's figures come from its retention deck at tt and ff (doc/model.rst). The model lies within
 1.0% of the bench at 0, 27 and 70 C, and 4.8% below it at tt, 50 C, the one temperature that the fit
-does not take. The retention current at ff, 70 C is 17.1 times below the macro's standby at
-1.32 V (1.974 uA).
+does not take. The retention current at ff, 70 C is 15.7 times below the macro's standby at
+1.32 V (1.803 uA).
 
 Stability and start-up
 ----------------------

@@ -130,7 +130,7 @@ Agreement
 
 The bench ``model`` prints the model's read delay beside the read of the extracted array at the same
 corner, and the row model_read_delay holds their difference to 15% at every corner at 1.08 V. In
-CI the difference was 0.14% (tt), 0.53% (ss), 1.09% (ff), 0.55% (sf) and 0.40% (fs).
+CI the difference was 0.88% (tt), 0.37% (ss), 0.97% (ff), 0.26% (sf) and 0.61% (fs).
 
 Retention supply
 ----------------

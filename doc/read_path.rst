@@ -64,7 +64,9 @@ review. The sense trip point lies between 0.45 V (fs, 0.9 V) and 0.73 V (ff,
 The output latch makes the complement of lat with a local inverter. A
 transmission gate passes sout to the storage node while lat is high, and a clocked
 feedback inverter of minimum devices closes the loop only while lat is low, so
-the input never fights the feedback. An inverter of 1.00 / 0.50 um drives dout.
+the input never fights the feedback. An inverter with a 1.25 / 0.15 um PMOS and a 0.50 / 0.13 um
+NMOS drives dout. The pass, forward and output PMOS are 0.15 um long, which halves their leakage
+in standby.
 
 Testbench
 ---------

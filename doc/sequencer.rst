@@ -358,7 +358,7 @@ fanout buffers, and no hold cell (doc/sequencer_flow.rst).
 
 The energy bench splits one fast write and one fast read by supply at tt, 1.2 V.
 In the CI run named in the README, on the extracted array, the sequencer and the
-clock buffer take 2.49 pJ of the 3.48 pJ an access, over the 2.0 pJ that the
+clock buffer take 2.49 pJ of the 3.49 pJ an access, over the 2.0 pJ that the
 architecture budgets for the logic. The
 clock that runs every cycle and the phase chain's steps are the larger part, so
 the idle cycle and the slow busy cycle are split below.
@@ -366,7 +366,7 @@ the idle cycle and the slow busy cycle are split below.
 The energy bench also prints one idle cycle, on which the phase chain steps, and
 the second cycle of a slow read, on which the phase gate holds the chain. In the
 same run the logic supply takes 299.1 fJ on the idle cycle
-and 191.5 fJ on the gated cycle, against under 0.6 fJ from vdd and 0.06 fJ from
+and 192.1 fJ on the gated cycle, against under 0.6 fJ from vdd and 0.06 fJ from
 the array. The logic supply feeds the clock buffer (sg13g2_buf_4) and the routed
 sequencer's 47 flip-flops, 4 clock gates, 60 logic cells and 9 buffers.
 

@@ -422,7 +422,8 @@ The rows that the sequencer's netlist moves were run once with the routed block
 in place of the synthesised netlist, through ``signoff sim
 signoff/veescaledsram.toml BENCH --corner CORNER -j 1`` with the extracted array
 and the rest of the periphery as a schematic. The synthesised netlist's figures
-are those of the CI run of the bit-write mask.
+are those of the CI run of the bit-write mask. Both columns predate the
+periphery's long PMOS; doc/datasheet.rst gives the macro's figures as it stands.
 
 .. list-table::
    :header-rows: 1
