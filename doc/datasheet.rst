@@ -18,10 +18,8 @@ Every figure below says where it comes from:
   lines, with line loads taken from the extraction;
 - **model**: veescaledsram/model.py, with its parameters from block simulations at the same corner.
 
-The runs are named in each table. CI is the clean-clone ``.ci/run`` of commit e567d29 named in the
-README and doc/cpu_time.rst, the design as it stands. Its far_cell_slow runs timed out with other
-runs sharing the machine, so the slow-mode figures of the slice come from ``sim far_cell_slow`` on
-the same design. ``sim BENCH CORNER`` is ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`` with the
+The runs are named in each table. CI is the clean-clone ``.ci/run`` of commit 6c2ecd1 named in the
+README and doc/cpu_time.rst. ``sim BENCH CORNER`` is ``signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`` with the
 points given. ``make datasheet`` runs the sweeps and draws the plots.
 
 Operating conditions
@@ -286,12 +284,11 @@ limits: ss at 1.08 V and 0 C in the fast mode, ss at 0.9 V and 0 C in the slow m
    * - read delay, edge opening evaluation (E1, E2) to sout of the far cell
      - 2.00 ns (ss, 1.08 V, 0 C)
      - 3.64 ns (ss, 0.9 V, 0 C)
-     - extracted (read_delay, CI) in the fast mode, schematic slice (``sim far_cell_slow``) in the slow
-       mode
+     - extracted (read_delay) in the fast mode, schematic slice (far_cell_slow) in the slow mode, CI
    * - clock to dout, edge opening the latch (E3, E6) to dout15 at half the supply
      - 1.17 ns (ss, 1.08 V)
      - 2.17 ns (ss, 0.9 V)
-     - schematic slice, far_cell_fast (CI) and ``sim far_cell_slow``
+     - schematic slice, far_cell_fast and far_cell_slow, CI
    * - read delay from the model
      - 2.01 ns (ss, 1.08 V, 0 C)
      - 3.78 ns (ss, 0.9 V, 0 C)
@@ -401,8 +398,7 @@ The request pins were not run again at tt and ff, nor the slow mode at 1.0 V or 
 points ran on the earlier block, where ss was the slowest corner in every row, ff the fastest, and
 1.0 V faster than 0.9 V.
 
-Clock to dout and read delay at every corner of the rows (CI, and ``sim far_cell_slow`` for the slow
-mode):
+Clock to dout and read delay at every corner of the rows (CI):
 
 .. list-table::
    :header-rows: 1
@@ -449,8 +445,8 @@ mode):
      - 2.14, 2.17
    * - sf, 0.9 V (slow mode)
      -
-     - not run on this design
-     - not run on this design
+     - 2.66
+     - 1.55, 1.55
    * - fs, 0.9 V (slow mode)
      -
      - 2.46
@@ -474,8 +470,8 @@ ss, 0.9 V (doc/failures.rst).
 .. image:: figures/read_delay_supply.png
 
 The plot gives the model's read delay against supply at tt, ss and ff beside the far-cell benches
-(slice) and read_delay (extracted array) of CI, with far_cell_slow from ``sim far_cell_slow`` at
-tt, ss, ff and fs, 0.9 V and at ss, 1.0 V. Below 1.08 V the model runs the slow mode's control timing. It reads 3.3
+(slice) and read_delay (extracted array), with far_cell_slow at tt, ss, ff and fs, 0.9 V and at
+ss, 1.0 V, from ``sim far_cell_slow`` runs of this design that CI repeated to the last digit. Below 1.08 V the model runs the slow mode's control timing. It reads 3.3
 to 4.2% slower than the slice at 0.9 and 1.0 V, and 0.3 to 1.2% slower from 1.08 V up. The
 model's points come from ``signoff sim signoff/veescaledsram.toml model --corner tt,ss,ff --at
 vdd=0.8,0.9,1.0,1.08,1.2,1.32 --at reference=0 -j 1`` on this design, drawn by

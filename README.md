@@ -101,10 +101,8 @@ Magic extraction of the drawn sram_array, with the periphery as transistors from
 the slice (row 15 and column 15 as transistors with the extracted line loads), or a schematic
 block, or the model (veescaledsram/model.py, doc/model.rst), whose parameters come from block
 simulations at the same corner. CI is the clean-clone `.ci/run` of 27 December 2026 of commit
-e567d29, the design as it stands, named in doc/cpu_time.rst. Its far_cell_slow runs timed out
-with other runs sharing the machine, so the slow-mode figures come from `sim far_cell_slow` on the
-same design and from the later CI run that doc/cpu_time.rst records. `sim BENCH CORNER` is
-`signoff sim signoff/veescaledsram.toml BENCH --corner CORNER`. The datasheet, doc/datasheet.rst, gives both modes' timing, energy, standby current,
+6c2ecd1, named in doc/cpu_time.rst. `sim BENCH CORNER` is `signoff sim
+signoff/veescaledsram.toml BENCH --corner CORNER`. The datasheet, doc/datasheet.rst, gives both modes' timing, energy, standby current,
 margins and failure probability, with the source of each figure.
 
 | Row | Specification | Figure | Netlist | Run |
@@ -114,8 +112,8 @@ margins and failure probability, with the source of each figure.
 | Far cell, slow mode, 0.9 and 1.0 V | 0 bit errors | 0 of 95 at every corner | slice | CI |
 | Read delay, clock pin to sout, 1.08 V | at most 4 ns (extracted array) | 2.00 ns worst (ss, 0 C); 1.58 ns at tt, 0 C; budget 2.5 ns met | extracted array | CI |
 | Read delay from the model against the extracted array, 1.08 V | within 15% at every corner | 0.97% worst (ff: 1.247 against 1.236 ns); 0.37% at ss (2.008 against 2.001 ns) | model and extracted array | CI |
-| Read delay, slow mode, 0.9 V | (datasheet) | 3.64 ns worst (ss, 0 C) | slice | `sim far_cell_slow` |
-| Clock to dout, from the edge opening the latch | (datasheet) | 1.17 ns worst fast (ss, 1.08 V), 2.17 ns worst slow (ss, 0.9 V) | slice | CI; `sim far_cell_slow` |
+| Read delay, slow mode, 0.9 V | (datasheet) | 3.64 ns worst (ss, 0 C) | slice | CI |
+| Clock to dout, from the edge opening the latch | (datasheet) | 1.17 ns worst fast (ss, 1.08 V), 2.17 ns worst slow (ss, 0.9 V) | slice | CI |
 | Hold margin, 0.9 V, mean minus 4 sigma | at least 100 mV | 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
 | Read margin (a read in progress), 0.9 V, mean minus 4 sigma | (datasheet) | equal to the hold margin in every instance, 314 mV worst (ff, 70 C) | bitcell8t | CI, seeds 1 and 2 |
 | Write margin, 0.9 V, 0 C, mean minus 4 sigma | at least 100 mV | 339 mV worst (ff) | bitcell8t | CI, seeds 1 and 2 |
