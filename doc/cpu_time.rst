@@ -812,6 +812,18 @@ standby_states runs took 26.2 minutes from their first files to their last under
 Runs of the datasheet beside it also passed their limits (model_power at tt, the settled standby
 at tt), so CI and such runs are not to share the machine.
 
+CI6, the clean-clone ``.ci/run`` with an empty HOME of commit 6c2ecd1, ran alone on the eight
+cores: SIGNOFF PASS for both configurations, every row met and all seven planted faults caught. It took 562.7 CPU minutes (560.3 user and 2.4 system, as
+``.ci/run`` prints them) and 79 minutes of wall time. The three standby_states runs took
+19.1 minutes from their first files to their last, within the 15 to 21 costed above, and
+far_cell_slow 165.8 minutes, its run at sf, 0.9 V 20.2 minutes, past the bench's earlier limit
+of 20. Against CI4's 424.8 CPU minutes the run is +137.9 minutes.
+The slice and array decks account for most of it: far_cell_slow took 165.8 minutes against CI4's
+108.4, far_cell_fast 59.2 against 40.2 and checkerboard 90.4 against 79.7, while read_delay took
+26.8 against 38.1 and the model 14.2 against 14.0. The rise is over a tenth of the listed figure.
+Its cause is not traced: no run of the earlier commit was made on this machine, so the share of
+the periphery's longer PMOS, if any, against the machine is not known.
+
 Retention supply: runs costed before they were built
 ------------------------------------------------------
 
